@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile  build, lane runs and checks of the gisdq slice
+# ==============================================================================
+
+CORNERS := tt ss ff
+CORNER  ?= tt
+CONFIG  := signoff/gisdq.toml
+PYTHON  ?= python3
+
+.PHONY: lane channel ctle codes plots test check signoff corner-check
+
+# ------------------------------------------------------------------------------
+# Benches at one corner
+# ------------------------------------------------------------------------------
+
+corner-check:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+
+lane: corner-check
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+channel:
+	signoff sim $(CONFIG) channel --corner tt
+
+ctle: corner-check
+	signoff sim $(CONFIG) ctle --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Generated files
+# ------------------------------------------------------------------------------
+
+codes:
+	$(PYTHON) scripts/derive_codes.py
+
+plots:
+	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_eye.py
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# channel_post.py  ladder pulse response against the distributed line
+# ==============================================================================
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+CHANNEL_FILE = ROOT / "bench" / "channel.sp"
+PULSE_FILE = "channel_pulse.txt"
+
+TERMINATION = 50.0
+REFERENCE_FREQUENCY = 1e9
+TIME_STEP = 0.1e-12
+PERIOD_MINIMUM = 100e-9
+
+CONSTANTS = ("r_dc", "r_skin", "f_skin_low", "g_diel", "f_diel_low",
+             "f_diel_high", "l_line", "c_line", "flight")
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+               "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+
+
+class InputError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Line constants
+# ------------------------------------------------------------------------------
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        return None
+    value = float(match.group(1))
+    suffix = match.group(2).lower()
+    if not suffix:
+        return value
+    for name in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if suffix.startswith(name):
+            return value * SPICE_SCALE[name]
+    return None
+
+
+def read_constants(path=CHANNEL_FILE):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: channel netlist not found")
+
+    # Plain-number .param lines of the channel subcircuit only
+    constants = {}
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside:
+                break
+            inside = len(words) > 1 and words[1].lower() == "channel"
+            continue
+        if keyword == ".ends" and inside:
+            break
+        if inside and keyword == ".param":
+            name, _, value = line.split(None, 1)[1].partition("=")
+            number = spice_number(value)
+            if number is not None:
+                constants[name.strip().lower()] = number
+
+    missing = [name for name in CONSTANTS if name not in constants]
+    if missing:
+        raise InputError(f"{path}: channel constants missing: {', '.join(missing)}")
+    for name in CONSTANTS:
+        if constants[name] < 0 or not np.isfinite(constants[name]):
+            raise InputError(f"{path}: channel constant {name} is not a non-negative number")
+    if constants["f_skin_low"] <= 0:
+        raise InputError(f"{path}: f_skin_low must be positive")
+    if not 0 < constants["f_diel_low"] < constants["f_diel_high"]:
+        raise InputError(f"{path}: dielectric band f_diel_low..f_diel_high is empty")
+    if constants["l_line"] <= 0 or constants["c_line"] <= 0:
+        raise InputError(f"{path}: l_line and c_line must be positive")
+    return constants
+
+
+# ------------------------------------------------------------------------------
+# Distributed line
+# ------------------------------------------------------------------------------
+
+def series_impedance(frequency, constants):
+    # The closed forms are singular at DC, so 1 Hz stands in for it.
+    s = 2j * np.pi * np.maximum(frequency, 1.0)
+    root = np.sqrt(s)
+    omega_low = 2 * np.pi * constants["f_skin_low"]
+
+    # Skin: R and X both r_skin*sqrt(f/1 GHz) well above f_skin_low
+    onset = np.arctan(np.sqrt(s / omega_low))
+    skin = (np.pi * constants["r_skin"] * root
+            / (2 * np.sqrt(np.pi * REFERENCE_FREQUENCY) * onset))
+    return constants["r_dc"] + skin + s * constants["l_line"]
+
+
+def shunt_admittance(frequency, constants):
+    s = 2j * np.pi * np.maximum(frequency, 1.0)
+    omega_low = 2 * np.pi * constants["f_diel_low"]
+    omega_high = 2 * np.pi * constants["f_diel_high"]
+
+    # Dielectric: G is g_diel*f/1 GHz inside the band (wideband Debye form)
+    dielectric = (2 * constants["g_diel"] / (np.pi * 2 * np.pi * REFERENCE_FREQUENCY)
+                  * s * np.log((omega_high + s) / (omega_low + s)))
+    return s * constants["c_line"] + dielectric
+
+
+def transfer(frequency, constants):
+    """Receiving-end voltage over source voltage, 50 ohm at both ends."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = series_impedance(frequency, constants)
+    admittance = shunt_admittance(frequency, constants)
+    gamma = np.sqrt(impedance * admittance)
+    characteristic = impedance / gamma
+
+    # Lossy section scaled by exp(-gamma) to keep cosh and sinh finite
+    decay = np.exp(-2 * gamma)
+    cosh_scaled = (1 + decay) / 2
+    sinh_scaled = (1 - decay) / 2
+    line = (cosh_scaled, characteristic * sinh_scaled,
+            sinh_scaled / characteristic, cosh_scaled)
+
+    # Lossless flight delay ahead of it
+    theta = 2 * np.pi * frequency * constants["flight"]
+    delay = (np.cos(theta), 1j * TERMINATION * np.sin(theta),
+             1j * np.sin(theta) / TERMINATION, np.cos(theta))
+
+    a = delay[0] * line[0] + delay[1] * line[2]
+    b = delay[0] * line[1] + delay[1] * line[3]
+    c = delay[2] * line[0] + delay[3] * line[2]
+    d = delay[2] * line[1] + delay[3] * line[3]
+    load = source = TERMINATION
+    return np.exp(-gamma) * load / (a * load + b + c * source * load + d * source)
+
+
+def insertion_loss_db(frequency, constants):
+    return -20 * np.log10(2 * np.abs(transfer(frequency, constants)))
+
+
+# ------------------------------------------------------------------------------
+# Simulated pulse
+# ------------------------------------------------------------------------------
+
+def read_pulse(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: pulse response not found (did the deck run?)")
+
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise InputError(f"{path}: empty")
+    header = [word.lower() for word in lines[0].split()]
+    if header != ["time", "v(source)", "v(near)"]:
+        raise InputError(f"{path}: expected columns time v(source) v(near), found {lines[0].strip()!r}")
+    try:
+        table = np.array([[float(word) for word in line.split()]
+                          for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise InputError(f"{path}: not a table of numbers ({error})") from None
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 100:
+        raise InputError(f"{path}: expected at least 100 rows of 3 numbers")
+    if not np.all(np.isfinite(table)):
+        raise InputError(f"{path}: holds values that are not finite")
+
+    time, source, near = table.T
+    if time[0] != 0 or np.any(np.diff(time) < 0):
+        raise InputError(f"{path}: time must start at 0 and never fall")
+    peak = np.max(np.abs(source))
+    if peak == 0:
+        raise InputError(f"{path}: the source never moves")
+    if abs(source[-1]) > 1e-6 * peak:
+        raise InputError(f"{path}: the source pulse has not ended by the last time point")
+    return time, source, near
+
+
+# ------------------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------------------
+
+def reference_response(time, source, constants):
+    """Receiving-end voltage of the distributed line, source on a uniform grid."""
+    step = time[1] - time[0]
+    count = 1 << int(np.ceil(np.log2(max(PERIOD_MINIMUM / step, 4 * len(time)))))
+    spectrum = np.fft.rfft(source, count)
+    frequency = np.fft.rfftfreq(count, step)
+    return np.fft.irfft(spectrum * transfer(frequency, constants), count)[:len(time)]
+
+
+def pulse_error_pct(time, source, near, constants):
+    uniform = np.arange(0.0, time[-1], TIME_STEP)
+    source_uniform = np.interp(uniform, time, source)
+    near_uniform = np.interp(uniform, time, near)
+    reference = reference_response(uniform, source_uniform, constants)
+    return 100 * np.max(np.abs(near_uniform - reference)) / np.max(np.abs(reference))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Compare the ladder's pulse response with the distributed line.")
+    parser.add_argument("run_folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="folder holding channel_pulse.txt (default: $SIGNOFF_DIR)")
+    parser.add_argument("--channel", default=CHANNEL_FILE,
+                        help="netlist holding the channel constants")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if not arguments.run_folder:
+            raise InputError("no run folder given and SIGNOFF_DIR is not set")
+        constants = read_constants(arguments.channel)
+        time, source, near = read_pulse(Path(arguments.run_folder) / PULSE_FILE)
+        error = pulse_error_pct(time, source, near, constants)
+    except InputError as problem:
+        print(f"channel_post: {problem}", file=sys.stderr)
+        return 1
+
+    print(f"pulse_error_pct = {error:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
