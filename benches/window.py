@@ -48,8 +48,6 @@ SOURCE_RESISTANCE = 50.0
 TERMINATION = 50.0
 
 LEVELS = ["blocks/rx_phase.sp", "blocks/rx_top.sp"]
-FRONT_END_CELLS = {"xterm", "xvref", "xbias", "xctle"}
-FRONT_END_NETS = ["vref", "nbias", "ctlep", "ctlen"]
 BENCH_PARTS = ["bench/clock_source.sp", "bench/pad.sp"]
 
 # Vref code 16 puts vref at 0.7213 vddq, next to the POD mid-level.
@@ -63,12 +61,16 @@ H1_CODES = 18
 SP_CODE = 128 + H1_CODES
 SN_CODE = 128 - H1_CODES
 
-# Pad level of bit n is vref + sum of PAD_TAPS[j] * s(n-j), s = +-1. The taps
-# stand for a lossy channel ahead of the CTLE, so that a bit after a
-# transition sits inside the +-h1 band at the CTLE output while a repeated bit
-# stays well outside.
+# Pad level of bit n is vref + PAD_OFFSET + sum of PAD_TAPS[j] * s(n-j), with
+# s = +-1. The taps stand for a lossy channel: they invert the CTLE's symbol
+# response at tt (1.52, -0.60, -0.04, -0.04 V/V a UI, fitted on this bench's
+# own samples) for a 72 mV main cursor and 50 mV of h1 at the CTLE output, so
+# that a bit after a transition lands inside the +-h1 band and a repeated bit
+# well outside it. PAD_OFFSET centres the transition samples on the slicer
+# band, whose middle sits about 10 mV above zero at tt, and makes up for vref
+# sitting a few millivolts above its DC level after the start.
 PAD_TAPS = (0.0474, 0.0516, 0.0215, 0.0110, 0.0055)
-PAD_OFFSET = 0.0
+PAD_OFFSET = 0.015
 
 # Start of bit 0 at the pad, which puts the T/H hold edges at the centre of
 # the typical CTLE output eye.
@@ -165,9 +167,7 @@ def deck_text(env, point, source, stop):
     lines.append("xdut " + " ".join(ports) + " rx_top")
 
     # The Vref decap and the rx_bias loop take several nanoseconds to settle
-    # from zero under uic, and hold capacitors starting at zero pull the CTLE
-    # output down and kick vref through the input pair, so the front end and
-    # the hold nodes start at the front end's DC operating point.
+    # from zero under uic, so both start at their DC operating point.
     for node, value in point.items():
         lines.append(f".ic v({node})={value:.6f}")
 
@@ -213,48 +213,29 @@ def run_ngspice(folder, name, deck):
     return text, cpu
 
 
-def operating_point(folder, env, pad_source):
-    """DC operating point of the front end, keyed by its node names in the deck.
-
-    The front end is built as inside rx_top, with the pad source at its first
-    level, so that every node of rx_term, rx_vref, rx_bias and rx_ctle maps to
-    its place under xdut.
-    """
+def operating_point(folder, env):
+    """Settled nbias and vref from a DC run of rx_bias and rx_vref alone."""
     codes = " ".join("vddq" if (VREF_CODE >> b) & 1 else "0" for b in range(5))
     lines = [f"* gisdq window front-end operating point at {env['SIGNOFF_CORNER']}",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
-             "vdd   vdd   0 {vdd}",
-             "vddq  vddq  0 {vddq}",
-             "vterm vterm 0 {vddq}",
-             f"vdata data 0 {pad_source:.5f}",
-             f"rdata data pad {SOURCE_RESISTANCE:g}",
-             "xterm pad vterm 0 rx_term",
-             f"xvref vref vddq 0 {codes} rx_vref",
+             "vdd  vdd  0 {vdd}",
+             "vddq vddq 0 {vddq}",
              "xbias nbias vdd 0 rx_bias",
-             "xctle pad vref 0 ctlep ctlen nbias vdd 0 rx_ctle",
+             f"xvref vref vddq 0 {codes} rx_vref",
              ".control",
              "op",
-             "print all",
+             "print v(nbias) v(vref)",
              "quit",
              ".endc",
              ".end"]
     text, cpu = run_ngspice(folder, "window_op", "\n".join(lines) + "\n")
     point = {}
-    for name, value in re.findall(r"^(\S+) = (\S+)$", text, re.M):
-        if name == "pad":
-            point["rx_pad"] = float(value)
-        elif name in FRONT_END_NETS or name.split(".")[0] in FRONT_END_CELLS:
-            point[f"xdut.{name}"] = float(value)
-    missing = [net for net in ["rx_pad"] + [f"xdut.{n}" for n in FRONT_END_NETS]
-               if net not in point]
-    if missing:
-        raise LaneError(f"operating point lacks {', '.join(missing)}; "
-                        f"see {folder / 'window_op.log'}")
-    # hold capacitors at the CTLE output
-    for k in range(4):
-        point[f"xdut.xphase{k}.holdp"] = point["xdut.ctlep"]
-        point[f"xdut.xphase{k}.holdn"] = point["xdut.ctlen"]
+    for node in ("nbias", "vref"):
+        match = re.search(rf"^v\({node}\)\s*=\s*(\S+)", text, re.M)
+        if not match:
+            raise LaneError(f"operating point lacks v({node}); see {folder / 'window_op.log'}")
+        point[f"xdut.{node}"] = float(match.group(1))
     return point, cpu
 
 
@@ -345,7 +326,7 @@ def main():
     vddq = float(env["SIGNOFF_VDDQ"])
     pad = pad_levels(bits, VREF_RATIO * vddq)
     source = source_levels(pad, vddq, float(env["SIGNOFF_RSCALE"]))
-    point, cpu_point = operating_point(folder, env, source[0])
+    point, cpu_point = operating_point(folder, env)
     data, cpu_transient = transient(folder, deck_text(env, point, source, stop), stop)
     figures = measure(env, data, bits)
     figures["simulated_ui"] = SIMULATED_UI

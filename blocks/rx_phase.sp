@@ -31,21 +31,25 @@ xsn holdp holdn slicerclk n0 n1 n2 n3 n4 n5 n6 n7 qn qnb vdd vss rx_slicer
 * select and latch
 xmux qp qn sel muxclk slicerclk d db vdd vss rx_dfe_mux
 
-* hold reset delay, seven inverters from the slicer clock
+* hold reset delay, nine inverters from the slicer clock
 Ndly1p delay1 slicerclk vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin rvt: slow stage
 Ndly1n delay1 slicerclk vss vss nmos_rvt l=20n nfin=1  $ 1 fin rvt: slow stage
-Ndly2p delay2 delay1    vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
-Ndly2n delay2 delay1    vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
-Ndly3p delay3 delay2    vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
-Ndly3n delay3 delay2    vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
-Ndly4p delay4 delay3    vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
-Ndly4n delay4 delay3    vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
-Ndly5p delay5 delay4    vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
-Ndly5n delay5 delay4    vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
-Ndly6p delay6 delay5    vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
-Ndly6n delay6 delay5    vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
-Ndly7p lateb  delay6    vdd vdd pmos_lvt l=20n nfin=1  $ 1 fin: drives the reset gate
-Ndly7n lateb  delay6    vss vss nmos_lvt l=20n nfin=1  $ 1 fin: drives the reset gate
+Ndly2p delay2 delay1 vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
+Ndly2n delay2 delay1 vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
+Ndly3p delay3 delay2 vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
+Ndly3n delay3 delay2 vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
+Ndly4p delay4 delay3 vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
+Ndly4n delay4 delay3 vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
+Ndly5p delay5 delay4 vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
+Ndly5n delay5 delay4 vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
+Ndly6p delay6 delay5 vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
+Ndly6n delay6 delay5 vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
+Ndly7p delay7 delay6 vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
+Ndly7n delay7 delay6 vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
+Ndly8p delay8 delay7 vdd vdd pmos_rvt l=20n nfin=1  $ matches Ndly1p
+Ndly8n delay8 delay7 vss vss nmos_rvt l=20n nfin=1  $ matches Ndly1n
+Ndly9p lateb  delay8 vdd vdd pmos_lvt l=20n nfin=1  $ 1 fin: drives the reset gate
+Ndly9n lateb  delay8 vss vss nmos_lvt l=20n nfin=1  $ 1 fin: drives the reset gate
 
 * reset = not clk and not lateb, high from the end of the delay until clk rises
 Nrstpa resetstack clk   vdd        vdd pmos_lvt l=20n nfin=4  $ 4 fins: series pair, drives the reset switches
@@ -64,6 +68,8 @@ Cw_delay3      delay3      vss {cwire*cscale}
 Cw_delay4      delay4      vss {cwire*cscale}
 Cw_delay5      delay5      vss {cwire*cscale}
 Cw_delay6      delay6      vss {cwire*cscale}
+Cw_delay7      delay7      vss {cwire*cscale}
+Cw_delay8      delay8      vss {cwire*cscale}
 Cw_lateb       lateb       vss {cwire*cscale}
 Cw_resetstack  resetstack  vss {cwire*cscale}
 Cw_reset       reset       vss {cwire*cscale}

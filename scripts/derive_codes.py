@@ -10,6 +10,7 @@ The Vref code puts rx_vref at the mid-level of the settled POD swing at the
 pad. Offsets stay at code 128 because the first lane has no mismatch.
 """
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -26,9 +27,11 @@ CORNERS = ["tt", "ss", "ff"]
 OUTPUT = ROOT / "bench" / "lane_codes.toml"
 RUN_FOLDER = ROOT / "build" / "signoff" / "gisdq.sim.pulse" / "spec" / "pulse"
 
-# Slicer threshold per code near code 128, in mV at the slicer input, from the
-# sampler's threshold bench (schematic) at each corner.
-MV_PER_CODE = {"tt": None, "ss": None, "ff": None}
+# Slicer threshold step near code 128, in mV at the slicer input. The tt figure
+# is the bisection of one slicer's threshold at codes 88 and 168 through rx_th
+# in the window bench (schematic). Until the dac bench measures the step at
+# each corner, ss and ff use the tt step.
+MV_PER_CODE = {"tt": 0.91, "ss": 0.91, "ff": 0.91}
 
 VREF_LOW = 0.68
 VREF_HIGH = 0.76
@@ -65,7 +68,8 @@ def derive(corner):
     time = data["time"]
     pad = data["v(pad)"]
     differential = data["v(ctlep)"] - data["v(ctlen)"]
-    vddq = float(np.max(pad[(time >= HIGH_WINDOW[0]) & (time <= HIGH_WINDOW[1])]))
+    deck = (RUN_FOLDER / corner / "run.sp").read_text()
+    vddq = float(re.search(r"^\.param vddq=([-+0-9.eE]+)", deck, re.M)[1])
     low = window_mean(time, pad, LOW_WINDOW)
     high = window_mean(time, pad, HIGH_WINDOW)
     middle = (low + high) / 2
