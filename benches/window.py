@@ -55,8 +55,8 @@ VREF_CODE = 16
 VREF_RATIO = 0.68 + 0.08 * VREF_CODE / 31
 
 # h1 in trim codes. Bisection on one slicer behind rx_th at codes 106, 128 and
-# 150 gave about 2.2 mV a code at tt (schematic), so 18 codes put sp and sn
-# about 40 mV above and below the threshold at code 128.
+# 150 gave 2.2-2.3 mV a code on average at tt (schematic), so 18 codes put
+# sp and sn about 40 mV either side of the slicer's own offset.
 H1_CODES = 18
 SP_CODE = 128 + H1_CODES
 SN_CODE = 128 - H1_CODES
@@ -67,7 +67,7 @@ SN_CODE = 128 - H1_CODES
 # own samples) for a 72 mV main cursor and 50 mV of h1 at the CTLE output, so
 # that a bit after a transition lands inside the +-h1 band and a repeated bit
 # well outside it. PAD_OFFSET centres the transition samples on the slicer
-# band, whose middle sits about 10 mV above zero at tt, and makes up for vref
+# band, whose middle sits 5-10 mV above zero at tt, and makes up for vref
 # sitting a few millivolts above its DC level after the start.
 PAD_TAPS = (0.0474, 0.0516, 0.0215, 0.0110, 0.0055)
 PAD_OFFSET = 0.015

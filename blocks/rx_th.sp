@@ -13,10 +13,18 @@ Nswnn outn clk  inn vss nmos_slvt l=20n nfin=8  $ matches Nswpn
 Nswnp outn clkb inn vdd pmos_slvt l=20n nfin=16  $ matches Nswpp
 
 * half-size dummies
-Ndmpn outp clkb outp vss nmos_slvt l=20n nfin=4  $ half of Nswpn
-Ndmpp outp clk  outp vdd pmos_slvt l=20n nfin=8  $ half of Nswpp
-Ndmnn outn clkb outn vss nmos_slvt l=20n nfin=4  $ half of Nswnn
-Ndmnp outn clk  outn vdd pmos_slvt l=20n nfin=8  $ half of Nswnp
+* Each dummy returns its source to the hold node through a 1 ohm strap,
+* because a device with drain and source on one net leaves a singular
+* internal node in the OSDI model and stops the operating point of a deck
+* with four phases.
+Ndmpn outp clkb strappn vss nmos_slvt l=20n nfin=4  $ half of Nswpn
+Ndmpp outp clk  strappp vdd pmos_slvt l=20n nfin=8  $ half of Nswpp
+Ndmnn outn clkb strapnn vss nmos_slvt l=20n nfin=4  $ half of Nswnn
+Ndmnp outn clk  strapnp vdd pmos_slvt l=20n nfin=8  $ half of Nswnp
+Rstrappn strappn outp {1*rscale}
+Rstrappp strappp outp {1*rscale}
+Rstrapnn strapnn outn {1*rscale}
+Rstrapnp strapnp outn {1*rscale}
 
 * hold capacitors
 Chp outp vss {5e-15*cscale}
@@ -32,5 +40,9 @@ Nrstp outp rstb outn vdd pmos_slvt l=20n nfin=6  $ 6 fins: short time constant a
 Cw_outp outp vss {cwire*cscale}
 Cw_outn outn vss {cwire*cscale}
 Cw_rstb rstb vss {cwire*cscale}
+Cw_strappn strappn vss {cwire*cscale}
+Cw_strappp strappp vss {cwire*cscale}
+Cw_strapnn strapnn vss {cwire*cscale}
+Cw_strapnp strapnp vss {cwire*cscale}
 
 .ends rx_th

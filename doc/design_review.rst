@@ -44,9 +44,9 @@ The first review raised eleven findings, listed in the table below.
      - serious
      - A latch behind each mux, transparent while its phase's slicers
        evaluate.
-     - Latch built into rx_dfe_mux. The four-phase rx_top run at ss and ff
-       (bench ``window``) prints the shortest d_k stable window against
-       120 ps; the lane at ss is *waiting* for the corners.
+     - Latch built into rx_dfe_mux. The four-phase rx_top run (bench
+       ``window``, row decision_window) gives a shortest d_k stable window
+       of 189 ps at ss and 215 ps at ff against 120 ps (schematic).
    * - R3
      - The h1 search needs a checker lock on an eye that is closed before h1
        is applied.
@@ -87,17 +87,19 @@ The first review raised eleven findings, listed in the table below.
      - major
      - CTLE output resistance of at most 200 ohm; hold pair shorted after
        the slicers latch; dip budget of 15 % of the eye.
-     - rx_ctle bench prints the output resistance; rx_th has the hold-pair
-       reset; the lane's read eye at the CTLE output includes the dip.
-       *Waiting* for the rx_th dip bench and the ss eye.
+     - Bench ``ctle`` gives 172, 197 and 147 ohm at tt, ss and ff (row
+       ctle_output_resistance). rx_phase shorts the hold pair after a delay
+       longer than the slowest decision. The lane's read eye at the CTLE
+       output includes the dip. *Waiting* for the rx_th dip bench.
    * - R9
      - With a constant-gm tail and ideal resistors the CTLE output common
        mode leaves 0.40-0.50 V at ss and ff.
      - major
      - rx_bias sets the tail from a replica of the load with the same
        rscale.
-     - Bench ``ctle`` prints the output common mode at tt, ss and ff against
-       the project's rows ctle_common_mode_low and ctle_common_mode_high.
+     - Bench ``ctle`` gives an output common mode of 0.472, 0.448 and
+       0.494 V at tt, ss and ff, held by the project's rows
+       ctle_common_mode_low and ctle_common_mode_high (schematic).
    * - R10
      - Bench CPU budgets were too low.
      - minor
@@ -154,8 +156,10 @@ is named.
      - major
      - Each mux latch is clocked from the delayed slicer clock, so it closes
        125 ps after the slicer edge.
-     - Built into rx_phase. The window run prints the stable window; the
-       5 mV decision at the end codes is *waiting* for the dac bench.
+     - Built into rx_phase. The window run, whose transition samples sit
+       inside +-h1, gives at least 189 ps of stable window with no decision
+       error; the 5 mV decision at the end codes is *waiting* for the dac
+       bench.
    * - S5
      - The write elastic buffer can start with colliding pointers when the
        read clock starts after reset, and never recovers.

@@ -27,11 +27,10 @@ CORNERS = ["tt", "ss", "ff"]
 OUTPUT = ROOT / "bench" / "lane_codes.toml"
 RUN_FOLDER = ROOT / "build" / "signoff" / "gisdq.sim.pulse" / "spec" / "pulse"
 
-# Slicer threshold step near code 128, in mV at the slicer input. The tt figure
-# is the bisection of one slicer's threshold at codes 88 and 168 through rx_th
-# in the window bench (schematic). Until the dac bench measures the step at
-# each corner, ss and ff use the tt step.
-MV_PER_CODE = {"tt": 0.91, "ss": 0.91, "ff": 0.91}
+# Slicer threshold step near code 128, in mV at the slicer input: the mean step
+# between codes 106 and 150 of one slicer behind rx_th, found by bisection at
+# each corner (schematic) while the window bench was set up.
+MV_PER_CODE = {"tt": 2.32, "ss": 2.07, "ff": 1.86}
 
 VREF_LOW = 0.68
 VREF_HIGH = 0.76

@@ -23,7 +23,28 @@ Every block of the data path is a hand-written transistor subcircuit in `blocks/
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the figures of the first lane. Every figure comes from the schematic (transistor netlists with estimated wire loads, no layout), from the bench named beside it; no figure here comes from a model yet. The lane carries no mismatch, and its bit counts prove bit order and eye shape, not a low error rate.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Read PRBS7 errors / bits compared | 0 / 160 | 0 / 160 | 0 / 160 | 0 errors, at least 127 bits | lane |
+| Write PRBS7 errors / bits compared | 0 / 153 | 0 / 152 | 0 / 153 | 0 errors, at least 127 bits | lane |
+| Read eye at the CTLE output, conditioned on the previous bit | 261 mV, 0.98 UI | 231 mV, 0.99 UI | 243 mV, 0.95 UI | 40 mV, 0.4 UI at ss | lane |
+| Write eye at the DRAM input | 58 mV, 0.52 UI | 21 mV, 0.33 UI | 80 mV, 0.57 UI | reported | lane |
+| Receiver energy, local clock buffers included | 0.166 pJ/bit | 0.134 pJ/bit | 0.211 pJ/bit | 0.45 pJ/bit at tt | lane |
+| Termination energy, reported apart | 0.161 pJ/bit | 0.134 pJ/bit | 0.193 pJ/bit | reported | lane |
+| Transmitter energy, RTL outputs to pad | 0.021 pJ/bit | 0.017 pJ/bit | 0.028 pJ/bit | reported | lane |
+| Channel insertion loss at 8 GHz | 9.24 dB | same | same | at least 9.0 dB | channel |
+| Channel pulse against the distributed line | 1.51 % | same | same | at most 5 % | channel |
+| CTLE output common mode | 0.472 V | 0.448 V | 0.494 V | 0.40-0.50 V | ctle |
+| CTLE DC gain / peaking at 8 GHz | -0.99 / 7.91 dB | -1.45 / 6.74 dB | -0.83 / 7.89 dB | -2 to 0 dB / 6-9 dB | ctle |
+| CTLE output resistance | 172 ohm | 197 ohm | 147 ohm | at most 200 ohm | ctle |
+| CTLE supply current | 2.59 mA | 2.14 mA | 3.22 mA | 2.5 mA planned | ctle |
+| Shortest d_k stable window, transition samples inside +-h1 | 205 ps | 189 ps | 215 ps | at least 120 ps at ss and ff | window |
+
+The read eye is conditioned on the previous bit, so its width runs from the previous bit's transition, which the speculating slicers resolve, to the next one. The write eye has no equalisation against the 9 dB channel. The plots `doc/plots/channel_loss.png` and `doc/plots/read_eye_tt.png` come from the channel bench and the tt lane, made by `scripts/plot_channel.py` and `scripts/plot_eye.py`.
+
+Rows of the specification that no bench measures yet (return loss, trim DAC, residual offset, training, model and IBIS-AMI agreement, logic and flow) are listed in `signoff/pending`.
 
 ## 3. Use
 
@@ -45,11 +66,15 @@ which installs what it uses and then runs `make check`. `make lane` takes tt, ss
 
 ## 4. Lane codes
 
-The first lane runs without mismatch and without the logic. Its codes come from `bench/lane_codes.toml`, which `scripts/derive_codes.py` writes from the pulse response of driver, channel and CTLE at each corner (bench `pulse`). Offset codes are 128, the zero threshold, because no mismatch is drawn. The h1 code is half the single-bit response one UI after its peak at the CTLE output, divided by the slicer's threshold step. The Vref code puts rx_vref at the mid-level of the settled POD swing. When the logic and the model exist, these codes will come from training instead.
+The first lane runs without mismatch and without the logic, so its codes are not trained. They come from `bench/lane_codes.toml`, which `scripts/derive_codes.py` writes from the pulse response of driver, channel and CTLE at each corner (bench `pulse`, schematic). Offset codes are 128 because no mismatch is drawn. The h1 code is half the single-bit response one UI after its peak at the CTLE output, divided by the slicer's threshold step of 0.91 mV a code. That step was measured at tt only, by bisection in the window bench, and is used at ss and ff too until the dac bench measures it there. The Vref code puts rx_vref at the mid-level of the POD swing settled at the pad. Once the logic and the model exist, training on the model will set these codes.
 
-The forwarded clock's delay against the data is set once, at the centre of the typical eye at the CTLE output, and is written in `benches/lane.py`. It is kept at every corner, as a forwarded clock would be.
+The forwarded clock's delay against the read data is set once, at the centre of the typical eye at the CTLE output, and written in `benches/lane.py` (`CLOCK_DELAY`). It is kept at every corner, as a forwarded clock would be.
 
-## 5. Layout of the project
+## 5. Run cost
+
+The lane deck holds about 2,600 BSIM-CMG instances, 440 of them in kit cells, and the eight slicers alone hold 1,140. At tt it costs about 7.2 CPU seconds a simulated bit (lane at tt, 1,443 s for 200 UI), against a goal of 1.5. Three steps, each recorded in doc/notes/lane-solver-time.md, brought it down from about 40: the KLU solver, then looser absolute tolerances for the kit cells' parasitic nodes, then a shorter preamble. The slicers have since grown to their charge-kick trim, which raised the cost from 5.5 to 7.2 seconds a bit. The rest is transistor count, above all in the eight slicers with their trim drivers, and stays open in `signoff/pending`.
+
+## 6. Layout of the project
 
 The folders of the project are listed below.
 

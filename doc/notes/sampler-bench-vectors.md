@@ -10,8 +10,8 @@ The first versions printed no threshold. A single-sample bisection from the oper
 
 ## 3. Cause
 
-A vector made with let before a tran belongs to the plot of the earlier run, so a print after the next tran could not find it. The operating point of a set-reset latch is not defined, so each single-sample run started the slicer in a state of the solver's choosing.
+A vector made with let after a tran belongs to the plot of that run, so a print after the next tran could not find it. Bisection variables made before the first tran live in the constant plot and survive, which is why the loops themselves worked. The operating point of a set-reset latch is not defined, so each single-sample run started the slicer in a state of the solver's choosing.
 
 ## 4. Fix
 
-Each figure is echoed as soon as it is computed, before the next run, and the time measures read the last q edge. Every threshold bench now takes two samples, the first forcing q low, and bisects the second.
+Each figure is echoed as soon as it is computed, before the next run, decks that run a transient before a bisection switch back to the constant plot first, and the time measures read the last q edge. Every threshold bench now takes two samples, the first forcing q low, and bisects the second.

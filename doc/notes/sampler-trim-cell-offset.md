@@ -14,4 +14,4 @@ At code 128 one node is kicked by the four bit-7 cells and the other by the smal
 
 ## 4. Fix
 
-The cell pass gates have 2 fins, which brought the step at code 128 to within 0.4 of an average step. A bow of about +4 mV at code 128 remains at every corner and is taken up by offset calibration with the rest of the raw offset.
+The cell pass gates have 2 fins. Through the track-and-hold the step from 127 to 128 is then 3.1 mV at tt and 3.5 mV at ss (dac_a and dac_b decks), inside the 4 mV limit but with little margin. A candidate with 3-fin gates and 10 aF a unit gave 2.3 mV for that step at tt and ss on the hand deck, but was not carried through the track-and-hold benches. A bow of about +4 mV at code 128 remains at every corner and is taken up by offset calibration with the rest of the raw offset.
