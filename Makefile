@@ -7,7 +7,10 @@ CORNER  ?= tt
 CONFIG  := signoff/gisdq.toml
 PYTHON  ?= python3
 
-.PHONY: lane channel ctle codes plots test check signoff corner-check
+.PHONY: lane channel ctle codes plots build test check signoff corner-check
+
+include model/model.mk
+include rtl/rtl.mk
 
 # ------------------------------------------------------------------------------
 # Benches at one corner
@@ -41,6 +44,9 @@ plots:
 # Checks
 # ------------------------------------------------------------------------------
 
+# Built programs, made before signoff runs the benches that call them
+build: model-build logic-build
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -49,4 +55,4 @@ signoff:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff
+check: build test signoff
