@@ -1,0 +1,123 @@
+// =============================================================================
+// prbs_checker.sv  PRBS7 checker with tolerant lock, errors per slicer
+// =============================================================================
+
+module prbs_checker
+  import gisdq_logic_pkg::*;
+(
+  input  logic                  clk_i,
+  input  logic                  rst_ni,
+  input  logic                  enable_i,
+  input  logic [15:0]           word_i,
+  output logic                  locked_o,
+  output logic [4:0]            errors_o,
+  output logic [Slicers-1:0][2:0] slicer_errors_o
+);
+
+  // A trial accepts the seed when at most AcceptErrors of the next
+  // TrialWords * 16 bits disagree.
+  localparam int unsigned TrialWords   = 4;
+  localparam int unsigned AcceptErrors = 4;
+
+  typedef enum logic [1:0] {
+    CheckSeed,
+    CheckTrial,
+    CheckLocked
+  } check_e;
+
+  check_e     state_q;
+  logic [6:0] reference_q;
+  logic [1:0] trial_words_q;
+  logic [6:0] trial_errors_q;
+  logic       previous_bit_q;
+
+  logic [15:0] expected;
+  logic [15:0] mismatch;
+  logic [6:0]  trial_errors;
+
+  assign expected     = prbs_word(reference_q);
+  assign mismatch     = expected ^ word_i;
+  assign trial_errors = trial_errors_q + 7'(count_ones(mismatch));
+
+  // Lock search
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q        <= CheckSeed;
+      reference_q    <= '0;
+      trial_words_q  <= '0;
+      trial_errors_q <= '0;
+    end else if (!enable_i) begin
+      state_q <= CheckSeed;
+    end else begin
+      unique case (state_q)
+        // PRBS7 never holds seven zeros, and a zero seed would accept a
+        // receiver stuck at 0, so such a seed is never tried.
+        CheckSeed: begin
+          reference_q    <= prbs_seed(word_i);
+          trial_words_q  <= '0;
+          trial_errors_q <= '0;
+          if (prbs_seed(word_i) != '0) begin
+            state_q <= CheckTrial;
+          end
+        end
+        CheckTrial: begin
+          trial_words_q  <= trial_words_q + 1'b1;
+          trial_errors_q <= trial_errors;
+          reference_q    <= prbs_advance(reference_q);
+          if (trial_words_q == 2'(TrialWords - 1)) begin
+            if (trial_errors <= 7'(AcceptErrors)) begin
+              state_q <= CheckLocked;
+            end else begin
+              state_q <= CheckSeed;
+            end
+          end
+        end
+        CheckLocked: begin
+          reference_q <= prbs_advance(reference_q);
+        end
+        default: state_q <= CheckSeed;
+      endcase
+    end
+  end
+
+  // Bits in error. Until the checker has locked, every bit counts as wrong.
+  logic [15:0] error_bits;
+  logic [15:0] previous_bits;
+
+  assign error_bits    = (state_q == CheckLocked) ? mismatch : '1;
+  assign previous_bits = {word_i[14:0], previous_bit_q};
+
+  // Errors of each slicer, by phase and decided previous bit
+  logic [Slicers-1:0][2:0] slicer_errors;
+
+  always_comb begin
+    for (int unsigned i = 0; i < Slicers; i++) begin
+      slicer_errors[i] = '0;
+      for (int unsigned j = 0; j < WordBits; j++) begin
+        if ((j % 4) == (i / 2) && error_bits[j] && (previous_bits[j] == ((i % 2) == 0))) begin
+          slicer_errors[i] = slicer_errors[i] + 3'd1;
+        end
+      end
+    end
+  end
+
+  logic [4:0]              errors_q;
+  logic [Slicers-1:0][2:0] slicer_errors_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      previous_bit_q  <= 1'b0;
+      errors_q        <= '0;
+      slicer_errors_q <= '0;
+    end else begin
+      previous_bit_q  <= word_i[WordBits-1];
+      errors_q        <= enable_i ? count_ones(error_bits) : '0;
+      slicer_errors_q <= enable_i ? slicer_errors : '0;
+    end
+  end
+
+  assign locked_o        = (state_q == CheckLocked);
+  assign errors_o        = errors_q;
+  assign slicer_errors_o = slicer_errors_q;
+
+endmodule
