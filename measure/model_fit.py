@@ -1,0 +1,149 @@
+# ==============================================================================
+# model_fit.py  model parameters from block waveforms
+# ==============================================================================
+
+import numpy as np
+
+from measure import MeasureError
+
+
+def _waveform(time, values, what):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasureError(f"{what}: time {time.shape} and values {values.shape} do not match")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise MeasureError(f"{what}: non-finite sample in waveform")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{what}: time does not increase")
+    return time, values
+
+
+def fit_pulse_response(time, values, bits, start, ui, first_bit, cursors, points=64):
+    """Least-squares pulse response of a linear channel driven by NRZ bits.
+
+    Bit n of `bits` (0 or 1) is launched at start + n * ui. The waveform at
+    start + (n + j / points) * ui, for every bit n from `first_bit` on and
+    every phase j, is fitted as baseline[j] + sum over k < `cursors` of
+    bits[n - k] * pulse[k * points + j], where bits before the first hold
+    the level of bits[0], as a stream held before it starts. Returns (pulse, baseline, residual),
+    pulse on a grid of ui / points from the launch instant, residual the
+    largest misfit, all in the units of `values`.
+    """
+    time, values = _waveform(time, values, "pulse fit")
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not ((bits == 0) | (bits == 1)).all():
+        raise MeasureError("pulse fit: bits must be a flat sequence of 0 and 1")
+    if cursors < 1 or first_bit < 0:
+        raise MeasureError(f"pulse fit: needs at least one cursor and a first bit, got "
+                           f"{cursors} and {first_bit}")
+    last_bit = int(np.floor((time[-1] - start) / ui)) - 1
+    last_bit = min(last_bit, bits.size - 1)
+    rows = np.arange(first_bit, last_bit + 1)
+    if rows.size < 2 * (cursors + 1):
+        raise MeasureError(f"pulse fit: {rows.size} bits covered, {2 * (cursors + 1)} needed "
+                           f"for {cursors} cursors")
+    if start + first_bit * ui < time[0]:
+        raise MeasureError("pulse fit: waveform starts after the first fitted bit")
+
+    # design matrix of bit history
+    history = np.stack([bits[np.maximum(rows - k, 0)] for k in range(cursors)], axis=1).astype(float)
+    design = np.hstack([history, np.ones((rows.size, 1))])
+    rank = np.linalg.matrix_rank(design)
+    if rank < design.shape[1]:
+        raise MeasureError(f"pulse fit: bit pattern leaves the fit singular (rank {rank})")
+
+    # one fit a phase
+    pulse = np.empty((cursors, points))
+    baseline = np.empty(points)
+    residual = 0.0
+    for j in range(points):
+        samples = np.interp(start + (rows + j / points) * ui, time, values)
+        solution, _, _, _ = np.linalg.lstsq(design, samples, rcond=None)
+        pulse[:, j] = solution[:cursors]
+        baseline[j] = solution[cursors]
+        residual = max(residual, float(np.max(np.abs(design @ solution - samples))))
+    return pulse.ravel(), baseline, residual
+
+
+def reconnect_dip(time, values, instant, ui, before=0.25, after=2.0, points=64, settle=0.4):
+    """Normalised dip of a node that a reconnecting track-and-hold pulls toward zero.
+
+    The level before the event is the mean over `settle` UI ending UI/8
+    before `instant`. The dip is (level - value) / level on a grid of
+    ui / points from `before` UI ahead of `instant` to `after` UI past it.
+    Returns (shape, fraction, time_constant): fraction is the largest dip,
+    time_constant the time from that peak until the dip has fallen to 1/e of
+    it (seconds).
+    """
+    time, values = _waveform(time, values, "reconnect dip")
+    window = (time >= instant - (settle + 0.125) * ui) & (time <= instant - 0.125 * ui)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError("reconnect dip: too few samples before the event")
+    level = float(np.mean(values[window]))
+    if abs(level) < 1e-3:
+        raise MeasureError(f"reconnect dip: level {level * 1e3:.3g} mV before the event is too "
+                           "small to scale the dip")
+    grid = instant + np.arange(-round(before * points), round(after * points) + 1) * ui / points
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasureError("reconnect dip: waveform does not cover the dip window")
+    shape = (level - np.interp(grid, time, values)) / level
+    peak = int(np.argmax(shape))
+    fraction = float(shape[peak])
+    if fraction <= 0:
+        raise MeasureError("reconnect dip: the node does not move toward zero after the event")
+    below = np.nonzero(shape[peak:] < fraction / np.e)[0]
+    if below.size == 0:
+        raise MeasureError("reconnect dip: the dip does not recover within the window")
+    stop = peak + int(below[0])
+    crossing = np.interp(fraction / np.e, [shape[stop], shape[stop - 1]], [grid[stop], grid[stop - 1]])
+    return shape, fraction, float(crossing - grid[peak])
+
+
+def trim_codes(low_bits):
+    """Codes whose trip points trim_weights needs: the centre, both ends, the
+    low bits together and each higher bit below bit 7 alone."""
+    return [128, 0, 255, 128 + (1 << low_bits) - 1] + [128 + (1 << b) for b in range(low_bits, 7)]
+
+
+def trim_weights(thresholds, low_bits):
+    """Bit weights and end codes of an offset-binary trim from trip points.
+
+    `thresholds` maps each code of trim_codes(low_bits) to the input at which
+    the slicer trips (mV). Bit 7 weighs code 128 against code 0, each bit from
+    `low_bits` to 6 its own code against code 128, and the bits below share
+    the shift of code 128 + 2**low_bits - 1 in binary ratio. Returns
+    (weights, end_low, end_high), the ends being codes 0 and 255 against 128.
+    """
+    needed = trim_codes(low_bits)
+    missing = [code for code in needed if code not in thresholds]
+    if missing:
+        raise MeasureError(f"trim weights: no threshold for codes {missing}")
+    values = {code: float(thresholds[code]) for code in needed}
+    if not all(np.isfinite(list(values.values()))):
+        raise MeasureError("trim weights: non-finite threshold")
+    centre = values[128]
+    low_sum = values[needed[3]] - centre
+    weights = [low_sum * (1 << b) / ((1 << low_bits) - 1) for b in range(low_bits)]
+    weights += [values[128 + (1 << b)] - centre for b in range(low_bits, 7)]
+    weights.append(centre - values[0])
+    return weights, values[0] - centre, values[255] - centre
+
+
+def driver_resistance(supply, pad, current, pull):
+    """Large-signal resistance of one side of a driver held at a pad voltage.
+
+    `current` flows from the pad into the driver (A). A pull-up sources
+    current, so the current is negative and the resistance is
+    (supply - pad) / -current; a pull-down sinks it, pad / current.
+    """
+    if pull == "up":
+        drop, flow = supply - pad, -current
+    elif pull == "down":
+        drop, flow = pad, current
+    else:
+        raise MeasureError(f"driver resistance: pull must be 'up' or 'down', got {pull!r}")
+    if not (np.isfinite(drop) and np.isfinite(flow)) or flow <= 0 or drop <= 0:
+        raise MeasureError(f"driver resistance: pull-{pull} carries {current:.4g} A "
+                           f"across {drop:.4g} V, not a resistance")
+    return drop / flow

@@ -1,0 +1,118 @@
+// =============================================================================
+// read_channel.cpp  read channel to the CTLE output, T/H dip
+// =============================================================================
+
+#include "read_channel.h"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+
+#include "prbs.h"
+
+namespace gisdq {
+
+namespace {
+
+double interpolate(const std::vector<double>& samples, double position) {
+  const double last = static_cast<double>(samples.size() - 1);
+  if (position < 0.0 || position > last) return 0.0;
+  const auto index = static_cast<std::size_t>(position);
+  if (index + 1 == samples.size()) return samples.back();
+  const double fraction = position - static_cast<double>(index);
+  return samples[index] + fraction * (samples[index + 1] - samples[index]);
+}
+
+}  // namespace
+
+ReadChannel::ReadChannel(const Parameters& parameters)
+    : unit_interval_(parameters.value("unit_interval_s")),
+      step_(parameters.value("pulse_step_s")),
+      pulse_(parameters.values("pulse_response_mv")),
+      baseline_(parameters.value("pulse_baseline_mv")),
+      vref_reference_(static_cast<int>(parameters.value("vref_code_reference"))),
+      vref_per_code_(parameters.value("vref_output_mv_per_code")),
+      vref_error_(parameters.value_or("vref_error_mv", 0.0)),
+      sign_(parameters.value_or("ctle_sign", 1.0)),
+      dip_start_(parameters.value("dip_start_s")),
+      dip_(parameters.values("dip_response")) {
+  const std::string& source = parameters.source();
+  if (!(unit_interval_ > 0.0) || !(step_ > 0.0))
+    throw std::runtime_error(source + ": unit_interval_s and pulse_step_s must be positive");
+  const double points = unit_interval_ / step_;
+  grid_points_ = static_cast<int>(std::lround(points));
+  if (grid_points_ < 8 || std::abs(points - grid_points_) > 1e-3)
+    throw std::runtime_error(source + ": pulse_step_s must divide the UI into 8 or more steps");
+  step_ = unit_interval_ / grid_points_;
+  if (pulse_.size() % grid_points_ != 0 || pulse_.size() < static_cast<std::size_t>(2 * grid_points_))
+    throw std::runtime_error(source + ": pulse_response_mv must hold whole UIs, two or more");
+  cursors_ = static_cast<int>(pulse_.size()) / grid_points_;
+  if (sign_ != 1.0 && sign_ != -1.0) throw std::runtime_error(source + ": ctle_sign must be +1 or -1");
+  if (dip_start_ > 0.0) throw std::runtime_error(source + ": dip_start_s must not be positive");
+
+  sample_delay_ = find_sample_delay();
+
+  // h1 knob: a triangle one UI each side of the post-cursor moves it alone
+  // and leaves every other cursor at the sampling phase as measured.
+  if (parameters.has("h1_mv")) {
+    const double centre = (sample_delay_ + unit_interval_) / step_;
+    const double change = 2.0 * parameters.value("h1_mv") - pulse(sample_delay_ + unit_interval_);
+    for (std::size_t m = 0; m < pulse_.size(); ++m) {
+      const double distance = std::abs(static_cast<double>(m) - centre) / grid_points_;
+      if (distance < 1.0) pulse_[m] += change * (1.0 - distance);
+    }
+  }
+}
+
+double ReadChannel::pulse(double time) const { return interpolate(pulse_, time / step_); }
+
+double ReadChannel::data(const std::uint8_t* bits, int count, double delay) const {
+  double sum = 0.0;
+  const int span = std::min(count, cursors_ + 1);
+  for (int k = 0; k < span; ++k)
+    if (bits[k]) sum += pulse(delay + k * unit_interval_);
+  return sum;
+}
+
+double ReadChannel::offset(int vref_code) const {
+  return baseline_ + (vref_code - vref_reference_) * vref_per_code_ + vref_error_;
+}
+
+double ReadChannel::dip(double time) const { return interpolate(dip_, (time - dip_start_) / step_); }
+
+double ReadChannel::dip_end() const { return dip_start_ + (dip_.size() - 1) * step_; }
+
+double ReadChannel::h1() const { return pulse(sample_delay_ + unit_interval_) / 2.0; }
+
+double ReadChannel::main_cursor() const { return pulse(sample_delay_); }
+
+double ReadChannel::find_sample_delay() const {
+  const auto bits = Prbs7::period();
+  const int period = Prbs7::kPeriod;
+  double best_opening = -std::numeric_limits<double>::infinity();
+  int best_index = 0;
+  for (int index = 0; index < cursors_ * grid_points_; ++index) {
+    // conditioned opening at this delay over one PRBS7 period
+    double lowest_one[2] = {std::numeric_limits<double>::infinity(),
+                            std::numeric_limits<double>::infinity()};
+    double highest_zero[2] = {-std::numeric_limits<double>::infinity(),
+                              -std::numeric_limits<double>::infinity()};
+    for (int n = 0; n < period; ++n) {
+      double sample = 0.0;
+      for (int k = 0; index + k * grid_points_ < static_cast<int>(pulse_.size()); ++k)
+        if (bits[(n - k + 64 * period) % period]) sample += pulse_[index + k * grid_points_];
+      const int previous = bits[(n - 1 + period) % period];
+      if (bits[n]) lowest_one[previous] = std::min(lowest_one[previous], sample);
+      else highest_zero[previous] = std::max(highest_zero[previous], sample);
+    }
+    const double opening = std::min(lowest_one[0] - highest_zero[0], lowest_one[1] - highest_zero[1]);
+    if (opening > best_opening) {
+      best_opening = opening;
+      best_index = index;
+    }
+  }
+  return best_index * step_;
+}
+
+}  // namespace gisdq

@@ -1,0 +1,156 @@
+# ==============================================================================
+# test_model_fit.py  known-answer checks of the model parameter extraction
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, prbs
+from measure.model_fit import (driver_resistance, fit_pulse_response, reconnect_dip, trim_codes,
+                               trim_weights)
+
+UI = 62.5e-12
+POINTS = 64
+START = 100e-12
+
+
+def nrz_response(bits, pulse, baseline, start=START):
+    """Waveform of a linear channel on a grid of UI / POINTS, bits before the
+    first holding its level."""
+    cursors = pulse.size // POINTS
+    padded = np.concatenate((np.full(cursors, bits[0]), bits))
+    wave = np.full((bits.size + 1) * POINTS, baseline, dtype=float)
+    for n, bit in enumerate(padded):
+        if bit:
+            first = (n - cursors) * POINTS
+            low, high = max(first, 0), min(first + pulse.size, wave.size)
+            if high > low:
+                wave[low:high] += pulse[low - first:high - first]
+    time = start + np.arange(wave.size) * UI / POINTS
+    return time, wave
+
+
+# pulse fit
+
+def test_fit_recovers_a_known_pulse():
+    phases = np.arange(3 * POINTS) / POINTS
+    pulse = 300 * np.exp(-((phases - 1.2) / 0.4) ** 2) - 20 * np.exp(-((phases - 2.2) / 0.5) ** 2)
+    bits = prbs.prbs7(200)
+    time, wave = nrz_response(bits, pulse, -150.0)
+    found, baseline, residual = fit_pulse_response(time, wave, bits, START, UI, 10, 3, POINTS)
+    assert np.max(np.abs(found - pulse)) < 1e-6
+    assert np.allclose(baseline, -150.0)
+    assert residual < 1e-6
+
+
+def test_fit_keeps_the_sign_and_the_delay_of_the_pulse():
+    pulse = np.zeros(4 * POINTS)
+    pulse[2 * POINTS:3 * POINTS] = -50.0
+    bits = prbs.prbs7(200)
+    time, wave = nrz_response(bits, pulse, 0.0)
+    found, _, _ = fit_pulse_response(time, wave, bits, START, UI, 10, 4, POINTS)
+    assert np.argmin(found) // POINTS == 2
+    assert found.min() == pytest.approx(-50.0)
+
+
+def test_fit_refuses_too_few_bits_and_bad_bits():
+    bits = prbs.prbs7(200)
+    time, wave = nrz_response(bits, np.ones(POINTS), 0.0)
+    with pytest.raises(MeasureError):
+        fit_pulse_response(time[:5 * POINTS], wave[:5 * POINTS], bits, START, UI, 1, 40, POINTS)
+    with pytest.raises(MeasureError):
+        fit_pulse_response(time, wave, np.full(200, 2), START, UI, 1, 2, POINTS)
+
+
+def test_fit_refuses_a_garbled_waveform():
+    bits = prbs.prbs7(200)
+    time, wave = nrz_response(bits, np.ones(POINTS), 0.0)
+    wave[300] = np.nan
+    with pytest.raises(MeasureError):
+        fit_pulse_response(time, wave, bits, START, UI, 1, 2, POINTS)
+
+
+# reconnect dip
+
+def dip_wave(level, fraction, time_constant, instant=250e-12):
+    time = np.arange(0, 500e-12, 0.25e-12)
+    after = time >= instant
+    wave = np.full(time.size, level)
+    wave[after] -= level * fraction * np.exp(-(time[after] - instant) / time_constant)
+    return time, wave, instant
+
+
+@pytest.mark.parametrize("level", [0.1, -0.08])
+def test_dip_fraction_and_time_constant_of_an_exponential(level):
+    time, wave, instant = dip_wave(level, 0.2, 12e-12)
+    shape, fraction, time_constant = reconnect_dip(time, wave, instant, UI)
+    assert fraction == pytest.approx(0.2, abs=0.005)
+    assert time_constant == pytest.approx(12e-12, rel=0.1)
+    assert shape[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dip_refuses_a_node_that_moves_away_or_never_recovers():
+    time, wave, instant = dip_wave(0.1, -0.2, 12e-12)
+    with pytest.raises(MeasureError):
+        reconnect_dip(time, wave, instant, UI)
+    time, wave, instant = dip_wave(0.1, 0.2, 1e-9)
+    with pytest.raises(MeasureError):
+        reconnect_dip(time, wave, instant, UI)
+
+
+def test_dip_refuses_a_short_waveform():
+    time, wave, instant = dip_wave(0.1, 0.2, 12e-12)
+    with pytest.raises(MeasureError):
+        reconnect_dip(time[:1100], wave[:1100], instant, UI)
+
+
+# trim weights
+
+def trip_points(weights, centre, low_bits=4):
+    def threshold(code):
+        return centre + sum(w * (((code >> b) & 1) - ((128 >> b) & 1)) for b, w in enumerate(weights))
+    return {code: threshold(code) for code in trim_codes(low_bits)}
+
+
+@pytest.mark.parametrize("low_bits", [4, 5])
+def test_trim_weights_of_a_binary_trim(low_bits):
+    weights = [2.1 * (1 << b) for b in range(8)]
+    found, end_low, end_high = trim_weights(trip_points(weights, 12.0, low_bits), low_bits)
+    assert found == pytest.approx(weights)
+    assert end_low == pytest.approx(-2.1 * 128)
+    assert end_high == pytest.approx(2.1 * 127)
+
+
+def test_trim_weights_keep_a_swapped_pair_and_its_sign():
+    weights = [1.0, 2.0, 4.0, 8.0, 16.0, 64.0, 32.0, 128.0]
+    found, _, _ = trim_weights(trip_points(weights, -5.0), 4)
+    assert found[5] == pytest.approx(64.0) and found[6] == pytest.approx(32.0)
+    negative = [-w for w in weights]
+    found, end_low, _ = trim_weights(trip_points(negative, 0.0), 4)
+    assert found[7] == pytest.approx(-128.0) and end_low == pytest.approx(128.0)
+
+
+def test_trim_weights_share_the_low_bits_in_binary_ratio():
+    weights = [5.0, 0.0, 0.0, 10.0, 16.0, 32.0, 64.0, 128.0]
+    found, _, _ = trim_weights(trip_points(weights, 0.0), 4)
+    assert found[:4] == pytest.approx([1.0, 2.0, 4.0, 8.0])
+
+
+def test_trim_weights_refuse_a_missing_code():
+    points = trip_points([1.0] * 8, 0.0)
+    del points[144]
+    with pytest.raises(MeasureError):
+        trim_weights(points, 4)
+
+
+# driver resistance
+
+def test_driver_resistance_both_sides():
+    assert driver_resistance(0.7, 0.35, -0.35 / 50, "up") == pytest.approx(50.0)
+    assert driver_resistance(0.7, 0.35, 0.35 / 40, "down") == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("current, pull", [(0.35 / 50, "up"), (-0.35 / 40, "down"), (0.0, "down")])
+def test_driver_resistance_refuses_a_current_the_wrong_way(current, pull):
+    with pytest.raises(MeasureError):
+        driver_resistance(0.7, 0.35, current, pull)
