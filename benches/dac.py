@@ -1,0 +1,518 @@
+# ==============================================================================
+# dac.py  slicer trim range, steps, kickback and decision time
+# ==============================================================================
+"""One rx_phase, with its T/H, both slicers and the select mux, is clocked
+by two clk_buf phases and driven at the common mode and output resistance
+of the real rx_ctle, read from its operating point at the same corner. The
+CTLE itself cannot carry the slicers through their range: its positive
+output ends near +140 mV at tt, where the pad-side input device leaves
+saturation. The differential therefore comes from a bench source behind
+the CTLE's own output resistance, and thresholds are read from it at each
+T/H hold edge.
+"""
+
+import queue
+import resource
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from deck import (ERROR_PATTERN, DeckError, environment, header_lines,  # noqa: E402
+                  printed_values, run_ngspice)
+from measure import MeasureError, trim, waves  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench constants
+# ------------------------------------------------------------------------------
+
+CLOCK_PERIOD = 250e-12
+# Each cycle pauses this long after its ck0 source starts to rise, after the
+# next precharge has begun, so the set-reset latches hold settled decisions.
+# The hold edge is near 150 ps, so the new input has 90 ps, eighteen time
+# constants of its edge, before the next hold.
+PAUSE = 310e-12
+PREAMBLE_CYCLES = 1
+MAX_CYCLES = 300
+# Against a 2 ps step limit at tt, 3 ps and 4 ps moved the range by 0.7 %
+# and 5 ps by 3 %, at 72 % and 60 % of the CPU time for 3 ps and 5 ps; no
+# step moved by more than 0.4 mV.
+MAX_STEP = 4e-12
+SETTLE_LEAD = 15e-12
+EDGE_RESISTANCE = 1e3        # with EDGE_CAPACITANCE, a 5 ps input edge
+EDGE_CAPACITANCE = 5e-15
+
+VREF_CODE = 16
+SOURCE_RESISTANCE = 50.0
+TERMINATION = 50.0
+PROBE_CURRENT = 20e-6
+
+REACH_MV = 420.0
+END_GUESS_MV = (230.0, 300.0)
+MIRROR_WINDOW_MV = 12.0
+WINDOW_MV = 3.0
+WINDOW_SHARE = 0.07
+RESOLUTION_MV = 0.4
+GAP_LIMIT_MV = 1.0
+PAIR_CYCLES = 48
+OVERDRIVE_MV = 5.0
+FAR_MV = 30.0
+
+# Codes searched in pairs, one on each slicer, close enough that a cycle
+# near one trip point is near the other. Codes 0 and 255 are not searched
+# together, because a slicer whose previous cycle sat 500 mV away tripped
+# 3 mV off at ss. The ends come first, then codes outward from 128, each
+# guessed from the trip points of its nearest codes found so far.
+PAIRS = [(0, 1), (254, 255), (127, 128), (129, 130), (132, 136), (144, 160), (191, 192),
+         (223, 224), (95, 96), (63, 64), (31, 32)]
+
+SLICERS = ("p", "n")
+VECTORS = ["v(input_p)", "v(input_n)", "v(ck_0)", "v(xphase.slicerclk)", "v(xphase.reset)",
+           "v(xphase.qp)", "v(xphase.qn)", "v(xphase.holdp)", "v(xphase.holdn)"]
+OUTPUTS = {"p": "v(xphase.qp)", "n": "v(xphase.qn)"}
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# CTLE output operating point
+# ------------------------------------------------------------------------------
+
+def ctle_output(env, folder):
+    """Common mode and single-ended output resistance of rx_ctle with its pad
+    at the Vref level, from two operating points."""
+    vddq = float(env["SIGNOFF_VDDQ"])
+    rscale = float(env["SIGNOFF_RSCALE"])
+    vref = (0.68 + 0.08 * VREF_CODE / 31) * vddq
+    termination = TERMINATION * rscale
+    source = (vref * (SOURCE_RESISTANCE + termination) - vddq * SOURCE_RESISTANCE) / termination
+    code = " ".join("vddq" if (VREF_CODE >> b) & 1 else "0" for b in range(5))
+    lines = header_lines(env, "gisdq dac CTLE output")
+    lines += ["vdd  vdd  0 {vdd}",
+              "vddq vddq 0 {vddq}",
+              f"vpad source 0 {source:.6f}",
+              f"rpad source pad {SOURCE_RESISTANCE:g}",
+              "xterm pad vddq 0 rx_term",
+              f"xvref vref vddq 0 {code} rx_vref",
+              "xbias nbias vdd 0 rx_bias",
+              "xctle pad vref 0 outp outn nbias vdd 0 rx_ctle",
+              "iprobe 0 outp dc 0",
+              ".control",
+              "set num_threads=1",
+              "op",
+              "let dac_common_v = (v(outp) + v(outn)) / 2",
+              "let dac_rest_v = v(outp)",
+              "print dac_common_v dac_rest_v",
+              f"alter iprobe dc = {PROBE_CURRENT:.3e}",
+              "op",
+              "let dac_probe_v = v(outp)",
+              "print dac_probe_v",
+              "quit",
+              ".endc",
+              ".end"]
+    text, cpu = run_ngspice(folder, "dac_ctle", "\n".join(lines) + "\n")
+    values = printed_values(text, ["dac_common_v", "dac_rest_v", "dac_probe_v"], "dac_ctle")
+    common = values["dac_common_v"]
+    resistance = (values["dac_probe_v"] - values["dac_rest_v"]) / PROBE_CURRENT
+    if not 0.2 < common < float(env["SIGNOFF_VDD"]):
+        raise BenchError(f"CTLE output common mode {common:.4g} V is implausible")
+    if not 20 < resistance < 2000:
+        raise BenchError(f"CTLE output resistance {resistance:.4g} ohm is implausible")
+    return common, resistance, cpu
+
+
+# ------------------------------------------------------------------------------
+# Transient deck
+# ------------------------------------------------------------------------------
+
+def deck_text(env, common, resistance, stop):
+    lines = header_lines(env, "gisdq dac", ["blocks/rx_phase.sp", "bench/clock_source.sp"])
+
+    # supplies and clocks
+    lines += ["vdd       vdd       0 {vdd}",
+              "vdd_bench vdd_bench 0 {vdd}",
+              "xsource_ck0   ck0   vdd_bench 0 clock_source delay=0 inverted=0",
+              "xsource_ck180 ck180 vdd_bench 0 clock_source delay=0 inverted=1",
+              "xbuffer_ck0   ck0   ck_0 vdd 0 clk_buf",
+              "xbuffer_ck180 ck180 ck_2 vdd 0 clk_buf"]
+
+    # input at the CTLE output's common mode and resistance
+    lines += ["vlevel level 0 dc 0",
+              f"rlevel level level_edge {EDGE_RESISTANCE:g}",
+              f"clevel level_edge 0 {EDGE_CAPACITANCE:g}",
+              f"vcommon common 0 {common:.6f}",
+              "esource_p source_p common level_edge 0 0.5",
+              "esource_n source_n common level_edge 0 -0.5",
+              f"rsource_p source_p input_p {resistance:.4f}",
+              f"rsource_n source_n input_n {resistance:.4f}",
+              "cw_input_p input_p 0 {cwire*cscale}",
+              "cw_input_n input_n 0 {cwire*cscale}"]
+
+    # codes and select
+    for kind in SLICERS:
+        lines += [f"vcode_{kind}{b} {kind}{b} 0 dc 0" for b in range(8)]
+    lines.append("vsel sel 0 dc 0")
+
+    codes = " ".join(f"{kind}{b}" for kind in SLICERS for b in range(8))
+    lines.append(f"xphase input_p input_n ck_0 ck_2 sel {codes} d db vdd 0 rx_phase")
+
+    lines += [".save " + " ".join(VECTORS),
+              ".options klu",
+              f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.1e} uic",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# ngspice session
+# ------------------------------------------------------------------------------
+
+class Session:
+    """ngspice in pipe mode, paused after every clock cycle."""
+
+    def __init__(self, folder, name, text, vdd):
+        self.folder = Path(folder)
+        self.name = name
+        self.vdd = vdd
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        self.codes = {kind: 0 for kind in SLICERS}
+        self.cycles = 0
+        self.send("set num_threads=1", "echo @ready")
+        self.wait("ready")
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.log.write(line)
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def send(self, *commands):
+        try:
+            self.process.stdin.write("".join(command + "\n" for command in commands))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice ended early; see {self.log_path}") from None
+
+    def wait(self, tag):
+        while True:
+            line = self.lines.get()
+            if line is None:
+                raise BenchError(f"ngspice ended before @{tag}; see {self.log_path}")
+            if ERROR_PATTERN.search(line) or "no such vector" in line:
+                raise BenchError(f"ngspice: {line.strip()}; see {self.log_path}")
+            if line.startswith("@" + tag):
+                return line
+
+    def set_code(self, kind, code):
+        if not 0 <= code <= 255:
+            raise BenchError(f"code {code} outside 0..255")
+        commands = [f"alter vcode_{kind}{b} dc = {self.vdd * ((code >> b) & 1):.4f}"
+                    for b in range(8) if ((code ^ self.codes[kind]) >> b) & 1]
+        self.codes[kind] = code
+        self.send(*commands)
+
+    def cycle(self, level_mv):
+        """Sets the input, runs one clock cycle and returns both decisions."""
+        self.send(f"alter vlevel dc = {level_mv * 1e-3:.7f}",
+                  "delete all",
+                  f"stop when time = {self.cycles * CLOCK_PERIOD + PAUSE:.6e}",
+                  "run" if self.cycles == 0 else "resume",
+                  "let last = length(time) - 1",
+                  "let output_p = v(xphase.qp)[last]",
+                  "let output_n = v(xphase.qn)[last]",
+                  "echo @decision $&output_p $&output_n")
+        self.cycles += 1
+        line = self.wait("decision")
+        try:
+            levels = [float(field) for field in line.split()[1:3]]
+        except ValueError:
+            raise BenchError(f"unreadable decision line: {line.strip()}") from None
+        if len(levels) != 2:
+            raise BenchError(f"unreadable decision line: {line.strip()}")
+        decisions = {}
+        for kind, level in zip(SLICERS, levels):
+            if abs(level - self.vdd / 2) < 0.3 * self.vdd:
+                raise BenchError(f"slicer s{kind} output at {level:.3f} V in cycle "
+                                 f"{self.cycles - 1}, not a logic level")
+            decisions[kind] = int(level > self.vdd / 2)
+        return decisions
+
+    def finish(self):
+        output = self.folder / f"{self.name}.txt"
+        output.unlink(missing_ok=True)
+        self.send("set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                  f"wrdata {output.name} " + " ".join(VECTORS), "rusage all", "echo @written")
+        self.wait("written")
+        self.send("quit")
+        self.process.wait()
+        self.reader.join()
+        self.log.close()
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.before
+        if self.process.returncode != 0:
+            raise BenchError(f"ngspice exit {self.process.returncode}; see {self.log_path}")
+        return waves.read_wrdata(output, VECTORS), cpu
+
+
+# ------------------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------------------
+
+class Record:
+    """Set level, codes and decisions of every cycle, in order."""
+
+    def __init__(self):
+        self.levels, self.codes, self.decisions = [], [], []
+        self.searched = {}
+
+    def add(self, level, codes, decisions):
+        self.levels.append(level)
+        self.codes.append(dict(codes))
+        self.decisions.append(dict(decisions))
+
+    def mark(self, kind, code, cycles):
+        self.searched.setdefault((kind, code), []).extend(cycles)
+
+
+def run_cycle(session, record, level):
+    decisions = session.cycle(level)
+    record.add(level, session.codes, decisions)
+    if session.cycles > MAX_CYCLES:
+        raise BenchError(f"more than {MAX_CYCLES} cycles")
+    return decisions
+
+
+def search_pair(session, record, guesses):
+    """Searches both slicers at their current codes; `guesses` holds the
+    starting bracket of each. A cycle serves the wider bracket, and the
+    other slicer's decision counts when the level falls inside its own."""
+    searches = {kind: trim.Search(*guesses[kind], RESOLUTION_MV, REACH_MV) for kind in SLICERS}
+    for _ in range(PAIR_CYCLES):
+        open_searches = [kind for kind in SLICERS if not searches[kind].done]
+        if not open_searches:
+            return {kind: (search.low + search.high) / 2 for kind, search in searches.items()}
+        widest = max(open_searches, key=lambda kind: searches[kind].high - searches[kind].low)
+        level = searches[widest].trial()
+        decisions = run_cycle(session, record, level)
+        for kind in SLICERS:
+            if kind == widest or (not searches[kind].done and searches[kind].covers(level)):
+                searches[kind].update(level, decisions[kind])
+    codes = ", ".join(f"s{kind} {session.codes[kind]}" for kind in SLICERS)
+    raise BenchError(f"search of codes {codes} unfinished after {PAIR_CYCLES} cycles")
+
+
+def estimate(found):
+    """Trip point of any code, interpolated between the codes found so far."""
+    codes = sorted(found)
+    levels = [found[code] for code in codes]
+    return lambda code: float(np.interp(code, codes, levels))
+
+
+def guess(estimator, code):
+    centre = estimator(code)
+    half = WINDOW_MV + WINDOW_SHARE * abs(centre)
+    return (centre - half, centre + half)
+
+
+def searches(session, record):
+    """Runs the pair searches and the decision-time and kickback cycles.
+    Returns the set level found for each code, and the cycles of the
+    decision-time and kickback checks."""
+    found = {}
+    checks = {}
+    for _ in range(PREAMBLE_CYCLES):
+        run_cycle(session, record, 0.0)
+
+    for pair in PAIRS:
+        for kind, code in zip(SLICERS, pair):
+            session.set_code(kind, code)
+        if pair == (0, 1):
+            low, high = END_GUESS_MV
+            guesses = {kind: (-high, -low) for kind in SLICERS}
+        elif pair == (254, 255):
+            # the trim is built symmetric, so the low end mirrors to a guess
+            guesses = {kind: (-found[255 - code] - MIRROR_WINDOW_MV,
+                              -found[255 - code] + MIRROR_WINDOW_MV)
+                       for kind, code in zip(SLICERS, pair)}
+        else:
+            guesses = {kind: guess(estimate(found), code) for kind, code in zip(SLICERS, pair)}
+        first = session.cycles
+        result = search_pair(session, record, guesses)
+        for kind, code in zip(SLICERS, pair):
+            found[code] = result[kind]
+            record.mark(kind, code, range(first, session.cycles))
+
+        # decision time at an end code, each direction from a settled output
+        for kind, code in zip(SLICERS, pair):
+            if code in (0, 255):
+                level = found[code]
+                first = session.cycles
+                for trial in (level - FAR_MV, level + OVERDRIVE_MV, level - OVERDRIVE_MV):
+                    run_cycle(session, record, trial)
+                checks[f"decision_{code}"] = (kind, [first + 1, first + 2])
+
+        # kickback on the code-128 slicer with its partner at either end code
+        if pair == (127, 128):
+            first = session.cycles
+            for partner in (0, 255):
+                session.set_code("p", partner)
+                run_cycle(session, record, found[128])
+            checks["kickback"] = list(range(first, session.cycles))
+
+    # one more cycle, so that the last decision settles within the record
+    run_cycle(session, record, 0.0)
+    return found, checks
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def cycle_edges(data, vdd, count):
+    """Hold edge, slicer clock edge and reset edge of each cycle."""
+    time = data["time"]
+    holds = crossings(time, data["v(ck_0)"], vdd / 2, -1)
+    evaluates = crossings(time, data["v(xphase.slicerclk)"], vdd / 2, 1)
+    resets = crossings(time, data["v(xphase.reset)"], vdd / 2, 1)
+    if holds.size < count:
+        raise MeasureError(f"{holds.size} hold edges for {count} cycles")
+    starts = np.arange(count) * CLOCK_PERIOD
+    holds = holds[:count]
+    if np.any(holds < starts) or np.any(holds > starts + CLOCK_PERIOD):
+        raise MeasureError("a hold edge falls outside its cycle")
+    return holds, evaluates, resets
+
+
+def settled_decisions(data, vdd, holds):
+    """Decision of each slicer in each cycle, read just before the next hold
+    edge, or at the end of the record for the last cycle."""
+    time = data["time"]
+    reads = np.minimum(holds + CLOCK_PERIOD - SETTLE_LEAD, time[-1])
+    decisions = {}
+    for kind in SLICERS:
+        levels = np.interp(reads, time, data[OUTPUTS[kind]])
+        unsettled = np.flatnonzero(np.abs(levels - vdd / 2) < 0.3 * vdd)
+        if unsettled.size:
+            n = unsettled[0]
+            raise MeasureError(f"slicer s{kind} output at {levels[n]:.3f} V in cycle {n}, "
+                               "not a logic level")
+        decisions[kind] = (levels > vdd / 2).astype(int)
+    return decisions
+
+
+def single_times(data):
+    """The waves with each repeated time point kept once, the last copy.
+    ngspice writes the point at which a run stopped twice, once before and
+    once after the resume."""
+    time = data["time"]
+    keep = np.append(np.diff(time) > 0, True)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("waveform time runs backwards")
+    return {name: values[keep] for name, values in data.items()}
+
+
+def measure(env, data, record, checks):
+    vdd = float(env["SIGNOFF_VDD"])
+    data = single_times(data)
+    time = data["time"]
+    count = len(record.levels)
+    holds, evaluates, resets = cycle_edges(data, vdd, count)
+    difference = (data["v(input_p)"] - data["v(input_n)"]) * 1e3
+    samples = np.interp(holds, time, difference)
+    decisions = settled_decisions(data, vdd, holds)
+    figures = {}
+
+    # thresholds of every searched code
+    thresholds = {}
+    gaps = []
+    disagreements = 0
+    for (kind, code), cycles in sorted(record.searched.items()):
+        found = trim.threshold(samples[cycles], decisions[kind][cycles])
+        thresholds[code] = found.mv
+        gaps.append(found.gap_mv)
+        disagreements += found.disagreements
+    if max(gaps) > GAP_LIMIT_MV:
+        raise MeasureError(f"a trip point lies in a gap of {max(gaps):.3g} mV between its "
+                           f"samples, more than {GAP_LIMIT_MV:g} mV")
+    steps = trim.step_figures(thresholds)
+    for name in ("range_pos_mv", "range_neg_mv", "step_max_mv", "step_min_mv",
+                 "trim_mv_per_code"):
+        figures[name] = steps[name]
+    for b, weight in enumerate(steps["weights_mv"]):
+        figures[f"weight_{b}_mv"] = weight
+    for code, step in steps["measured_steps_mv"].items():
+        figures[f"step_{code}_{code + 1}_mv"] = step
+    figures["threshold_128_mv"] = thresholds[128]
+    figures["threshold_gap_max_mv"] = max(gaps)
+    figures["threshold_disagreements"] = disagreements
+    figures["codes_measured"] = len(thresholds)
+
+    # decision time at the end codes
+    for code in (0, 255):
+        kind, cycles = checks[f"decision_{code}"]
+        delays, overdrives = [], []
+        for n in cycles:
+            delays.append(trim.decision_time(time, data["v(xphase.slicerclk)"],
+                                             data[OUTPUTS[kind]], vdd / 2, holds[n]))
+            overdrives.append(abs(samples[n] - thresholds[code]))
+        if not OVERDRIVE_MV - 0.5 < min(overdrives) <= max(overdrives) < OVERDRIVE_MV + 1:
+            raise MeasureError(f"code {code}: decision-time samples lie "
+                               f"{min(overdrives):.3g}..{max(overdrives):.3g} mV from the "
+                               f"trip point, not {OVERDRIVE_MV:g} mV")
+        figures[f"decision_time_code{code}_ps"] = max(delays) * 1e12
+        figures[f"decision_overdrive_code{code}_mv"] = min(overdrives)
+
+    # kickback on the held sample
+    held = (data["v(xphase.holdp)"] - data["v(xphase.holdn)"]) * 1e3
+    kick_edges = [evaluates[evaluates > holds[n]][0] for n in checks["kickback"]]
+    figures["kickback_mv"] = trim.kickback(time, held, kick_edges, resets)
+    figures["cycles"] = count
+    return figures
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    common, resistance, cpu_point = ctle_output(env, folder)
+    stop = (MAX_CYCLES + 1) * CLOCK_PERIOD
+    session = Session(folder, "dac", deck_text(env, common, resistance, stop), vdd)
+    record = Record()
+    try:
+        found, checks = searches(session, record)
+    except BaseException:
+        session.send("quit")
+        raise
+    data, cpu_transient = session.finish()
+    figures = measure(env, data, record, checks)
+    figures["ctle_common_v"] = common
+    figures["ctle_rout_ohm"] = resistance
+    figures["cpu_seconds"] = cpu_point + cpu_transient
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, DeckError, MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"dac: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
