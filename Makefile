@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIG  := signoff/gisdq.toml
 PYTHON  ?= python3
 
-.PHONY: lane channel ctle codes plots build test check signoff corner-check
+.PHONY: lane channel ctle dac plots build test check signoff corner-check
 
 include model/model.mk
 include rtl/rtl.mk
@@ -29,16 +29,18 @@ channel:
 ctle: corner-check
 	signoff sim $(CONFIG) ctle --corner $(CORNER)
 
+dac: corner-check
+	signoff sim $(CONFIG) dac --corner $(CORNER)
+
 # ------------------------------------------------------------------------------
 # Generated files
 # ------------------------------------------------------------------------------
 
-codes:
-	$(PYTHON) scripts/derive_codes.py
-
 plots:
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py
+	$(PYTHON) scripts/plot_training.py
+	$(PYTHON) scripts/plot_bathtub.py
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -1,96 +1,66 @@
 # ==============================================================================
-# lane.py  whole-lane transistor transient, read and write PRBS7
+# lane.py  whole-lane transient on trained codes with mismatch
 # ==============================================================================
-"""Writes the transistor deck of the whole slice, runs it in ngspice and
-prints the lane's figures as `name = number` lines.
+"""Characterises the corner for the model, finds the trip code of each of
+the deck's own slicers, trains the logic on the model, and runs the whole
+transistor deck on the trained codes, at one fixed mismatch seed. Prints the
+lane's figures as `name = number` lines.
 
 Run by signoff as a command bench, once per corner, in $SIGNOFF_DIR. Every
-failure (a missing variable, an ngspice error or abort, a waveform that stops
-short, a measurement that cannot be made) ends with a message and exit 1.
+failure (a missing variable or program, an ngspice error or abort, a
+waveform that stops short, a training that does not end done, a figure that
+cannot be measured) ends with a message and exit 1.
 """
 
-import os
 import re
 import resource
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, energy, eye, prbs, waves  # noqa: E402
+import deck  # noqa: E402
+from deck import CLOCK_PERIOD, EDGE_0_100, UI, WORD_PERIOD, DeckError  # noqa: E402
+from measure import MeasureError, edges, energy, eye, prbs, trip  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Lane constants
 # ------------------------------------------------------------------------------
 
-UI = 62.5e-12
-CLOCK_PERIOD = 4 * UI
-WORD_PERIOD = 8 * UI
-SIMULATED_UI = 200
+# 184 UI leave 144 read and 137 write bits compared after the pipeline fill,
+# against the 127 that the specification asks.
+SIMULATED_UI = 184
 READ_SEED = 0x7F
 WRITE_SEED = 0x35
-EDGE_0_100 = 25e-12          # PWL edge of the bench data, 15 ps at 20-80 %
 RESET_RELEASE = 0.5e-9
-MAX_STEP = 1e-12
-CODES_FILE = ROOT / "bench" / "lane_codes.toml"
+MISMATCH_SEED = 1
+TRAIN_SEED = 1
+SLICERS = 8
 
-LEVELS = ["blocks/rx_phase.sp", "blocks/rx_top.sp", "blocks/tx_top.sp", "blocks/gisdq.sp"]
+# Calibration runs at the logic's reset Vref code, before the Vref step.
+VREF_CALIBRATION = 16
+
+TRAINER = ROOT / "build" / "logic" / "train"
+EYE_PROGRAM = ROOT / "build" / "model" / "eye"
+
 BENCH_PARTS = ["bench/channel.sp", "bench/pad.sp", "bench/dram_driver.sp",
                "bench/dram_input.sp", "bench/clock_source.sp"]
-
-ERROR_PATTERN = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-    r"interrupted due to error|Timestep too small|no such command|"
-    r"^Undefined parameter|Unable to open input file|"
-    r"^Too (few|many) parameters for subcircuit", re.M)
-
-
-class LaneError(Exception):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-             "SIGNOFF_VDD", "SIGNOFF_VDDQ"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LaneError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
-
-
-def corner_codes(corner):
-    table = tomllib.loads(CODES_FILE.read_text())
-    if corner not in table:
-        raise LaneError(f"{CODES_FILE.name} has no codes for corner {corner}")
-    codes = table[corner]
-    for key in ("vref", "offset_sp", "offset_sn", "h1"):
-        if key not in codes:
-            raise LaneError(f"{CODES_FILE.name} [{corner}] lacks {key}")
-    return codes
-
-
-def slicer_codes(codes):
-    """Applied code of each slicer: OFFSET + H1 for sp, OFFSET - H1 for sn."""
-    applied = {}
-    for k in range(4):
-        sp = codes["offset_sp"][k] + codes["h1"]
-        sn = codes["offset_sn"][k] - codes["h1"]
-        if not (0 <= sp <= 255 and 0 <= sn <= 255):
-            raise LaneError(f"phase {k}: applied codes {sp}, {sn} saturate")
-        applied[f"p{k}"] = sp
-        applied[f"n{k}"] = sn
-    return applied
-
+KIT_FLOP = "DFFHQNx1_ASAP7_75t_R"
+KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 
 # Delay of the forwarded clock phases against the read data, set once so that
 # the T/H sampling edge sits at the centre of the typical eye at the CTLE
 # output, and kept at every corner as a forwarded clock would be.
 CLOCK_DELAY = 21e-12
+
+# Slicer index i = 2k + s, s = 0 for sp and 1 for sn
+SLICER_NAMES = [f"{kind}{k}" for k in range(4) for kind in ("p", "n")]
+SLICER_OUTPUTS = [f"xrx.xphase{k}.{node}" for k in range(4) for node in ("qp", "qn")]
 
 
 def lane_timing():
@@ -107,6 +77,14 @@ def lane_timing():
         "write_valid_after": RESET_RELEASE + 2.5e-9,
         "energy_after": RESET_RELEASE + 1.5e-9,
     }
+
+
+def cpu_now():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def best_phase(time, value, threshold, sent, start, stop):
+    return edges.best_phase(time, value, threshold, sent, start, stop, UI)
 
 
 # ------------------------------------------------------------------------------
@@ -128,50 +106,51 @@ def pwl_bits(bits, start, period, high, low, edge=EDGE_0_100):
 
 
 # ------------------------------------------------------------------------------
-# Deck
+# Whole-lane deck
 # ------------------------------------------------------------------------------
 
-def deck_text(env, codes, timing, read_bits, write_bits, stop, bias):
+def lane_mismatch(env):
+    """delvtrand of the slice and of the bench's kit cells, keyed by instance path."""
+    lines = deck.mismatch_lines(env, "xdut", "gisdq", MISMATCH_SEED)
+    kit = [(f"xlaunch_{i}", KIT_FLOP) for i in range(8)]
+    kit += [(f"xbuffer_{i}", KIT_BUFFER) for i in range(8)]
+    kit += [(f"xcapture_{i}", KIT_FLOP) for i in range(8)]
+    kit += [("xrstb", KIT_BUFFER)]
+    for instance, cell in kit:
+        lines += deck.mismatch_lines(env, instance, cell, MISMATCH_SEED, key_prefix=f"{instance}.")
+    return lines
+
+
+def search_mismatch(env, folder):
+    """alter lines of the bias point and of rx_front, under the lane's keys."""
+    (folder / "rx_front.sp").write_text(front_end_subckt())
+    bias = (deck.mismatch_lines(env, "xbias", "rx_bias", MISMATCH_SEED, key_prefix="xrx.xbias.")
+            + deck.mismatch_lines(env, "xvref", "rx_vref", MISMATCH_SEED, key_prefix="xrx.xvref."))
+    front = deck.mismatch_lines(env, "xrx", "rx_front", MISMATCH_SEED, key_prefix="xrx.",
+                                extra_files=[folder / "rx_front.sp"])
+    return lambda kind: bias if kind == "bias" else front
+
+
+def lane_deck(env, codes, timing, read_bits, write_bits, stop, bias, alters):
     vdd = float(env["SIGNOFF_VDD"])
     vddq = float(env["SIGNOFF_VDDQ"])
-    applied = slicer_codes(codes)
-    lines = [f"* gisdq lane at {env['SIGNOFF_CORNER']}",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / path}" for path in LEVELS + BENCH_PARTS]
+    lines = deck.header_lines(env, "gisdq lane", deck.LEVELS + BENCH_PARTS)
 
     # supplies
-    lines += ["vdd_rx   vdd_rx   0 {vdd}",
-              "vddq_rx  vddq_rx  0 {vddq}",
-              "vterm    vterm    0 {vddq}",
-              "vdd_tx   vdd_tx   0 {vdd}",
-              "vddq_tx  vddq_tx  0 {vddq}",
+    lines += ["vdd_rx    vdd_rx    0 {vdd}",
+              "vddq_rx   vddq_rx   0 {vddq}",
+              "vterm     vterm     0 {vddq}",
+              "vdd_tx    vdd_tx    0 {vdd}",
+              "vddq_tx   vddq_tx   0 {vddq}",
               "vdd_bench vdd_bench 0 {vdd}",
               "vddq_dram vddq_dram 0 {vddq}"]
 
-    # forwarded clock phases
-    for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = timing["clock_delay"] + (k % 2) * UI
-        lines.append(f"xsource_{name} {name} vdd_bench 0 clock_source "
-                     f"delay={delay:.4e} inverted={k // 2}")
+    lines += deck.clock_lines(timing["clock_delay"])
+    lines += deck.reset_lines(RESET_RELEASE)
 
-    # reset through a kit buffer
-    lines.append(f"vrstb rstb_in 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE_0_100:.4e} {{vdd}})")
-    lines.append("xrstb vss_bench vdd_bench rstb_in rstb BUFx2_ASAP7_75t_R")
-    lines.append("vvss_bench vss_bench 0 0")
-
-    # static codes
-    code_nets = []
-    for k in range(4):
-        for kind in ("p", "n"):
-            value = applied[f"{kind}{k}"]
-            code_nets += [f"{kind}{k}_{b}" for b in range(8)]
-            for b in range(8):
-                level = "vdd_rx" if (value >> b) & 1 else "0"
-                lines.append(f"rcode_{kind}{k}_{b} {kind}{k}_{b} {level} 1")
-    for b in range(5):
-        level = "vddq_rx" if (codes["vref"] >> b) & 1 else "0"
-        lines.append(f"rvref_{b} v{b} {level} 1")
+    # trained codes
+    lines += deck.code_lines(deck.applied_codes(codes["offset"], codes["h1"]))
+    lines += deck.vref_lines(codes["vref"])
     lines.append("rcal cal 0 1")
 
     # read channel
@@ -192,40 +171,34 @@ def deck_text(env, codes, timing, read_bits, write_bits, stop, bias):
         bits = [1 - write_bits[8 * w + i] for w in range(words)]
         pwl = pwl_bits(bits, timing["write_first_change"], WORD_PERIOD, vdd, 0.0)
         lines.append(f"vwrite_{i} wd_{i} 0 pwl({pwl})")
-        lines.append(f"xlaunch_{i} 0 vdd_bench tx_clk2 wd_{i} wq_{i} DFFHQNx1_ASAP7_75t_R")
-        lines.append(f"xbuffer_{i} 0 vdd_bench wq_{i} t{i} BUFx2_ASAP7_75t_R")
+        lines.append(f"xlaunch_{i} 0 vdd_bench tx_clk2 wd_{i} wq_{i} {KIT_FLOP}")
+        lines.append(f"xbuffer_{i} 0 vdd_bench wq_{i} t{i} {KIT_BUFFER}")
 
     # read capture flops
     for i in range(8):
-        lines.append(f"xcapture_{i} 0 vdd_bench rx_clk2 q{i} qn_{i} DFFHQNx1_ASAP7_75t_R")
+        lines.append(f"xcapture_{i} 0 vdd_bench rx_clk2 q{i} qn_{i} {KIT_FLOP}")
 
     # device under test
-    ports = ["rx_pad", "tx_pad", "ck0", "ck90", "ck180", "ck270", "rstb", "cal"]
-    ports += [f"v{b}" for b in range(5)] + code_nets
+    ports = ["rx_pad", "tx_pad"] + deck.PHASES + ["rstb", "cal"]
+    ports += [f"v{b}" for b in range(5)] + deck.slicer_nets()
     ports += [f"q{i}" for i in range(8)] + ["rx_clk2"]
     ports += [f"t{i}" for i in range(8)] + ["tx_clk2"]
     ports += ["vdd_rx", "vddq_rx", "vterm", "vdd_tx", "vddq_tx", "0"]
-    body = " ".join(ports)
-    lines.append("xdut " + body + " gisdq")
+    lines.append("xdut " + " ".join(ports) + " gisdq")
+    lines.append(f".ic v(xdut.xrx.nbias)={bias['nbias']:.5f} v(xdut.xrx.vref)={bias['vref']:.5f}")
 
     probes = ["v(xdut.xrx.ctlep)", "v(xdut.xrx.ctlen)", "v(rx_clk2)", "v(tx_clk2)",
               "v(dram_in)", "v(rx_pad)", "v(xdut.xrx.ck_0)"]
     probes += [f"v(qn_{i})" for i in range(8)]
     probes += ["i(vdd_rx)", "i(vddq_rx)", "i(vterm)", "i(vdd_tx)", "i(vddq_tx)"]
-    # settled bias
-    lines.append(f".ic v(xdut.xrx.nbias)={bias[0]:.5f} v(xdut.xrx.vref)={bias[1]:.5f}")
-
-    # The kit flip-flops have no DC operating point, so the transient starts
-    # from zero with uic. KLU is several times faster than Sparse here, and
-    # vntol of 10 uV with abstol of 100 pA cut the Newton iterations from 11 to
-    # 3 a time point on the kit cells' sub-femtofarad parasitic nodes.
-    lines += [".options klu vntol=1e-5 abstol=1e-10",
-              f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.0e} uic",
-              ".control",
+    lines.append(".save " + " ".join(probes))
+    lines += deck.transient_lines(stop, deck.whole_deck_step(env))
+    lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              "option numdgt=7",
-              "run",
+              "option numdgt=7"]
+    lines += alters
+    lines += ["run",
               "wrdata lane.txt " + " ".join(probes),
               "rusage all",
               "quit",
@@ -235,96 +208,389 @@ def deck_text(env, codes, timing, read_bits, write_bits, stop, bias):
 
 
 # ------------------------------------------------------------------------------
-# Simulation
+# Search decks on the receiver front end
+# ------------------------------------------------------------------------------
+# rx_top without its retiming, demux and divider holds the front end and the
+# four phases under the instance names of the lane, so xrx gets the lane's
+# mismatch values. The trip search (cal = 1) steps each slicer's own code;
+# the threshold search (cal = 0) steps the pad level. Both read the slicer
+# outputs inside the phases and decide the next step in ngspice's control
+# language, between stops of one transient.
+
+FRONT_END_DROPPED = {"xretime", "xdivide", "xdemux"}
+FRONT_END_KEPT = {"xterm", "xvref", "xbias", "xctle", "xck0", "xck90", "xck180", "xck270",
+                  "xphase0", "xphase1", "xphase2", "xphase3"}
+FRONT_END_PORTS_DROPPED = {f"q{i}" for i in range(8)} | {"clk2", "rstb"}
+FRONT_END_WIRES_DROPPED = {"r0", "r1", "r2", "r3", "clk2b"}
+
+SEARCH_CLOCK_DELAY = 0.0
+SEARCH_START = 0.5e-9
+CLOCK_BUFFER_DELAY = 13e-12   # clk_buf at tt; measured edges may differ by EDGE_SLACK
+EDGE_SLACK = 8e-12
+DECISION_READ = 185e-12       # after the hold edge, while the phase tracks
+LEVEL_AFTER_HOLD = 10e-12     # pad level of the next phase set after this phase holds
+SEARCH_SOURCE_RESISTANCE = 50.0
+TERMINATION = 50.0
+THRESHOLD_SPAN = 0.05         # pad level searched about Vref at first, +- volts
+REOPEN = 0.004                # widening of a bracket bound after three equal decisions
+THRESHOLD_STEPS = 10
+
+
+def front_end_subckt():
+    """Text of subcircuit rx_front, derived from blocks/rx_top.sp."""
+    source = ROOT / "blocks" / "rx_top.sp"
+    logical = []
+    for raw in source.read_text().splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            logical[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            logical.append(line.strip())
+    body, found = [], set()
+    for line in logical:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [word for word in words[2:] if word.lower() not in FRONT_END_PORTS_DROPPED]
+            body.append(".subckt rx_front " + " ".join(ports))
+        elif head in FRONT_END_DROPPED:
+            found.add(head)
+        elif head.startswith("cw_") and words[1].lower() in FRONT_END_WIRES_DROPPED:
+            continue
+        elif head == ".ends":
+            body.append(".ends rx_front")
+        else:
+            if head.startswith("x"):
+                found.add(head)
+            body.append(line)
+    missing = (FRONT_END_KEPT | FRONT_END_DROPPED) - found
+    if missing:
+        raise DeckError(f"{source.name} lacks instance(s) {', '.join(sorted(missing))}")
+    return "\n".join(["* rx_front: rx_top without retiming, demux and divider"] + body) + "\n"
+
+
+def hold_edge(phase, cycle, buffer_delay=CLOCK_BUFFER_DELAY):
+    """Predicted hold edge of phase k in cycle n of a search deck.
+
+    ck0 falls 137.5 ps after its source delay, and phase k follows k UIs later."""
+    return SEARCH_CLOCK_DELAY + buffer_delay + 137.5e-12 + phase * UI + cycle * CLOCK_PERIOD
+
+
+def first_search_cycle():
+    cycle = 0
+    while hold_edge(0, cycle) - UI < SEARCH_START:
+        cycle += 1
+    return cycle
+
+
+def search_deck(env, folder, name, codes, vref_code, bias, alters, control, stop, pad_source):
+    """Front-end deck with code sources that the control block can alter."""
+    (folder / "rx_front.sp").write_text(front_end_subckt())
+    lines = deck.header_lines(env, f"gisdq {name}", ["blocks/rx_phase.sp"])
+    lines += [f".include {ROOT / 'bench' / 'clock_source.sp'}",
+              f".include {ROOT / 'bench' / 'pad.sp'}",
+              f".include {folder / 'rx_front.sp'}"]
+    lines += ["vdd_rx    vdd_rx    0 {vdd}",
+              "vddq_rx   vddq_rx   0 {vddq}",
+              "vterm     vterm     0 {vddq}",
+              "vdd_bench vdd_bench 0 {vdd}"]
+    lines += deck.clock_lines(SEARCH_CLOCK_DELAY)
+
+    # slicer codes through 1 ohm from sources the search alters
+    vdd = float(env["SIGNOFF_VDD"])
+    for slicer, code in zip(SLICER_NAMES, codes):
+        for b in range(8):
+            net = f"{slicer}_{b}"
+            level = vdd if (code >> b) & 1 else 0.0
+            lines.append(f"vcode_{net} code_{net} 0 {level:.4f}")
+            lines.append(f"rcode_{net} code_{net} {net} 1")
+    lines += deck.vref_lines(vref_code)
+
+    # pad
+    lines.append("xrx_pad rx_pad 0 rx_pad")
+    if pad_source is None:
+        lines.append("rcal cal vdd_rx 1")
+    else:
+        lines.append(f"vpad pad_source 0 {pad_source:.6f}")
+        lines.append(f"rpad pad_source rx_pad {SEARCH_SOURCE_RESISTANCE:g}")
+        lines.append("rcal cal 0 1")
+
+    ports = ["rx_pad"] + deck.PHASES + ["cal"] + [f"v{b}" for b in range(5)]
+    ports += deck.slicer_nets() + ["vdd_rx", "vddq_rx", "vterm", "0"]
+    lines.append("xrx " + " ".join(ports) + " rx_front")
+    lines.append(f".ic v(xrx.nbias)={bias['nbias']:.5f} v(xrx.vref)={bias['vref']:.5f}")
+
+    probes = ["v(xrx.ctlep)", "v(xrx.ctlen)", "v(xrx.vref)", "v(rx_pad)"]
+    probes += [f"v(xrx.ck_{k})" for k in range(4)]
+    lines.append(".save " + " ".join(probes + [f"v({node})" for node in SLICER_OUTPUTS]))
+    lines += deck.transient_lines(stop)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    lines += alters + control
+    lines += [f"wrdata {name}.txt " + " ".join(probes), "rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_decision(slicer, label, vdd):
+    node = SLICER_OUTPUTS[slicer]
+    # gt, because > would redirect the output of let to a file
+    return [f"let {label} = v({node})[length(time) - 1] gt {vdd / 2:.4f}"]
+
+
+def trip_control(vdd, first_cycle):
+    """Successive approximation of all eight codes, one decision a clock cycle."""
+    stops = []
+    for step in range(8):
+        for k in range(4):
+            stops.append((hold_edge(k, first_cycle + step) + DECISION_READ, step, k))
+    lines, printed = [], []
+    for number, (when, step, k) in enumerate(stops):
+        lines += ["delete all", f"stop when time > {when:.5e}",
+                  "run" if number == 0 else "resume"]
+        bit = 7 - step
+        for slicer in (2 * k, 2 * k + 1):
+            label = f"decision_{slicer}_{step}"
+            printed.append(label)
+            net = SLICER_NAMES[slicer]
+            lines += read_decision(slicer, label, vdd)
+            lines += [f"if {label} = 0", f"alter vcode_{net}_{bit} = 0", "end"]
+            if bit > 0:
+                lines.append(f"alter vcode_{net}_{bit - 1} = {vdd:.4f}")
+    lines += ["delete all", "resume", "print " + " ".join(printed)]
+    return lines, stops[-1][0] + 10e-12
+
+
+def trip_search(env, folder, alters_for, parameters):
+    """Trip code of each slicer with cal = 1, as the model's lumped offsets."""
+    vdd = float(env["SIGNOFF_VDD"])
+    bias, cpu_bias = deck.bias_point(env, folder, VREF_CALIBRATION, alters_for("bias"))
+    first = first_search_cycle()
+    control, stop = trip_control(vdd, first)
+    text = search_deck(env, folder, "trip", [128] * SLICERS, VREF_CALIBRATION, bias,
+                       alters_for("front"), control, stop, None)
+    data, cpu = deck.run_transient(folder, "trip", text, stop)
+    check_hold_edges(data, vdd, first, 8)
+
+    log = (folder / "trip.log").read_text(errors="replace")
+    labels = [f"decision_{i}_{s}" for i in range(SLICERS) for s in range(8)]
+    values = deck.printed_values(log, labels, "trip search")
+    weights = [parameters[f"trim_bit_mv_{b}"] for b in range(8)]
+    codes, offsets = [], []
+    for i in range(SLICERS):
+        code = trip.search_code([int(values[f"decision_{i}_{s}"]) for s in range(8)])
+        codes.append(code)
+        offsets.append(trip.trip_offset_mv(code, weights))
+    return codes, offsets, cpu + cpu_bias
+
+
+def check_hold_edges(data, vdd, first_cycle, steps):
+    """The stops were placed on predicted hold edges; the measured ones must agree."""
+    for k in range(4):
+        falling = edges.falling_edges(data["time"], data[f"v(xrx.ck_{k})"], vdd / 2)
+        for cycle in range(first_cycle, first_cycle + steps):
+            predicted = hold_edge(k, cycle)
+            nearest = falling[np.argmin(np.abs(falling - predicted))] if falling.size else np.inf
+            if abs(nearest - predicted) > EDGE_SLACK:
+                raise DeckError(f"phase {k} hold edge at {nearest * 1e12:.1f} ps, "
+                                f"predicted {predicted * 1e12:.1f} ps")
+
+
+def threshold_control(vdd, first_cycle, source_term, source_gain):
+    """Per-phase pad levels that narrow the threshold brackets of sp and sn.
+
+    Each phase's level is the middle of the wider of its two slicers'
+    brackets, and every decision of either slicer narrows its own bracket.
+    The pad is set against the present Vref, which still drifts by a few
+    millivolts after the start. A sample whose neighbours stood far off can
+    land well away from its static value, which leaves a bracket bound on
+    the wrong side, so three equal decisions in a row widen the other bound."""
+    lines = [f"let reopen = {REOPEN:.5f}"]
+    for slicer in range(SLICERS):
+        lines += [f"let low_{slicer} = {-THRESHOLD_SPAN:.5f}",
+                  f"let high_{slicer} = {THRESHOLD_SPAN:.5f}",
+                  f"let run_{slicer} = 0"]
+    for k in range(4):
+        lines.append(f"let level_{k} = 0")
+
+    events = []
+    for step in range(THRESHOLD_STEPS):
+        for k in range(4):
+            events.append((hold_edge(k, first_cycle + step) + LEVEL_AFTER_HOLD, "level", step, k))
+    last = THRESHOLD_STEPS - 1
+    for k in range(4):
+        events.append((hold_edge(k, first_cycle + last) + DECISION_READ, "final", last, k))
+    events.sort()
+
+    printed = []
+    vref_now = "v(xrx.vref)[length(time) - 1]"
+    for number, (when, kind, step, k) in enumerate(events):
+        lines += ["delete all", f"stop when time > {when:.5e}", "run" if number == 0 else "resume"]
+        if kind == "final":
+            for slicer in (2 * k, 2 * k + 1):
+                label = f"decision_{slicer}_{step}"
+                printed.append(label)
+                lines += read_decision(slicer, label, vdd)
+            continue
+
+        # level of the next phase, for the step that its next hold edge ends
+        j = (k + 1) % 4
+        target_step = step + 1 if j == 0 else step
+        if target_step >= THRESHOLD_STEPS:
+            continue
+        if target_step >= 1:
+            for slicer in (2 * j, 2 * j + 1):
+                label = f"decision_{slicer}_{target_step - 1}"
+                printed.append(label)
+                lines += read_decision(slicer, label, vdd)
+                lines += [f"if {label} = 1",
+                          f"if level_{j} < high_{slicer}", f"let high_{slicer} = level_{j}", "end",
+                          f"if run_{slicer} > 0", f"let run_{slicer} = run_{slicer} + 1",
+                          "else", f"let run_{slicer} = 1", "end",
+                          "else",
+                          f"if level_{j} > low_{slicer}", f"let low_{slicer} = level_{j}", "end",
+                          f"if run_{slicer} < 0", f"let run_{slicer} = run_{slicer} - 1",
+                          "else", f"let run_{slicer} = -1", "end",
+                          "end",
+                          f"if run_{slicer} > 2",
+                          f"let low_{slicer} = low_{slicer} - reopen", f"let run_{slicer} = 0",
+                          "end",
+                          f"if run_{slicer} < -2",
+                          f"let high_{slicer} = high_{slicer} + reopen", f"let run_{slicer} = 0",
+                          "end"]
+            p, n = 2 * j, 2 * j + 1
+            lines += [f"if high_{p} - low_{p} > high_{n} - low_{n}",
+                      f"let level_{j} = (high_{p} + low_{p}) / 2",
+                      "else",
+                      f"let level_{j} = (high_{n} + low_{n}) / 2",
+                      "end"]
+        lines.append(f"alter vpad = ({vref_now} + level_{j}) * {source_gain:.6f}"
+                     f" - {source_term:.6f}")
+
+    finish = events[-1][0]
+    lines += ["delete all", "resume", "print " + " ".join(printed)]
+    return lines, finish + 10e-12
+
+
+def threshold_search(env, folder, codes, alters_for):
+    """Remaining threshold of each slicer at the trained OFFSET codes with H1 = 0.
+
+    The threshold is the CTLE output at which the slicer trips, less the
+    CTLE output with the pad at Vref, which the trim was set against."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vddq = float(env["SIGNOFF_VDDQ"])
+    termination = TERMINATION * float(env["SIGNOFF_RSCALE"])
+    bias, cpu_bias = deck.bias_point(env, folder, codes["vref"], alters_for("bias"))
+
+    # source level for a pad level of vref + x: (vref + x) * gain - term
+    total = SEARCH_SOURCE_RESISTANCE + termination
+    source_gain = total / termination
+    source_term = vddq * SEARCH_SOURCE_RESISTANCE / termination
+    source_zero = bias["vref"] * source_gain - source_term
+
+    first = first_search_cycle()
+    control, stop = threshold_control(vdd, first, source_term, source_gain)
+    text = search_deck(env, folder, "threshold", codes["offset"], codes["vref"], bias,
+                       alters_for("front"), control, stop, source_zero)
+    data, cpu = deck.run_transient(folder, "threshold", text, stop)
+    check_hold_edges(data, vdd, first, THRESHOLD_STEPS)
+
+    log = (folder / "threshold.log").read_text(errors="replace")
+    labels = [f"decision_{i}_{s}" for i in range(SLICERS) for s in range(THRESHOLD_STEPS)]
+    values = deck.printed_values(log, labels, "threshold search")
+
+    # CTLE output and input at the hold edges
+    time = data["time"]
+    output = data["v(xrx.ctlep)"] - data["v(xrx.ctlen)"]
+    inputs = data["v(rx_pad)"] - data["v(xrx.vref)"]
+    held, late = {}, []
+    for k in range(4):
+        falling = edges.falling_edges(time, data[f"v(xrx.ck_{k})"], vdd / 2)
+        for step in range(THRESHOLD_STEPS):
+            predicted = hold_edge(k, first + step)
+            instant = falling[np.argmin(np.abs(falling - predicted))]
+            held[k, step] = float(np.interp(instant, time, output))
+            if step >= THRESHOLD_STEPS // 2:
+                late.append((float(np.interp(instant, time, inputs)), held[k, step]))
+
+    # CTLE output with the pad at Vref, from the later samples, which lie
+    # close to it and whose neighbours stood close to them
+    late = np.array(late)
+    if not late[:, 0].min() < 0 < late[:, 0].max():
+        raise DeckError(f"threshold search: pad levels {late[:, 0].min() * 1e3:.1f} to "
+                        f"{late[:, 0].max() * 1e3:.1f} mV about Vref do not span Vref")
+    gain, ctle_offset = np.polyfit(late[:, 0], late[:, 1], 1)
+    if not 0.3 < gain < 5:
+        raise DeckError(f"threshold search: CTLE gain {gain:.3f} from the pad is implausible")
+
+    thresholds, widths = [], []
+    for i in range(SLICERS):
+        k = i // 2
+        levels = [held[k, step] for step in range(THRESHOLD_STEPS)]
+        decisions = [int(values[f"decision_{i}_{step}"]) for step in range(THRESHOLD_STEPS)]
+        middle, width = trip.bracket(levels, decisions)
+        thresholds.append((middle - ctle_offset) * 1e3)
+        widths.append(width * 1e3)
+    return thresholds, widths, ctle_offset * 1e3, cpu + cpu_bias
+
+
+# ------------------------------------------------------------------------------
+# Model and training
 # ------------------------------------------------------------------------------
 
-def bias_point(env, codes, folder):
-    """DC levels of nbias and vref, so the lane starts with its bias settled.
-
-    Under uic the replica bias loop and the 200 fF Vref decap take 6 ns and
-    more to settle from zero, which shows as baseline wander at the CTLE
-    output, so a separate operating point of rx_bias and rx_vref sets them."""
-    vref_code = " ".join("vddq" if (codes["vref"] >> b) & 1 else "0" for b in range(5))
-    deck = "\n".join([
-        f"* gisdq lane bias point at {env['SIGNOFF_CORNER']}",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        "vdd  vdd  0 {vdd}",
-        "vddq vddq 0 {vddq}",
-        "xbias nbias vdd 0 rx_bias",
-        f"xvref vref vddq 0 {vref_code} rx_vref",
-        ".control",
-        "op",
-        "let bias_nbias = v(nbias)",
-        "let bias_vref = v(vref)",
-        "print bias_nbias bias_vref",
-        ".endc",
-        ".end"]) + "\n"
-    path = folder / "bias.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    found = [line for line in done.stdout.splitlines() if ERROR_PATTERN.search(line)]
-    values = dict(re.findall(r"^(bias_\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
-    if done.returncode != 0 or found or len(values) != 2:
-        raise LaneError(f"bias point failed (exit {done.returncode}): {found[:2]}")
-    return float(values["bias_nbias"]), float(values["bias_vref"])
+def run_program(command, what):
+    done = subprocess.run([str(part) for part in command], capture_output=True, text=True)
+    if done.returncode != 0:
+        message = (done.stderr or done.stdout).strip().splitlines()
+        raise DeckError(f"{what} failed (exit {done.returncode}): {message[-1] if message else ''}")
+    values = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise DeckError(f"{what} printed an unreadable value: {line.strip()}") from None
+    return values
 
 
-def simulate(folder, deck, stop):
-    path = folder / "lane.sp"
-    path.write_text(deck)
-    log = folder / "lane.log"
-    output = folder / "lane.txt"
-    output.unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = log.read_text(errors="replace")
-    found = [line.strip() for line in text.splitlines() if ERROR_PATTERN.search(line)]
-    if done.returncode != 0 or found:
-        raise LaneError(f"ngspice failed (exit {done.returncode}): {found[:3]}; see {log}")
-    # An abort can still exit 0, so the waveform must reach the stop time.
-    data = waves.read_wrdata(output)
-    if data["time"][-1] < stop * 0.999:
-        raise LaneError(f"transient stopped at {data['time'][-1]:.4g} s of {stop:.4g} s; see {log}")
-    return data, cpu
+def need(values, names, what):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise DeckError(f"{what} did not print {', '.join(missing)}")
 
 
-def rising_edges(time, value, threshold, after):
-    above = value > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    crossing = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-    return crossing[crossing > after]
+def train(parameter_file):
+    """Trained codes from the logic on the model; anything but done is a failure."""
+    if not TRAINER.is_file():
+        raise DeckError(f"{TRAINER.relative_to(ROOT)} is missing; run make logic-build")
+    names = ["status_done", "status_fail", "status_timeout", "word_clocks",
+             "errors_at_trained", "vref_code", "clip"]
+    names += [f"offset_{i}" for i in range(SLICERS)] + [f"h1_{i}" for i in range(SLICERS)]
+    values = run_program([TRAINER, f"+params={parameter_file}", f"+seed={TRAIN_SEED}"], "train")
+    need(values, names, "train")
+    status = {name: int(values[name]) for name in ("status_done", "status_fail", "status_timeout")}
+    if status != {"status_done": 1, "status_fail": 0, "status_timeout": 0}:
+        raise DeckError("training did not end done: "
+                        + ", ".join(f"{name} = {value}" for name, value in status.items()))
+    codes = {"vref": int(values["vref_code"]),
+             "offset": [int(values[f"offset_{i}"]) for i in range(SLICERS)],
+             "h1": [int(values[f"h1_{i}"]) for i in range(SLICERS)]}
+    return codes, values
 
 
-def best_phase(time, value, threshold, sent, start, stop):
-    """Sampling phase in the middle of the widest error-free span, with its alignment."""
-    phases = np.arange(0, UI, UI / 64)
-    results = []
-    for phase in phases:
-        instants = np.arange(start + phase, stop - UI, UI)
-        bits = prbs.sample_bits(time, value, instants, threshold)
-        errors, compared, latency = prbs.align(sent, bits)
-        results.append((errors, compared, latency, instants[0]))
-    errors = np.array([r[0] for r in results])
-    fewest = errors.min()
-    # longest circular run at the fewest errors
-    good = errors == fewest
-    best_length, best_index = 0, int(np.argmin(errors))
-    for i in range(len(phases)):
-        length = 0
-        while length < len(phases) and good[(i + length) % len(phases)]:
-            length += 1
-        if length > best_length:
-            best_length, best_index = length, (i + length // 2) % len(phases)
-    errors, compared, latency, first = results[best_index]
-    # sent bit 0 sits where received index `latency` was sampled
-    first_centre = first + latency * UI
-    return errors, compared, first_centre
+def model_eye(parameter_file):
+    if not EYE_PROGRAM.is_file():
+        raise DeckError(f"{EYE_PROGRAM.relative_to(ROOT)} is missing; run make model-build")
+    values = run_program([EYE_PROGRAM, parameter_file], "eye")
+    need(values, ["eye_height_mv", "eye_width_ui"], "eye")
+    return values
+
+
+def error_pct(model, transistor):
+    if transistor <= 0:
+        raise DeckError(f"transistor eye {transistor:g} is closed; no model error can be taken")
+    return abs(model - transistor) / transistor * 100
 
 
 # ------------------------------------------------------------------------------
@@ -338,12 +604,12 @@ def measure(env, data, timing, read_bits, write_bits, stop):
     figures = {}
 
     # read stream through the capture flops
-    edges = rising_edges(time, data["v(rx_clk2)"], vdd / 2, timing["read_valid_after"])
-    edges = edges[edges + 0.5 * WORD_PERIOD < time[-1]]
+    clocks = edges.rising_edges(time, data["v(rx_clk2)"], vdd / 2, timing["read_valid_after"])
+    clocks = clocks[clocks + 0.5 * WORD_PERIOD < time[-1]]
     received = []
-    for edge in edges:
+    for clock in clocks:
         for i in range(8):
-            level = np.interp(edge + 0.5 * WORD_PERIOD, time, data[f"v(qn_{i})"])
+            level = np.interp(clock + 0.5 * WORD_PERIOD, time, data[f"v(qn_{i})"])
             received.append(0 if level > vdd / 2 else 1)
     errors, compared, _ = prbs.align(read_bits, received)
     figures["read_errors"] = errors
@@ -362,19 +628,19 @@ def measure(env, data, timing, read_bits, write_bits, stop):
     figures["read_h1_mv"] = read.h1_mv
 
     # launch flop set-up and hold against tx_clk2
-    launches = rising_edges(time, data["v(tx_clk2)"], vdd / 2, RESET_RELEASE)
+    launches = edges.rising_edges(time, data["v(tx_clk2)"], vdd / 2, RESET_RELEASE)
     changes = timing["write_first_change"] + WORD_PERIOD * np.arange(len(write_bits) // 8)
     if launches.size == 0:
-        raise LaneError("tx_clk2 never rises after reset")
+        raise DeckError("tx_clk2 never rises after reset")
     nearest = np.min(np.abs(launches[:, None] - changes[None, :]))
     if nearest < 60e-12:
-        raise LaneError(f"write data changes {nearest * 1e12:.0f} ps from a tx_clk2 edge")
+        raise DeckError(f"write data changes {nearest * 1e12:.0f} ps from a tx_clk2 edge")
     figures["write_launch_margin_ps"] = nearest * 1e12
 
     # write stream at the DRAM input
     dram = data["v(dram_in)"]
-    threshold = 0.5 * (np.percentile(dram[time > timing["write_valid_after"]], 95)
-                       + np.percentile(dram[time > timing["write_valid_after"]], 5))
+    settled = dram[time > timing["write_valid_after"]]
+    threshold = 0.5 * (np.percentile(settled, 95) + np.percentile(settled, 5))
     errors, compared, first_centre = best_phase(time, dram, threshold, write_bits,
                                                 timing["write_valid_after"], stop)
     figures["write_errors"] = errors
@@ -388,30 +654,105 @@ def measure(env, data, timing, read_bits, write_bits, stop):
     # energies over whole word clocks in steady state
     start = timing["energy_after"]
     stop_energy = start + np.floor((time[-1] - start) / WORD_PERIOD) * WORD_PERIOD
+
     def per_bit(source, volts):
         return energy.energy_per_bit(time, volts, data[f"i({source})"], start, stop_energy, UI)
+
     figures["rx_energy_pj_bit"] = per_bit("vdd_rx", vdd) + per_bit("vddq_rx", vddq)
     figures["term_energy_pj_bit"] = per_bit("vterm", vddq)
     figures["tx_energy_pj_bit"] = per_bit("vdd_tx", vdd) + per_bit("vddq_tx", vddq)
     return figures, read
 
 
+# ------------------------------------------------------------------------------
+# Lane
+# ------------------------------------------------------------------------------
+
+def characterise(env, folder):
+    """Model parameters of this corner, from the model's own block simulations."""
+    try:
+        import model_parameters
+    except ImportError as error:
+        raise DeckError(f"benches/model_parameters.py cannot be loaded: {error}") from None
+    before = cpu_now()
+    try:
+        parameters = model_parameters.characterise(env, folder / "model")
+    except model_parameters.CharacteriseError as error:
+        raise DeckError(f"model characterisation failed: {error}") from None
+    return parameters, cpu_now() - before, model_parameters.write_parameters
+
+
 def main():
-    env = environment()
+    env = deck.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    corner = env["SIGNOFF_CORNER"]
-    codes = corner_codes(corner)
+    figures = {}
+
+    # mismatch of the whole deck and of the search decks, one seed
+    mismatch = lane_mismatch(env)
+    alters_for = search_mismatch(env, folder)
+
+    # 1. model parameters at this corner
+    parameters, cpu_characterise, write_parameters = characterise(env, folder)
+
+    # 2. trip codes of the deck's own slicers
+    trip_codes, offsets, cpu_trip = trip_search(env, folder, alters_for, parameters)
+    for i in range(SLICERS):
+        parameters[f"slicer_offset_mv_{i}"] = offsets[i]
+        figures[f"trip_code_{i}"] = trip_codes[i]
+        figures[f"slicer_offset_mv_{i}"] = offsets[i]
+    parameter_file = folder / "lane.params"
+    write_parameters(parameter_file, parameters)
+
+    # 3. training on the model
+    before = cpu_now()
+    codes, trained = train(parameter_file)
+    cpu_train = cpu_now() - before
+    figures["train_word_clocks"] = trained["word_clocks"]
+    figures["vref_code"] = codes["vref"]
+    for i in range(SLICERS):
+        figures[f"offset_code_{i}"] = codes["offset"][i]
+        figures[f"h1_code_{i}"] = codes["h1"][i]
+
+    # 4. whole deck on the trained codes
     timing = lane_timing()
     read_bits = prbs.prbs7(SIMULATED_UI, seed=READ_SEED)
     write_bits = prbs.prbs7(SIMULATED_UI, seed=WRITE_SEED)
     stop = timing["read_start"] + SIMULATED_UI * UI
-    bias = bias_point(env, codes, folder)
-    deck = deck_text(env, codes, timing, read_bits, write_bits, stop, bias)
-    data, cpu = simulate(folder, deck, stop)
-    figures, read = measure(env, data, timing, read_bits, write_bits, stop)
+    bias, cpu_bias = deck.bias_point(env, folder, codes["vref"], alters_for("bias"))
+    text = lane_deck(env, codes, timing, read_bits, write_bits, stop, bias, mismatch)
+    data, cpu_deck = deck.run_transient(folder, "lane", text, stop)
+    lane_figures, read = measure(env, data, timing, read_bits, write_bits, stop)
+    figures.update(lane_figures)
+
+    # model against transistors
+    before = cpu_now()
+    model = model_eye(parameter_file)
+    cpu_eye = cpu_now() - before
+    figures["model_eye_height_mv"] = model["eye_height_mv"]
+    figures["model_eye_width_ui"] = model["eye_width_ui"]
+    figures["model_height_error_pct"] = error_pct(model["eye_height_mv"], read.height_mv)
+    figures["model_width_error_pct"] = error_pct(model["eye_width_ui"], read.width_ui)
+
+    # 5. remaining thresholds at the trained offsets, H1 = 0
+    thresholds, widths, ctle_offset, cpu_threshold = threshold_search(env, folder, codes,
+                                                                      alters_for)
+    for i in range(SLICERS):
+        figures[f"threshold_mv_{i}"] = thresholds[i]
+    figures["threshold_max_mv"] = max(abs(value) for value in thresholds)
+    figures["threshold_bracket_max_mv"] = max(widths)
+    figures["ctle_offset_mv"] = ctle_offset
+
+    # run cost
     figures["simulated_bits"] = SIMULATED_UI
-    figures["cpu_seconds"] = cpu
-    figures["cpu_seconds_per_bit"] = cpu / SIMULATED_UI
+    figures["cpu_seconds_characterise"] = cpu_characterise
+    figures["cpu_seconds_trip"] = cpu_trip
+    figures["cpu_seconds_train"] = cpu_train
+    figures["cpu_seconds_deck"] = cpu_deck + cpu_bias
+    figures["cpu_seconds_threshold"] = cpu_threshold
+    figures["cpu_seconds_eye"] = cpu_eye
+    figures["cpu_seconds"] = (cpu_characterise + cpu_trip + cpu_train + cpu_deck + cpu_bias
+                              + cpu_eye + cpu_threshold)
+    figures["cpu_seconds_per_bit"] = cpu_deck / SIMULATED_UI
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for (previous, current), mean in sorted(read.means_mv.items()):
@@ -421,6 +762,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, MeasureError, OSError, KeyError, ValueError) as error:
+    except (DeckError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"lane: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -19,10 +19,6 @@ failure (a missing variable, an ngspice error or abort, a waveform that stops
 short, a figure that cannot be measured) ends with a message and exit 1.
 """
 
-import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -32,9 +28,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from lane import (CLOCK_PERIOD, EDGE_0_100, ERROR_PATTERN, MAX_STEP, UI,  # noqa: E402
-                  LaneError, environment)
-from measure import MeasureError, prbs, waves, window  # noqa: E402
+import deck  # noqa: E402
+from deck import CLOCK_PERIOD, EDGE_0_100, UI, DeckError  # noqa: E402
+from measure import MeasureError, edges, prbs, waves, window  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants
@@ -54,10 +50,10 @@ BENCH_PARTS = ["bench/clock_source.sp", "bench/pad.sp"]
 VREF_CODE = 16
 VREF_RATIO = 0.68 + 0.08 * VREF_CODE / 31
 
-# h1 in trim codes. Bisection on one slicer behind rx_th at codes 106, 128 and
-# 150 gave 2.2-2.3 mV a code on average at tt (schematic), so 18 codes put
-# sp and sn about 40 mV either side of the slicer's own offset.
-H1_CODES = 18
+# h1 in trim codes. The dac bench measures about 2.05 mV a code near code 128
+# at tt (schematic), so 20 codes put sp and sn about 40 mV either side of the
+# slicer's own offset.
+H1_CODES = 20
 SP_CODE = 128 + H1_CODES
 SN_CODE = 128 - H1_CODES
 
@@ -113,42 +109,22 @@ def pwl_levels(levels, start, period, edge=EDGE_0_100):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck_text(env, point, source, stop):
-    lines = [f"* gisdq rx_top decision window at {env['SIGNOFF_CORNER']}",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / path}" for path in LEVELS + BENCH_PARTS]
+def deck_text(env, bias, source, stop):
+    lines = deck.header_lines(env, "gisdq rx_top decision window", LEVELS + BENCH_PARTS)
 
     # supplies
     lines += ["vdd_rx    vdd_rx    0 {vdd}",
               "vddq_rx   vddq_rx   0 {vddq}",
               "vterm     vterm     0 {vddq}",
-              "vdd_bench vdd_bench 0 {vdd}",
-              "vvss_bench vss_bench 0 0"]
+              "vdd_bench vdd_bench 0 {vdd}"]
 
-    # forwarded clock phases
-    for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = (k % 2) * UI
-        lines.append(f"xsource_{name} {name} vdd_bench 0 clock_source "
-                     f"delay={delay:.4e} inverted={k // 2}")
-
-    # reset through a kit buffer
-    lines.append(f"vrstb rstb_in 0 pwl(0 0 {RESET_RELEASE:.4e} 0 "
-                 f"{RESET_RELEASE + EDGE_0_100:.4e} {{vdd}})")
-    lines.append("xrstb vss_bench vdd_bench rstb_in rstb BUFx2_ASAP7_75t_R")
+    lines += deck.clock_lines(0.0)
+    lines += deck.reset_lines(RESET_RELEASE)
 
     # static codes
-    code_nets = []
-    for k in range(4):
-        for kind, value in (("p", SP_CODE), ("n", SN_CODE)):
-            for b in range(8):
-                net = f"{kind}{k}_{b}"
-                code_nets.append(net)
-                level = "vdd_rx" if (value >> b) & 1 else "0"
-                lines.append(f"rcode_{net} {net} {level} 1")
-    for b in range(5):
-        level = "vddq_rx" if (VREF_CODE >> b) & 1 else "0"
-        lines.append(f"rvref_{b} v{b} {level} 1")
+    lines += deck.code_lines({f"{kind}{k}": code for k in range(4)
+                              for kind, code in (("p", SP_CODE), ("n", SN_CODE))})
+    lines += deck.vref_lines(VREF_CODE)
     lines.append("rcal cal 0 1")
 
     # pad source and pad capacitance
@@ -161,25 +137,18 @@ def deck_text(env, point, source, stop):
         lines.append(f"xcapture_{i} 0 vdd_bench rx_clk2 q{i} qn_{i} DFFHQNx1_ASAP7_75t_R")
 
     # device under test
-    ports = ["rx_pad", "ck0", "ck90", "ck180", "ck270", "rstb", "cal"]
-    ports += [f"v{b}" for b in range(5)] + code_nets
+    ports = ["rx_pad"] + deck.PHASES + ["rstb", "cal"]
+    ports += [f"v{b}" for b in range(5)] + deck.slicer_nets()
     ports += [f"q{i}" for i in range(8)] + ["rx_clk2", "vdd_rx", "vddq_rx", "vterm", "0"]
     lines.append("xdut " + " ".join(ports) + " rx_top")
-
-    # The Vref decap and the rx_bias loop take several nanoseconds to settle
-    # from zero under uic, so both start at their DC operating point.
-    for node, value in point.items():
-        lines.append(f".ic v({node})={value:.6f}")
+    lines.append(f".ic v(xdut.nbias)={bias['nbias']:.6f} v(xdut.vref)={bias['vref']:.6f}")
 
     probes = ["v(xdut.ctlep)", "v(xdut.ctlen)", "v(xdut.vref)", "v(xdut.nbias)", "v(rx_pad)"]
     probes += [f"v(xdut.ck_{k})" for k in range(4)]
     probes += [f"v(xdut.d{k})" for k in range(4)]
-    # The kit flip-flops have no DC operating point, so the transient starts
-    # from zero with uic; KLU and the looser vntol and abstol keep the kit
-    # cells' parasitic nodes to about three Newton iterations a time point.
-    lines += [".options klu vntol=1e-5 abstol=1e-10",
-              f".tran 0.5p {stop:.4e} 0 {MAX_STEP:.0e} uic",
-              ".control",
+    lines.append(".save " + " ".join(probes))
+    lines += deck.transient_lines(stop, deck.whole_deck_step(env))
+    lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=7",
@@ -193,65 +162,6 @@ def deck_text(env, point, source, stop):
 
 
 # ------------------------------------------------------------------------------
-# Simulation
-# ------------------------------------------------------------------------------
-
-def run_ngspice(folder, name, deck):
-    """Runs one deck in $SIGNOFF_DIR; returns its log text and CPU seconds."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = log.read_text(errors="replace")
-    found = [line.strip() for line in text.splitlines() if ERROR_PATTERN.search(line)]
-    if done.returncode != 0 or found:
-        raise LaneError(f"ngspice failed (exit {done.returncode}): {found[:3]}; see {log}")
-    return text, cpu
-
-
-def operating_point(folder, env):
-    """Settled nbias and vref from a DC run of rx_bias and rx_vref alone."""
-    codes = " ".join("vddq" if (VREF_CODE >> b) & 1 else "0" for b in range(5))
-    lines = [f"* gisdq window front-end operating point at {env['SIGNOFF_CORNER']}",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             "vdd  vdd  0 {vdd}",
-             "vddq vddq 0 {vddq}",
-             "xbias nbias vdd 0 rx_bias",
-             f"xvref vref vddq 0 {codes} rx_vref",
-             ".control",
-             "op",
-             "print v(nbias) v(vref)",
-             "quit",
-             ".endc",
-             ".end"]
-    text, cpu = run_ngspice(folder, "window_op", "\n".join(lines) + "\n")
-    point = {}
-    for node in ("nbias", "vref"):
-        match = re.search(rf"^v\({node}\)\s*=\s*(\S+)", text, re.M)
-        if not match:
-            raise LaneError(f"operating point lacks v({node}); see {folder / 'window_op.log'}")
-        point[f"xdut.{node}"] = float(match.group(1))
-    return point, cpu
-
-
-def transient(folder, deck, stop):
-    output = folder / "window.txt"
-    output.unlink(missing_ok=True)
-    _, cpu = run_ngspice(folder, "window", deck)
-    # An abort can still exit 0, so the waveform must reach the stop time.
-    data = waves.read_wrdata(output)
-    if data["time"][-1] < stop * 0.999:
-        raise LaneError(f"transient stopped at {data['time'][-1]:.4g} s of {stop:.4g} s; "
-                        f"see {folder / 'window.log'}")
-    return data, cpu
-
-
-# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -262,7 +172,7 @@ def measure(env, data, bits):
     figures = {}
 
     # hold and capture edges
-    falling = [window.crossings(time, waves.vector(data, f"v(xdut.ck_{k})"), vdd / 2, -1)
+    falling = [edges.falling_edges(time, waves.vector(data, f"v(xdut.ck_{k})"), vdd / 2)
                for k in range(4)]
     holds, captures = [], []
     for k in range(4):
@@ -316,21 +226,19 @@ def measure(env, data, bits):
 
 
 def main():
-    env = environment()
-    if not os.environ.get("SIGNOFF_RSCALE"):
-        raise LaneError("not run by signoff: SIGNOFF_RSCALE unset")
-    env["SIGNOFF_RSCALE"] = os.environ["SIGNOFF_RSCALE"]
+    env = deck.environment()
     folder = Path(env["SIGNOFF_DIR"])
     stop = SIMULATED_UI * UI
     bits = prbs.prbs7(SIMULATED_UI + 8, seed=SEED)
     vddq = float(env["SIGNOFF_VDDQ"])
     pad = pad_levels(bits, VREF_RATIO * vddq)
     source = source_levels(pad, vddq, float(env["SIGNOFF_RSCALE"]))
-    point, cpu_point = operating_point(folder, env)
-    data, cpu_transient = transient(folder, deck_text(env, point, source, stop), stop)
+    bias, cpu_bias = deck.bias_point(env, folder, VREF_CODE)
+    text = deck_text(env, bias, source, stop)
+    data, cpu_transient = deck.run_transient(folder, "window", text, stop)
     figures = measure(env, data, bits)
     figures["simulated_ui"] = SIMULATED_UI
-    figures["cpu_seconds"] = cpu_point + cpu_transient
+    figures["cpu_seconds"] = cpu_bias + cpu_transient
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -338,6 +246,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, MeasureError, OSError, KeyError, ValueError) as error:
+    except (DeckError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"window: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,6 +7,7 @@ from typing import NamedTuple
 import numpy as np
 
 from measure import MeasureError
+from measure.edges import checked_waveform, crossings
 
 
 class Shortest(NamedTuple):
@@ -16,20 +17,6 @@ class Shortest(NamedTuple):
     cycle: int
 
 
-def _waveform(time, values):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or values.shape != time.shape:
-        raise MeasureError(f"time {time.shape} and values {values.shape} do not match")
-    if time.size < 2:
-        raise MeasureError(f"waveform has {time.size} points, at least two needed")
-    if not (np.isfinite(time).all() and np.isfinite(values).all()):
-        raise MeasureError("NaN or infinite value in waveform")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("waveform time does not increase strictly")
-    return time, values
-
-
 def _instants(instants, what="instants"):
     instants = np.asarray(instants, dtype=float)
     if instants.ndim != 1 or instants.size == 0:
@@ -37,24 +24,6 @@ def _instants(instants, what="instants"):
     if not np.isfinite(instants).all():
         raise MeasureError(f"NaN or infinite value in {what}")
     return instants
-
-
-def crossings(time, values, threshold, direction=0):
-    """Times at which `values` crosses `threshold`, linearly interpolated.
-
-    direction +1 keeps rising crossings, -1 falling ones, 0 both. A point
-    lying exactly on the threshold counts as below it.
-    """
-    time, values = _waveform(time, values)
-    above = values > threshold
-    index = np.flatnonzero(above[:-1] != above[1:])
-    if direction > 0:
-        index = index[~above[index]]
-    elif direction < 0:
-        index = index[above[index]]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
 def next_edges(references, edges):
@@ -78,7 +47,7 @@ def stable_windows(time, values, instants, threshold, period, margin=0.0):
     to capture and gets a window of zero. Each instant needs a full period
     of record on both sides, so that a missing crossing means a full window.
     """
-    time, values = _waveform(time, values)
+    time, values = checked_waveform(time, values)
     instants = _instants(instants)
     if not period > 0:
         raise MeasureError(f"period must be positive, got {period}")

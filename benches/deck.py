@@ -1,0 +1,220 @@
+# ==============================================================================
+# deck.py  shared deck parts and ngspice runs of the command benches
+# ==============================================================================
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import mismatch, waves  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+UI = 62.5e-12
+CLOCK_PERIOD = 4 * UI
+WORD_PERIOD = 8 * UI
+EDGE_0_100 = 25e-12          # PWL edge of the bench data, 15 ps at 20-80 %
+PHASES = ["ck0", "ck90", "ck180", "ck270"]
+
+LEVELS = ["blocks/rx_phase.sp", "blocks/rx_top.sp", "blocks/tx_top.sp", "blocks/gisdq.sp"]
+
+# A 3 ps step limit moved the lane's read eye by 0.3 % and its write eye by
+# 1.5 % against 1 ps at half the Newton iterations, and left the trip codes
+# as they were at 2 ps. At 5 ps the trip deck met singular matrices in the
+# slicer trim and stalled. On the fast models the lane stopped with a
+# timestep too small at the ck0 input at 2 and 3 ps, so decks that hold the
+# clock buffers with the demux and kit flip-flops keep 1 ps there
+# (doc/notes/lane-fast-corner-step.md).
+MAX_STEP = 3e-12
+MAX_STEP_FAST = 1e-12
+
+# The kit flip-flops have no DC operating point, so every transient starts
+# from zero with uic. vntol of 10 uV and abstol of 100 pA cut the Newton
+# iterations on the kit cells' sub-femtofarad parasitic nodes from 11 to 3 a
+# time point, and KLU is several times faster than Sparse on these decks.
+SOLVER_OPTIONS = ".options klu vntol=1e-5 abstol=1e-10"
+
+ERROR_PATTERN = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+    r"interrupted due to error|Timestep too small|no such command|"
+    r"^Undefined parameter|Unable to open input file|"
+    r"^Too (few|many) parameters for subcircuit", re.M)
+
+ENVIRONMENT = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+               "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_VDDQ", "SIGNOFF_RSCALE",
+               "SIGNOFF_VT_SIGMA"]
+
+
+class DeckError(Exception):
+    pass
+
+
+def environment():
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise DeckError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in ENVIRONMENT}
+
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+
+def header_lines(env, title, levels=()):
+    lines = [f"* {title} at {env['SIGNOFF_CORNER']}",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}"]
+    return lines + [f".include {ROOT / path}" for path in levels]
+
+
+def clock_lines(delay, supply="vdd_bench"):
+    """The four forwarded clock phases, ck0 falling first after `delay`."""
+    lines = []
+    for k, name in enumerate(PHASES):
+        lines.append(f"xsource_{name} {name} {supply} 0 clock_source "
+                     f"delay={delay + (k % 2) * UI:.4e} inverted={k // 2}")
+    return lines
+
+
+def reset_lines(release, supply="vdd_bench"):
+    """rstb released at `release` through a kit buffer."""
+    return [f"vrstb rstb_in 0 pwl(0 0 {release:.4e} 0 {release + EDGE_0_100:.4e} {{vdd}})",
+            f"xrstb vss_bench {supply} rstb_in rstb BUFx2_ASAP7_75t_R",
+            "vvss_bench vss_bench 0 0"]
+
+
+def slicer_nets():
+    """Code nets of rx_top in port order: p<k>_<b>, then n<k>_<b>, phase by phase."""
+    return [f"{kind}{k}_{b}" for k in range(4) for kind in ("p", "n") for b in range(8)]
+
+
+def code_lines(applied, supply="vdd_rx"):
+    """Static slicer codes, `applied` mapping "p<k>" and "n<k>" to 0..255."""
+    lines = []
+    for k in range(4):
+        for kind in ("p", "n"):
+            value = applied[f"{kind}{k}"]
+            if not 0 <= value <= 255:
+                raise DeckError(f"slicer {kind}{k}: code {value} outside 0..255")
+            for b in range(8):
+                level = supply if (value >> b) & 1 else "0"
+                lines.append(f"rcode_{kind}{k}_{b} {kind}{k}_{b} {level} 1")
+    return lines
+
+
+def vref_lines(code, supply="vddq_rx"):
+    if not 0 <= code <= 31:
+        raise DeckError(f"Vref code {code} outside 0..31")
+    return [f"rvref_{b} v{b} {supply if (code >> b) & 1 else '0'} 1" for b in range(5)]
+
+
+def applied_codes(offsets, h1):
+    """Applied code of each slicer: OFFSET + H1 for sp, OFFSET - H1 for sn.
+
+    `offsets` and `h1` are indexed by slicer, i = 2k + s (s = 0 for sp)."""
+    applied = {}
+    for k in range(4):
+        applied[f"p{k}"] = offsets[2 * k] + h1[2 * k]
+        applied[f"n{k}"] = offsets[2 * k + 1] - h1[2 * k + 1]
+    for name, value in applied.items():
+        if not 0 <= value <= 255:
+            raise DeckError(f"slicer {name}: applied code {value} saturates")
+    return applied
+
+
+def whole_deck_step(env):
+    """Step limit of a lane or rx_top transient at this corner."""
+    return MAX_STEP_FAST if env["SIGNOFF_PROCESS"] == "ff" else MAX_STEP
+
+
+def transient_lines(stop, max_step=MAX_STEP, step=0.5e-12):
+    return [SOLVER_OPTIONS, f".tran {step:.2e} {stop:.4e} 0 {max_step:.1e} uic"]
+
+
+def mismatch_lines(env, instance, subckt, seed, key_prefix="", extra_files=()):
+    """alter lines giving every device inside `instance` its delvtrand."""
+    files = [env["SIGNOFF_NETLIST"]] + [ROOT / path for path in LEVELS] + list(extra_files)
+    sigma = float(env["SIGNOFF_VT_SIGMA"])
+    return mismatch.alter_lines(instance, subckt, files, seed, sigma, key_prefix)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_ngspice(folder, name, text):
+    """Runs one deck in `folder`; returns its log text and CPU seconds.
+
+    An abort can still exit 0, so the log is scanned for errors as well."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = log.read_text(errors="replace")
+    found = [line.strip() for line in text.splitlines() if ERROR_PATTERN.search(line)]
+    if done.returncode != 0 or found:
+        raise DeckError(f"ngspice failed on {name} (exit {done.returncode}): {found[:3]}; "
+                        f"see {log}")
+    return text, cpu
+
+
+def run_transient(folder, name, text, stop):
+    """Runs a deck that writes `name`.txt with wrdata; returns its waves and CPU seconds."""
+    output = Path(folder) / f"{name}.txt"
+    output.unlink(missing_ok=True)
+    _, cpu = run_ngspice(folder, name, text)
+    data = waves.read_wrdata(output)
+    if data["time"][-1] < stop * 0.999:
+        raise DeckError(f"{name}: transient stopped at {data['time'][-1]:.4g} s of {stop:.4g} s; "
+                        f"see {Path(folder) / (name + '.log')}")
+    return data, cpu
+
+
+def printed_values(text, names, source):
+    """Values of `name = number` lines that ngspice printed, one for each name."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise DeckError(f"{source}: {name} printed {len(found)} times, once expected")
+        values[name] = float(found[0])
+    return values
+
+
+def bias_point(env, folder, vref_code, alters=()):
+    """DC levels of nbias and vref, so that a transient starts with its bias settled.
+
+    Under uic the replica bias loop and the 200 fF Vref decap take 6 ns and
+    more to settle from zero, which shows as baseline wander at the CTLE
+    output, so a separate operating point of rx_bias and rx_vref sets them."""
+    code = " ".join("vddq" if (vref_code >> b) & 1 else "0" for b in range(5))
+    lines = header_lines(env, "gisdq bias point")
+    lines += ["vdd  vdd  0 {vdd}",
+              "vddq vddq 0 {vddq}",
+              "xbias nbias vdd 0 rx_bias",
+              f"xvref vref vddq 0 {code} rx_vref",
+              ".control"]
+    lines += list(alters)
+    lines += ["op",
+              "let bias_nbias = v(nbias)",
+              "let bias_vref = v(vref)",
+              "print bias_nbias bias_vref",
+              "quit",
+              ".endc",
+              ".end"]
+    text, cpu = run_ngspice(folder, f"bias_{vref_code}", "\n".join(lines) + "\n")
+    values = printed_values(text, ["bias_nbias", "bias_vref"], f"bias point, Vref code {vref_code}")
+    return {"nbias": values["bias_nbias"], "vref": values["bias_vref"]}, cpu

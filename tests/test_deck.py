@@ -1,0 +1,95 @@
+# ==============================================================================
+# test_deck.py  checks of the shared deck parts and the lane's search decks
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import deck  # noqa: E402
+import lane  # noqa: E402
+from deck import DeckError  # noqa: E402
+
+
+def test_applied_codes_add_h1_to_sp_and_take_it_from_sn():
+    offsets = [100, 110, 120, 130, 140, 150, 160, 170]
+    h1 = [5, -5, 10, -10, 0, 0, 20, 30]
+    applied = deck.applied_codes(offsets, h1)
+    assert applied == {"p0": 105, "n0": 115, "p1": 130, "n1": 140,
+                       "p2": 140, "n2": 150, "p3": 180, "n3": 140}
+
+
+def test_saturating_codes_are_refused():
+    with pytest.raises(DeckError, match="saturates"):
+        deck.applied_codes([250] * 8, [6] * 8)
+    with pytest.raises(DeckError, match="saturates"):
+        deck.applied_codes([3] * 8, [-4] * 8)
+    with pytest.raises(DeckError):
+        deck.vref_lines(32)
+
+
+def test_code_lines_drive_each_bit():
+    applied = {f"{kind}{k}": 0 for k in range(4) for kind in ("p", "n")}
+    applied["n2"] = 0b10000011
+    lines = deck.code_lines(applied)
+    assert "rcode_n2_0 n2_0 vdd_rx 1" in lines
+    assert "rcode_n2_2 n2_2 0 1" in lines
+    assert "rcode_n2_7 n2_7 vdd_rx 1" in lines
+    assert len(lines) == 64
+
+
+def test_printed_values_need_exactly_one_line_each():
+    text = "bias_nbias = 3.6e-01\nbias_vref = 5.03e-01\nbias_vref = 5.04e-01\n"
+    assert deck.printed_values(text, ["bias_nbias"], "test") == {"bias_nbias": 0.36}
+    with pytest.raises(DeckError, match="2 times"):
+        deck.printed_values(text, ["bias_vref"], "test")
+    with pytest.raises(DeckError, match="0 times"):
+        deck.printed_values(text, ["bias_missing"], "test")
+
+
+def test_front_end_keeps_the_lane_instance_names():
+    text = lane.front_end_subckt()
+    lines = [line.split()[0] for line in text.splitlines() if line and not line.startswith("*")]
+    for name in lane.FRONT_END_KEPT:
+        assert name in lines
+    for name in lane.FRONT_END_DROPPED:
+        assert name not in lines
+    ports = text.splitlines()[1].split()[2:]
+    assert "q0" not in ports and "clk2" not in ports and "rstb" not in ports
+    assert len(ports) == 1 + 4 + 1 + 5 + 64 + 4
+
+
+def test_hold_edges_step_one_unit_interval_in_phase_order():
+    edges = [lane.hold_edge(k, 3) for k in range(4)] + [lane.hold_edge(0, 4)]
+    steps = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    assert steps == pytest.approx([deck.UI] * 4)
+
+
+def test_trip_control_reads_each_phase_before_it_decides_again():
+    lines, stop = lane.trip_control(0.7, lane.first_search_cycle())
+    stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when")]
+    assert stops == sorted(stops)
+    assert len(stops) == 8 * 4
+    assert stop > stops[-1]
+    assert sum(line.startswith("alter vcode_") for line in lines) == 8 * 8 + 8 * 7
+
+
+def test_threshold_control_reads_every_decision_once_in_time_order():
+    lines, stop = lane.threshold_control(0.7, lane.first_search_cycle(), 0.7, 2.0)
+    stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when")]
+    assert stops == sorted(stops)
+    assert stop > stops[-1]
+    printed = lines[-1].split()[1:]
+    expected = {f"decision_{i}_{s}" for i in range(8) for s in range(lane.THRESHOLD_STEPS)}
+    assert sorted(printed) == sorted(expected)
+    # each phase's last decision is read before that phase holds again
+    for k in range(4):
+        label = f"let decision_{2 * k}_{lane.THRESHOLD_STEPS - 1} "
+        index = next(n for n, line in enumerate(lines) if line.startswith(label))
+        stops = [line for line in lines[:index] if line.startswith("stop when")]
+        when = float(stops[-1].split(">")[1])
+        assert when < lane.hold_edge(k, lane.first_search_cycle() + lane.THRESHOLD_STEPS)

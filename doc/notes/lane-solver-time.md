@@ -20,6 +20,34 @@ and the lane from 224 to 200 UI, with the bias and Vref started at their DC
 levels so that no settling time is wasted. The tt lane then took 1,095 CPU
 seconds, 5.5 s a bit. The slicer's charge-kick trim, which took each slicer
 from 103 to 143 transistors, raised it to 1,443 s, 7.2 s a bit (signoff sim
-lane at tt, schematic). The goal of 1.5 s a bit stays open: it needs fewer
-transistors in the slicers' trim drivers and in rx_demux, rx_retime and
-tx_mux84, and stays in signoff/pending.
+lane at tt, schematic).
+
+Fourth, the step limit. On the first 1.5 ns of the lane at tt (first-cut
+slicer, no mismatch) a 1 ps limit took 1,698 time points and 5,480 Newton
+iterations. At 2 ps it took 964 points and 3,574 iterations, and at 3 ps
+717 points and 2,815 iterations, with the CTLE output within 2.0 mV and the
+clock edges within 0.5 ps of the 1 ps run. A reltol of 2e-3 at 2 ps and a trtol
+of 14 at 3 ps each saved only 2 % of the iterations and were dropped. The whole 200 UI lane at 3 ps
+then took 6,201 points and 24,541 iterations against 14,409 and 47,436 at
+1 ps, with every figure within 1.5 % (read eye 260.2 against 261.0 mV and
+0.98 UI, write eye 56.8 against 57.6 mV, energies within 0.6 %). It cost
+930 CPU seconds against 1,783 s for the 1 ps run on the same loaded machine,
+4.7 against 8.9 s a bit. The lane and its search decks now run at 3 ps, except the lane at ff,
+which stopped with a timestep too small at 2 and 3 ps and keeps 1 ps
+(doc/notes/lane-fast-corner-step.md).
+The trip-code deck found the same eight codes at 2 and 3 ps, but at 5 ps it
+met singular matrices at an internal node of the slicer trim and made no
+progress in two CPU minutes.
+
+Fifth, the lane was cut from 200 to 184 UI, which leaves 144 read and 137
+write bits compared after the pipeline fill.
+
+With the slicer cut from 143 to 103 devices, mismatch at seed 1 and the
+trained codes, the tt lane took 5,718 time points and 22,920 iterations
+for 184 UI, 125 iterations a bit as before, and 786 CPU seconds, 4.3 s a
+bit (signoff sim lane at tt, schematic, with four to six other runs on the
+eight cores). CPU seconds on this machine vary by about 25 % with the load
+of other runs, so the counts of time points and iterations are the figures
+to compare. At the 24 ms an iteration that the first slice measured on a
+lightly loaded machine, 125 iterations would come to 3.0 s a bit; the lane
+was not run on an idle machine.
