@@ -25,6 +25,12 @@ xvref vref vddq 0 0 0 0 0 vddq rx_vref
 xbias nbias vddbias 0 rx_bias
 xctle ctlein vref 0 outp outn nbias vdd 0 rx_ctle
 
+* routing between blocks, as in rx_top
+Cw_vref vref 0 {cwire*cscale}
+Cw_nbias nbias 0 {cwire*cscale}
+Cw_outp outp 0 {cwire*cscale}
+Cw_outn outn 0 {cwire*cscale}
+
 * lane load, four T/H with one tracking and three holding
 xth0 outp outn vdd 0 0 holdp0 holdn0 vdd 0 rx_th
 xth1 outp outn 0 vdd 0 holdp1 holdn1 vdd 0 rx_th
@@ -33,6 +39,12 @@ xth3 outp outn 0 vdd 0 holdp3 holdn3 vdd 0 rx_th
 
 * output test current
 Iprobe 0 outp dc 0 ac 0
+
+* The hold nodes of the holding T/H loads are set by leakage alone. With two
+* or more of them every gmin and source stepping fails and the operating
+* point falls back to a transient. KLU with a 1e12 ohm shunt on every node
+* converges at every corner and moves no figure by 0.1 mV.
+.options klu rshunt=1e12
 
 .control
 * operating point at the mid-level
