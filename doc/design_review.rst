@@ -10,9 +10,10 @@ gisdq design review
 ========
 
 The plan was reviewed before any circuit was designed, by reading and
-arithmetic only. A second reading of the plan added five cases (S1 to S5).
-Each finding below states the failing case, its severity, the fix taken into
-the plan, and the test or run that covers it. A finding marked *waiting* has
+arithmetic only. A second reading of the plan added five cases (S1 to S5),
+and a review of the plan for logic, model and corners added five more (T1 to
+T5). Each finding below states the failing case, its severity, the fix taken
+into the plan, and the test or run that covers it. A finding marked *waiting* has
 its fix in the plan but its covering run belongs to a part that is not built
 yet; each such run is listed in ``signoff/pending``.
 
@@ -36,8 +37,9 @@ The first review raised eleven findings, listed in the table below.
      - serious
      - Four calibration passes with the preceding phases forced to an end
        code; 1,152 word clocks.
-     - *Waiting* for the logic bench (same-sign and mixed-sign model
-       offsets, every OFFSETn within one code).
+     - Logic bench cases r1_same_sign (+30/+10 mV) and r1_mixed_sign
+       (+60/-45 mV): every OFFSETn within one code of the model's ideal
+       code.
    * - R2
      - Static muxes in a ring of four let a late decision overwrite a settled
        one; the retime window fell to 22-52 ps at ss.
@@ -46,41 +48,52 @@ The first review raised eleven findings, listed in the table below.
        evaluate.
      - Latch built into rx_dfe_mux. The four-phase rx_top run (bench
        ``window``, row decision_window) gives a shortest d_k stable window
-       of 189 ps at ss and 215 ps at ff against 120 ps (schematic).
+       of 183 ps at ss and 212 ps at ff against 120 ps with the 103-device
+       slicer (schematic); the lane at ss carries PRBS7 with no error.
    * - R3
      - The h1 search needs a checker lock on an eye that is closed before h1
        is applied.
      - serious
      - Tolerant lock (seven-bit seed, at most 4 errors in 64), order coarse
        h1, Vref, fine h1.
-     - *Waiting* for the logic bench case at the ss model parameters.
+     - Logic bench case r3_slow_vref_error: ss model parameters, mid-level
+       13 mV off Vref, one slicer 8 mV off; training ends done with no
+       fail.
    * - R4
      - A four-entry flow-controlled transmit FIFO stalls a continuous stream.
      - serious
      - Eight-entry elastic buffer, pointers four apart, never stalls.
-     - *Waiting* for the logic bench case of 1,000 words at three phase
-       offsets.
+     - Logic bench case r4_elastic_buffer: 1,000 PRBS7 words at three RX-TX
+       phase offsets with no gap or repeat, and three to five entries
+       between the pointers.
    * - R5
      - The trim range cannot hold 3.5 sigma offset, 80 mV h1 and the Vref
        error together.
      - major
      - 5-bit rx_vref takes the Vref error; slicer trim of at least
        +-200 mV; clip bit.
-     - rx_vref built. *Waiting* for the dac bench and the logic clip case.
+     - Bench ``dac``: trim range of 253-264 mV either side of code 128 at
+       tt, ss and ff (rows trim_range_positive and trim_range_negative),
+       5 mV decided in 35-67 ps at codes 0 and 255 (schematic). Logic bench
+       cases r5_trim_range_high and r5_trim_range_low (+-100 mV offset,
+       80 mV h1, +-16 mV Vref error on the ss transfer): no clip.
    * - R6
      - Codes trained on the model were never tried on transistors with
        mismatch.
      - major
      - The lane runs one fixed mismatch seed, with a trip-code search on its
        own slicers feeding the model.
-     - *Waiting* for the model and the mismatch lane. The first lane runs
-       without mismatch at offset code 128.
+     - The lane at tt, ss and ff: mismatch at seed 1 on every device, trip
+       codes from its own slicers, codes trained on the model, no read or
+       write error (schematic).
    * - R7
      - The planted CTLE fault could not move a model row.
      - major
      - train_word_clocks printed only on a clean finish; the fault exchanges
        the CTLE output ports.
-     - *Waiting* for the model and the training_time fault.
+     - Fault ``ctle_ports_exchange`` on the model bench at every corner
+       (training_time not printed); logic bench case r7_inverted_ctle ends
+       with the fail status.
    * - R8
      - A reconnecting T/H pulls the CTLE output toward the bit two UI old at
        the eye centre.
@@ -90,7 +103,9 @@ The first review raised eleven findings, listed in the table below.
      - Bench ``ctle`` gives 172, 197 and 147 ohm at tt, ss and ff (row
        ctle_output_resistance). rx_phase shorts the hold pair after a delay
        longer than the slowest decision. The lane's read eye at the CTLE
-       output includes the dip. *Waiting* for the rx_th dip bench.
+       output includes the dip. The model bench measures the dip at every
+       corner (5.8 % of the step, recovering in 9.2 ps, at tt) and the model
+       carries it (model_eye_height and model_eye_width in the lane).
    * - R9
      - With a constant-gm tail and ideal resistors the CTLE output common
        mode leaves 0.40-0.50 V at ss and ff.
@@ -104,13 +119,15 @@ The first review raised eleven findings, listed in the table below.
      - Bench CPU budgets were too low.
      - minor
      - Budgets of 10 minutes a corner for the dac and offset benches.
-     - The lane prints its CPU seconds a bit; the other benches are
-       *waiting*.
+     - Every command bench prints its CPU seconds and .ci/run prints the
+       CPU minutes of the whole run (finding T1).
    * - R11
      - A fixed SST driver cannot hold 50 ohm +-10 % over corners.
      - minor
      - 50 ohm at tt, corner spread stated, write eye at ss budgeted.
-     - *Waiting* for the tx_sst DC bench; the lane prints the write eye.
+     - The model bench measures the SST pull-up and pull-down at every
+       corner (49.8/50.3 ohm at tt, 63.7/62.7 at ss, 40.5/41.4 at ff); the
+       lane prints the write eye (31 mV, 0.41 UI at ss, schematic).
 
 3. Cases of the second reading
 ==============================
@@ -135,7 +152,7 @@ is named.
      - Each of coarse h1, Vref and fine h1 sweeps its whole range and takes
        the middle of the longest run of codes sharing the lowest error
        count.
-     - *Waiting* for the h1 search in the logic and its bench case.
+     - Logic bench cases s1_plateau_middle and s1_plateau_at_sweep_end.
    * - S2
      - No timing is agreed between the routed logic and the transistor demux
        and serialiser, so every row can pass while the assembled slice fails.
@@ -149,7 +166,10 @@ is named.
      - major
      - Errors are counted for each slicer, identified by phase and previous
        bit, and each slicer gets its own H1 code.
-     - *Waiting* for the h1 search and the dac bench's transfer.
+     - Logic bench case s3_unequal_trim, on the hand-written channel
+       tests/cases/logic_limit_eye.params (40 mV conditioned eye, 60 mV h1),
+       because at the measured corners every slicer's error-free range is
+       wider than the fine sweep.
    * - S4
      - The mux latch, closing when ck_k rises, can latch an unsettled slicer
        decision for a 5 mV input.
@@ -157,13 +177,78 @@ is named.
      - Each mux latch is clocked from the delayed slicer clock, so it closes
        125 ps after the slicer edge.
      - Built into rx_phase. The window run, whose transition samples sit
-       inside +-h1, gives at least 189 ps of stable window with no decision
-       error; the 5 mV decision at the end codes is *waiting* for the dac
-       bench.
+       inside +-h1, gives at least 183 ps of stable window with no decision
+       error. Bench ``dac`` decides 5 mV in at most 67 ps at codes 0 and 255
+       at every corner (rows decision_time_code_0 and
+       decision_time_code_255, schematic).
    * - S5
      - The write elastic buffer can start with colliding pointers when the
        read clock starts after reset, and never recovers.
      - serious
      - The TX read pointer is held in reset until a flag from the running RX
        word clock has been synchronised into the TX domain.
-     - *Waiting* for the logic bench case with a late read clock.
+     - Logic bench case s5_late_read_clock: read clock four word clocks
+       late, no gap or repeat.
+
+4. Findings of the review for logic, model and corners
+======================================================
+
+The plan for the logic, the model and the corner benches was reviewed once
+more after the first lane, with its measured figures. The five findings are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At the plan's bench caps, priced at about 1 CPU second a lane UI
+       against the measured 7.5, the CI run with its faults would take
+       200-340 CPU minutes, 100-170 minutes on two cores.
+     - serious
+     - Budgets from measured CPU seconds a UI; the whole run within 180 CPU
+       minutes, aiming at 150; the dac bench measures bit weights, end codes
+       and major-carry steps; the lane at 3 CPU seconds a bit or less.
+     - The CPU minutes that .ci/run prints, and each bench's cpu_seconds.
+       The lane deck costs 4.2 CPU seconds a bit at tt and 8.6 at ff, the
+       dac bench 96-141 CPU seconds a corner (134-185 under its fault) and
+       the offset bench 795-898; each is listed in ``signoff/pending``.
+   * - T2
+     - A coarse h1 step at -128 saturates every sn code and fails training,
+       and a pinned offset search ends done with the offset uncorrected.
+     - serious
+     - A saturating sweep step is skipped for that slicer and scored as all
+       errors; CLIP and the fail status come only from the final applied
+       codes or a search ending at an end code.
+     - Logic bench cases t2_zero_offset (done, no clip) and
+       calibration_beyond_trim (fail status inside the time-out).
+   * - T3
+     - The first cut's trim of 0.91 mV a code (+-116 mV) clips the R5 case.
+     - serious
+     - The plan's floor of +-200 mV at the CTLE output at every corner,
+       held by a row of the project's own; the R5 case on the measured
+       transfer of the corner.
+     - Bench ``dac``, rows trim_range_positive and trim_range_negative
+       (253-264 mV at tt, ss and ff, schematic); logic bench cases
+       r5_trim_range_high and r5_trim_range_low on the ss transfer.
+   * - T4
+     - Trip code minus applied code in the lane measures only H1 and the
+       search's round trip, not the slicer's threshold in data mode.
+     - moderate
+     - After training, a search of the pad level at the trained OFFSET codes
+       with H1 = 0 gives each slicer's remaining threshold in mV.
+     - The lane at tt, ss and ff prints threshold_mv_0..7; the largest is
+       3.6, 2.6 and 3.3 mV (schematic, mismatch seed 1).
+   * - T5
+     - A larger hold capacitor alone leaves the kickback at 3.3-3.75 mV
+       against the 3 mV budget.
+     - moderate
+     - Neutralising capacitance from each integration node to the opposite
+       slicer input, hold capacitors kept at 5 fF.
+     - Bench ``dac``, row slicer_kickback: 1.98, 2.22 and 1.40 mV at tt, ss
+       and ff (schematic).

@@ -6,7 +6,7 @@ The receiver is a quarter-rate design. Four track-and-holds, clocked by the four
 
 ## 1. Block diagram
 
-Every block of the data path is a hand-written transistor subcircuit in `blocks/`. The bench parts in `bench/` (channel, pads, DRAM driver and input, clock sources) are not IP.
+Every block of the data path is a hand-written transistor subcircuit in `blocks/`. The logic that calibrates and trains the slice is synthesisable SystemVerilog in `rtl/`, and the C++ model that it trains on is in `model/`. The bench parts in `bench/` (channel, pads, DRAM driver and input, clock sources) are not IP.
 
 ```
  DRAM POD 40 ohm ── channel 9 dB at 8 GHz ── pad 200 fF ──┬── rx_term 50 ohm to VDDQ
@@ -23,32 +23,67 @@ Every block of the data path is a hand-written transistor subcircuit in `blocks/
 
 ## 2. Results
 
-The table below gives the figures of the first lane. Every figure comes from the schematic (transistor netlists with estimated wire loads, no layout), from the bench named beside it; no figure here comes from a model yet. The lane carries no mismatch, and its bit counts prove bit order and eye shape, not a low error rate.
+The table below gives the slice's figures at the three sign-off corners. Schematic figures come from transistor netlists with estimated wire loads (no layout), model figures from the C++ model with parameters simulated at the same corner. Each figure names its bench, run with `signoff sim signoff/gisdq.toml BENCH --corner C` on the committed sources. The lane carries one fixed mismatch draw (seed 1, 12 mV sigma on every device) and runs on the codes that the logic trained on the model; its bit counts prove bit order and eye shape, not a low error rate.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
-| Read PRBS7 errors / bits compared | 0 / 160 | 0 / 160 | 0 / 160 | 0 errors, at least 127 bits | lane |
-| Write PRBS7 errors / bits compared | 0 / 153 | 0 / 152 | 0 / 153 | 0 errors, at least 127 bits | lane |
-| Read eye at the CTLE output, conditioned on the previous bit | 261 mV, 0.98 UI | 231 mV, 0.99 UI | 243 mV, 0.95 UI | 40 mV, 0.4 UI at ss | lane |
-| Write eye at the DRAM input | 58 mV, 0.52 UI | 21 mV, 0.33 UI | 80 mV, 0.57 UI | reported | lane |
-| Receiver energy, local clock buffers included | 0.166 pJ/bit | 0.134 pJ/bit | 0.211 pJ/bit | 0.45 pJ/bit at tt | lane |
-| Termination energy, reported apart | 0.161 pJ/bit | 0.134 pJ/bit | 0.193 pJ/bit | reported | lane |
-| Transmitter energy, RTL outputs to pad | 0.021 pJ/bit | 0.017 pJ/bit | 0.028 pJ/bit | reported | lane |
-| Channel insertion loss at 8 GHz | 9.24 dB | same | same | at least 9.0 dB | channel |
-| Channel pulse against the distributed line | 1.51 % | same | same | at most 5 % | channel |
-| CTLE output common mode | 0.472 V | 0.448 V | 0.494 V | 0.40-0.50 V | ctle |
-| CTLE DC gain / peaking at 8 GHz | -0.99 / 7.91 dB | -1.45 / 6.74 dB | -0.83 / 7.89 dB | -2 to 0 dB / 6-9 dB | ctle |
-| CTLE output resistance | 172 ohm | 197 ohm | 147 ohm | at most 200 ohm | ctle |
-| CTLE supply current | 2.59 mA | 2.14 mA | 3.22 mA | 2.5 mA planned | ctle |
-| Shortest d_k stable window, transition samples inside +-h1 | 205 ps | 189 ps | 215 ps | at least 120 ps at ss and ff | window |
+| Read PRBS7 errors / bits compared, trained codes | 0 / 144 | 0 / 144 | 0 / 144 | 0 errors, at least 127 bits | schematic, lane |
+| Write PRBS7 errors / bits compared | 0 / 137 | 0 / 136 | 0 / 137 | 0 errors, at least 127 bits | schematic, lane |
+| Read eye at the CTLE output, conditioned on the previous bit | 245.5 mV, 0.970 UI | 221.9 mV, 0.974 UI | 220.8 mV, 0.938 UI | 40 mV, 0.4 UI at ss | schematic, lane |
+| Model read eye, conditioned | 265.0 mV, 0.925 UI | 235.3 mV, 0.929 UI | 256.2 mV, 0.959 UI | | model, lane |
+| Model against transistors, height / width | 8.0 % / 4.7 % | 6.0 % / 4.6 % | 16.0 % / 2.2 % | at most 20 % | model and schematic, lane |
+| Largest remaining slicer threshold after training (H1 = 0) | 3.6 mV | 2.6 mV | 3.3 mV | reported | schematic, lane |
+| Training, word clocks to done | 6,987 | 6,987 | 6,987 | at most 16,384 | model, model |
+| Horizontal margin at 1e-12, 2 mV and 0.01 UI rms assumed | 0.684 UI | 0.676 UI | 0.678 UI | 0.25 UI (stretch) | model estimate, model |
+| Residual slicer offset after trim, worst of 16 seeds | 2.36 mV | 2.59 mV | 2.40 mV | at most 8 mV | schematic, offset |
+| Raw slicer offset, worst of 16 seeds | 52.0 mV | 49.0 mV | 55.2 mV | reported | schematic, offset |
+| Trim range above / below code 128 | 262.4 / 264.1 mV | 258.7 / 260.6 mV | 253.2 / 256.1 mV | at least 100 mV (200 mV planned) | schematic, dac |
+| Trim step, smallest / largest | 1.08 / 2.36 mV | 1.00 / 2.43 mV | 1.41 / 3.09 mV | monotonic, at most 4 mV | schematic, dac |
+| 5 mV decision at code 0 / 255 | 46.8 / 47.6 ps | 66.1 / 66.8 ps | 34.7 / 35.6 ps | at most 80 ps | schematic, dac |
+| Slicer kickback on the hold node | 1.98 mV | 2.22 mV | 1.40 mV | at most 3 mV | schematic, dac |
+| Input return loss, worst to 8 GHz | 11.83 dB | 10.47 dB | 12.60 dB | at least 10 dB | schematic, rl |
+| Receiver energy, local clock buffers included | 0.148 pJ/bit | 0.119 pJ/bit | 0.190 pJ/bit | 0.45 pJ/bit at tt (0.30 stretch) | schematic, lane |
+| Termination energy, reported apart | 0.162 pJ/bit | 0.135 pJ/bit | 0.195 pJ/bit | reported | schematic, lane |
+| Transmitter energy, RTL outputs to pad | 0.023 pJ/bit | 0.018 pJ/bit | 0.029 pJ/bit | reported | schematic, lane |
+| Write eye at the DRAM input | 62.7 mV, 0.54 UI | 31.1 mV, 0.41 UI | 79.0 mV, 0.56 UI | reported | schematic, lane |
+| Shortest d_k stable window, transition samples inside +-h1 | | 182.7 ps | 211.9 ps | at least 120 ps at ss and ff | schematic, window |
+| CTLE output common mode | 0.472 V | 0.448 V | 0.494 V | 0.40-0.50 V | schematic, ctle |
+| CTLE output resistance | 172.4 ohm | 197.3 ohm | 146.6 ohm | at most 200 ohm | schematic, ctle |
+| CTLE peaking at 8 GHz | 7.90 dB | 6.72 dB | 7.88 dB | 6-9 dB planned | schematic, ctle |
+| Channel insertion loss at 8 GHz / pulse against the distributed line | 9.24 dB / 1.51 % | same | same | at least 9.0 dB / at most 5 % | bench model, channel |
 
-The read eye is conditioned on the previous bit, so its width runs from the previous bit's transition, which the speculating slicers resolve, to the next one. The write eye has no equalisation against the 9 dB channel. The plots `doc/plots/channel_loss.png` and `doc/plots/read_eye_tt.png` come from the channel bench and the tt lane, made by `scripts/plot_channel.py` and `scripts/plot_eye.py`.
+The logic bench runs 16 cases around the model with no failure, and the reset test in Icarus leaves no unknown output (bench `logic`). The read eye is conditioned on the previous bit, so its width runs from the previous bit's transition, which the speculating slicers resolve, to the next one. The write eye has no equalisation against the 9 dB channel. The crossed corners (resistors and capacitors spread apart from the devices, and 0 and 105 °C at every process corner) are in doc/notes/crossed-corners.md; return loss and CTLE output resistance are held there by rows of their own.
 
-Rows of the specification that no bench measures yet (return loss, trim DAC, residual offset, training, model and IBIS-AMI agreement, logic and flow) are listed in `signoff/pending`.
+The plots in `doc/plots/` are the channel loss (`scripts/plot_channel.py`), the read eye at tt (`scripts/plot_eye.py`), the training sweeps at tt and the model's bathtub at tt (`scripts/plot_training.py` and `scripts/plot_bathtub.py`, from a `make train CORNER=tt` run).
 
-## 3. Use
+Items that are not met or not built yet (the IBIS-AMI model, the OpenROAD flow, run-cost goals) are listed in `signoff/pending`.
 
-The project needs `signoff`, the project's sign-off command, with ngspice 45 (OSDI), the ASAP7 kit under `$PDK_ROOT` and Python 3 with numpy, scipy and matplotlib. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. Items that are not met yet are listed in `signoff/pending`; CI prints that list.
+## 3. Calibration and training
+
+The logic sees only the four muxed decisions of each 4-UI group, as the transistors give them. Offset calibration runs in four passes (sp of phases 0 and 2, sp of 1 and 3, sn of 0 and 2, sn of 1 and 3) with cal = 1, the slicers of the preceding phases forced to an end code so that each slicer under calibration is selected. Each code is found by an 8-step binary search, 36 word clocks a step. The PRBS7 checker then locks tolerantly (seed from seven bits, at most 4 errors in 64), and training sweeps coarse h1, the Vref code and fine h1 over their whole ranges, each taking the middle of the longest run of codes at the lowest error count. Fine h1 is chosen for each slicer from its own error count. A sweep step that would saturate a slicer's applied code is skipped for that slicer and scored as all errors, and CLIP and the fail status come only from the final applied codes or from an offset search that ends at an end code.
+
+The lane runs at one fixed mismatch seed. At each corner it characterises the model, finds each slicer's trip code on a front-end deck (cal = 1), trains the logic on the model, and runs the whole deck on the trained VREF, OFFSET and H1 codes. A threshold search at the trained offsets with H1 = 0 then prints each slicer's remaining threshold at the CTLE output.
+
+The forwarded clock's delay against the read data is set once, at the centre of the typical eye at the CTLE output, and written in `benches/lane.py` (`CLOCK_DELAY`). It is kept at every corner, as a forwarded clock would be.
+
+## 4. Registers
+
+The register block sits on the receive word clock, with 16-bit data and a 5-bit word address. Its registers are listed below.
+
+| Address | Register | Bits | Meaning |
+|---|---|---|---|
+| 0x00 | CTRL | 3:0 | enable, start training, PRBS enable, force codes |
+| 0x01 | STATUS | 7:0 | busy, done, fail, time-out, failing slicer (6:4), checker locked (7) |
+| 0x02 | CLIP | 7:0 | one bit a slicer, set when its final applied code saturated |
+| 0x03 | VREF | 4:0 | trained code of rx_vref |
+| 0x04 | TIMEOUT | 15:0 | word clocks allowed for training, 16,384 at reset |
+| 0x05 | ERRORS | 15:0 | checker error count, saturating; a write clears it |
+| 0x08-0x0F | OFFSET0..7 | 7:0 | trim code of each slicer after calibration, slicer 2k the sp and 2k+1 the sn of phase k |
+| 0x10-0x17 | H1_0..H1_7 | 7:0 | trained h1 of each slicer in trim codes, signed |
+
+## 5. Use
+
+The project needs `signoff`, the project's sign-off command, with ngspice 45 (OSDI), the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, g++ and Python 3 with numpy, scipy and matplotlib. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. Items that are not met yet are listed in `signoff/pending`; CI prints that list.
 
 On a fresh machine the main job, the whole lane at the typical corner, runs with
 
@@ -62,29 +97,35 @@ and the tests, unit tests and the whole sign-off, pass with
 bash .ci/run
 ```
 
-which installs what it uses and then runs `make check`. `make lane` takes tt, ss or ff and rejects any other corner with the list of corners.
+which installs what it uses, builds the model and the logic, runs `make check` and prints the CPU minutes of the whole run. The other targets are listed below; those that take a corner accept tt, ss or ff and reject any other with the list of corners.
 
-## 4. Lane codes
+| Target | What it does |
+|---|---|
+| `make build` | builds the model library, the eye program, the Verilated logic bench and trainer, and the Icarus reset test |
+| `make train CORNER=tt` | trains the logic on the model at a corner and prints the training trace |
+| `make lane CORNER=tt` | the whole lane at a corner |
+| `make dac CORNER=tt`, `make ctle CORNER=tt`, `make channel` | block benches |
+| `make plots` | the plots of `doc/plots/` |
+| `make test` | the unit tests |
+| `make check` | build, unit tests and `signoff run` |
 
-The first lane runs without mismatch and without the logic, so its codes are not trained. They come from `bench/lane_codes.toml`, which `scripts/derive_codes.py` writes from the pulse response of driver, channel and CTLE at each corner (bench `pulse`, schematic). Offset codes are 128 because no mismatch is drawn. The h1 code is half the single-bit response one UI after its peak at the CTLE output, divided by the slicer's threshold step of 0.91 mV a code. That step was measured at tt only, by bisection in the window bench, and is used at ss and ff too until the dac bench measures it there. The Vref code puts rx_vref at the mid-level of the POD swing settled at the pad. Once the logic and the model exist, training on the model will set these codes.
+## 6. Run cost
 
-The forwarded clock's delay against the read data is set once, at the centre of the typical eye at the CTLE output, and written in `benches/lane.py` (`CLOCK_DELAY`). It is kept at every corner, as a forwarded clock would be.
+The lane deck holds about 2,300 BSIM-CMG instances after the slicer went from 143 to 103 devices. At a step limit of 3 ps it costs 4.2 CPU seconds a simulated bit at tt and 4.1 at ss (765 and 757 s for 184 UI), against a goal of 3. At ff it needs a 1 ps step and costs 8.6 seconds a bit. The lane's other parts, the model characterisation, the trip-code search and the threshold search, add about 240 CPU seconds a corner. The steps taken are recorded in doc/notes/lane-solver-time.md and doc/notes/lane-fast-corner-step.md. The offset bench costs 795-898 CPU seconds a corner for its 16 seeds. Every command bench prints its CPU seconds, and `.ci/run` prints the CPU minutes of the whole run, faults included.
 
-## 5. Run cost
-
-The lane deck holds about 2,600 BSIM-CMG instances, 440 of them in kit cells, and the eight slicers alone hold 1,140. At tt it costs about 7.2 CPU seconds a simulated bit (lane at tt, 1,443 s for 200 UI), against a goal of 1.5. Three steps, each recorded in doc/notes/lane-solver-time.md, brought it down from about 40: the KLU solver, then looser absolute tolerances for the kit cells' parasitic nodes, then a shorter preamble. The slicers have since grown to their charge-kick trim, which raised the cost from 5.5 to 7.2 seconds a bit. The rest is transistor count, above all in the eight slicers with their trim drivers, and stays open in `signoff/pending`.
-
-## 6. Layout of the project
+## 7. Layout of the project
 
 The folders of the project are listed below.
 
 | Folder | Contents |
 |---|---|
 | blocks/ | leaf subcircuits, one a file, and the levels rx_phase, rx_top, tx_top, gisdq |
-| bench/ | channel, pad, DRAM driver and input, clock sources, lane codes |
-| benches/ | signoff benches: lane, channel, ctle, pulse, window |
-| measure/ | PRBS alignment, conditioned eye and energy measurements of the lane |
-| scripts/ | code derivation and plots |
+| bench/ | channel, pad, DRAM driver and input, clock sources |
+| benches/ | signoff benches: lane, window, dac, offset, rl, model, logic, channel, ctle, pulse, and their shared deck helper |
+| rtl/ | the logic, one module a file, and its Verilator and Icarus benches in rtl/bench |
+| model/ | the C++ receiver model, its DPI glue and its eye program |
+| measure/ | measurements of the benches: PRBS alignment, eyes, energy, edges, trim, offset, trip searches, mismatch draws, model fit |
+| scripts/ | case parameter sets and plots |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review table, design notes and plots |
-| tests/ | unit tests of the measurement code; cases in tests/cases |
+| doc/ | design review table, model description, design notes and plots |
+| tests/ | unit tests; cases in tests/cases, deliberate test bugs in tests/faults |
