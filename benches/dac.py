@@ -11,11 +11,7 @@ the CTLE's own output resistance, and thresholds are read from it at each
 T/H hold edge.
 """
 
-import queue
-import resource
-import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from deck import (ERROR_PATTERN, DeckError, environment, header_lines,  # noqa: E402
+from deck import (DeckError, PipeSession, environment, header_lines,  # noqa: E402
                   printed_values, run_ngspice)
 from measure import MeasureError, trim, waves  # noqa: E402
 from measure.edges import crossings  # noqa: E402
@@ -176,51 +172,16 @@ def deck_text(env, common, resistance, stop):
 # ngspice session
 # ------------------------------------------------------------------------------
 
-class Session:
+class Session(PipeSession):
     """ngspice in pipe mode, paused after every clock cycle."""
 
+    failure = BenchError
+
     def __init__(self, folder, name, text, vdd):
-        self.folder = Path(folder)
-        self.name = name
         self.vdd = vdd
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
-        self.log_path = self.folder / f"{name}.log"
-        self.log = open(self.log_path, "w")
-        self.before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.lines = queue.Queue()
-        self.reader = threading.Thread(target=self._read, daemon=True)
-        self.reader.start()
         self.codes = {kind: 0 for kind in SLICERS}
         self.cycles = 0
-        self.send("set num_threads=1", "echo @ready")
-        self.wait("ready")
-
-    def _read(self):
-        for line in self.process.stdout:
-            self.log.write(line)
-            self.lines.put(line)
-        self.lines.put(None)
-
-    def send(self, *commands):
-        try:
-            self.process.stdin.write("".join(command + "\n" for command in commands))
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError(f"ngspice ended early; see {self.log_path}") from None
-
-    def wait(self, tag):
-        while True:
-            line = self.lines.get()
-            if line is None:
-                raise BenchError(f"ngspice ended before @{tag}; see {self.log_path}")
-            if ERROR_PATTERN.search(line) or "no such vector" in line:
-                raise BenchError(f"ngspice: {line.strip()}; see {self.log_path}")
-            if line.startswith("@" + tag):
-                return line
+        super().__init__(folder, name, text, ["set num_threads=1", "echo @ready"])
 
     def set_code(self, kind, code):
         if not 0 <= code <= 255:
@@ -257,18 +218,8 @@ class Session:
         return decisions
 
     def finish(self):
-        output = self.folder / f"{self.name}.txt"
-        output.unlink(missing_ok=True)
-        self.send("set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                  f"wrdata {output.name} " + " ".join(VECTORS), "rusage all", "echo @written")
-        self.wait("written")
-        self.send("quit")
-        self.process.wait()
-        self.reader.join()
-        self.log.close()
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.before
-        if self.process.returncode != 0:
-            raise BenchError(f"ngspice exit {self.process.returncode}; see {self.log_path}")
+        output = self.write(VECTORS, ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"])
+        cpu = self.close()
         return waves.read_wrdata(output, VECTORS), cpu
 
 

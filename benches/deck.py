@@ -3,10 +3,12 @@
 # ==============================================================================
 
 import os
+import queue
 import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -89,6 +91,20 @@ def reset_lines(release, supply="vdd_bench"):
     return [f"vrstb rstb_in 0 pwl(0 0 {release:.4e} 0 {release + EDGE_0_100:.4e} {{vdd}})",
             f"xrstb vss_bench {supply} rstb_in rstb BUFx2_ASAP7_75t_R",
             "vvss_bench vss_bench 0 0"]
+
+
+def pwl_bits(bits, start, period, high, low, edge=EDGE_0_100, digits=4):
+    """PWL points of an NRZ stream whose bit n starts at start + n * period."""
+    points = [(0.0, high if bits[0] else low)]
+    level = points[0][1]
+    for n, bit in enumerate(bits):
+        target = high if bit else low
+        if target != level:
+            t = start + n * period
+            points.append((t - edge / 2, level))
+            points.append((t + edge / 2, target))
+            level = target
+    return " ".join(f"{t:.{digits}e} {v:.{digits}f}" for t, v in points)
 
 
 def slicer_nets():
@@ -181,6 +197,81 @@ def run_transient(folder, name, text, stop):
         raise DeckError(f"{name}: transient stopped at {data['time'][-1]:.4g} s of {stop:.4g} s; "
                         f"see {Path(folder) / (name + '.log')}")
     return data, cpu
+
+
+class PipeSession:
+    """ngspice in pipe mode, driven by commands and read up to tagged echo lines.
+
+    Subclasses raise their bench's own exception by setting `failure`."""
+
+    failure = DeckError
+
+    def __init__(self, folder, name, text, start=()):
+        self.folder = Path(folder)
+        self.name = name
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.folder,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as error:
+            self.log.close()
+            raise self.failure(f"ngspice did not start: {error.strerror}") from None
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        if start:
+            self.send(*start)
+        self.wait("ready")
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.log.write(line)
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def send(self, *commands):
+        try:
+            self.process.stdin.write("".join(command + "\n" for command in commands))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise self.failure(f"ngspice ended early; see {self.log_path}") from None
+
+    def wait(self, tag):
+        """Reads up to the line starting @tag and returns it. An ngspice error
+        or the end of its output stops the bench."""
+        while True:
+            line = self.lines.get()
+            if line is None:
+                raise self.failure(f"ngspice ended before @{tag}; see {self.log_path}")
+            if ERROR_PATTERN.search(line) or "no such vector" in line:
+                raise self.failure(f"ngspice: {line.strip()}; see {self.log_path}")
+            if line.startswith("@" + tag):
+                return line
+
+    def write(self, vectors, settings=()):
+        """Writes `vectors` up to the last pause to `name`.txt; returns its path."""
+        output = self.folder / f"{self.name}.txt"
+        output.unlink(missing_ok=True)
+        self.send(*settings, f"wrdata {output.name} " + " ".join(vectors),
+                  "rusage all", "echo @written")
+        self.wait("written")
+        return output
+
+    def close(self):
+        """Quits ngspice; returns the CPU seconds since the session started."""
+        self.send("quit")
+        self.process.wait()
+        self.reader.join()
+        self.log.close()
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.before
+        if self.process.returncode != 0:
+            raise self.failure(f"ngspice exit {self.process.returncode}; see {self.log_path}")
+        return cpu
 
 
 def printed_values(text, names, source):

@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import deck  # noqa: E402
-from deck import CLOCK_PERIOD, EDGE_0_100, UI, WORD_PERIOD, DeckError  # noqa: E402
+from deck import CLOCK_PERIOD, UI, WORD_PERIOD, DeckError, pwl_bits  # noqa: E402
 from measure import MeasureError, edges, energy, eye, prbs, trip  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -85,24 +85,6 @@ def cpu_now():
 
 def best_phase(time, value, threshold, sent, start, stop):
     return edges.best_phase(time, value, threshold, sent, start, stop, UI)
-
-
-# ------------------------------------------------------------------------------
-# Stimulus
-# ------------------------------------------------------------------------------
-
-def pwl_bits(bits, start, period, high, low, edge=EDGE_0_100):
-    """PWL points of an NRZ stream whose bit n starts at start + n * period."""
-    points = [(0.0, high if bits[0] else low)]
-    level = points[0][1]
-    for n, bit in enumerate(bits):
-        target = high if bit else low
-        if target != level:
-            t = start + n * period
-            points.append((t - edge / 2, level))
-            points.append((t + edge / 2, target))
-            level = target
-    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
 
 
 # ------------------------------------------------------------------------------

@@ -38,7 +38,8 @@ Parameter names, units and meaning:
     dip_fraction            largest value of dip_response
     dip_time_constant_s     recovery of the dip from its largest value to 1/e (s)
     trim_bit_mv_0..7        threshold shift of each trim bit at the CTLE output (mV);
-                            bits 0-4 share their measured sum in binary ratio
+                            bits 0-4 share their measured sum in binary ratio, and
+                            bits 0-6 are scaled together to add up to code 255
     trim_code_0_mv          threshold at code 0 against code 128 (mV)
     trim_code_255_mv        threshold at code 255 against code 128 (mV)
     trim_centre_mv          threshold at code 128, T/H and slicer together (mV)
@@ -66,7 +67,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from deck import (ERROR_PATTERN, DeckError, header_lines, printed_values,  # noqa: E402
-                  run_ngspice, run_transient)
+                  pwl_bits, run_ngspice, run_transient)
 from measure import MeasureError, model_fit, prbs  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -155,20 +156,6 @@ def front_end(env, hold=None):
     return lines
 
 
-def pwl_bits(bits, start, period, high, low, edge=EDGE_0_100):
-    """PWL points of an NRZ stream whose bit n starts at start + n * period."""
-    points = [(0.0, high if bits[0] else low)]
-    level = points[0][1]
-    for n, bit in enumerate(bits):
-        target = high if bit else low
-        if target != level:
-            t = start + n * period
-            points.append((t - edge / 2, level))
-            points.append((t + edge / 2, target))
-            level = target
-    return " ".join(f"{t:.5e} {v:.5f}" for t, v in points)
-
-
 # ------------------------------------------------------------------------------
 # Levels and Vref transfer
 # ------------------------------------------------------------------------------
@@ -233,7 +220,7 @@ def pulse_response(env, folder):
     stop = PRBS_START + PRBS_BITS * UI
     lines = deck_start(env, "pulse response")
     lines += vref_code_sources(VREF_REFERENCE)
-    lines.append(f"vdata data 0 pwl({pwl_bits(bits, PRBS_START, UI, vddq, 0.0)})")
+    lines.append(f"vdata data 0 pwl({pwl_bits(bits, PRBS_START, UI, vddq, 0.0, digits=5)})")
     lines += front_end(env, hold=HOLD_LOADS)
     lines += [f".tran 0.5p {stop:.5e} 0 {MAX_STEP_FRONT_END:.1e}",
               ".control",

@@ -3,19 +3,19 @@
 # ==============================================================================
 
 import os
-import queue
 import re
 import resource
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from deck import PipeSession  # noqa: E402
 from measure import MeasureError, waves  # noqa: E402
 from measure.mismatch import alter_lines  # noqa: E402
 from measure.offset import (CodeSearch, PairSearch, hold_values, parse_values,  # noqa: E402
@@ -251,50 +251,15 @@ def mismatch_lines(env):
 # ngspice session
 # ------------------------------------------------------------------------------
 
-class Session:
+class Session(PipeSession):
     """ngspice in pipe mode, paused once a clock cycle while the searches
     set the next codes and levels."""
 
+    failure = OffsetError
+
     def __init__(self, folder, name, deck):
-        self.folder = folder
-        self.name = name
-        path = folder / f"{name}.sp"
-        path.write_text(deck)
-        self.log_path = folder / f"{name}.log"
-        self.log = open(self.log_path, "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.lines = queue.Queue()
-        self.reader = threading.Thread(target=self._read, daemon=True)
-        self.reader.start()
         self.started = False
-        self.wait("ready")
-
-    def _read(self):
-        for line in self.process.stdout:
-            self.log.write(line)
-            self.lines.put(line)
-        self.lines.put(None)
-
-    def send(self, *commands):
-        try:
-            self.process.stdin.write("".join(command + "\n" for command in commands))
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise OffsetError(f"ngspice ended early; see {self.log_path}") from None
-
-    def wait(self, tag):
-        """Reads up to the line starting @tag and returns it. An ngspice error
-        or the end of its output stops the bench."""
-        while True:
-            line = self.lines.get()
-            if line is None:
-                raise OffsetError(f"ngspice ended before @{tag}; see {self.log_path}")
-            if ERROR_PATTERN.search(line):
-                raise OffsetError(f"ngspice: {line.strip()}; see {self.log_path}")
-            if line.startswith("@" + tag):
-                return line
+        super().__init__(folder, name, deck)
 
     def advance(self, stop):
         self.send(f"stop when time = {stop:.6e}", "resume" if self.started else "run")
@@ -313,17 +278,8 @@ class Session:
 
     def finish(self, stop):
         """Writes the saved vectors up to the last pause and returns them."""
-        output = self.folder / f"{self.name}.txt"
-        output.unlink(missing_ok=True)
-        self.send(f"wrdata {output.name} " + " ".join(saved_vectors()),
-                  "rusage all", "echo @written")
-        self.wait("written")
-        self.send("quit")
-        self.process.wait()
-        self.reader.join()
-        self.log.close()
-        if self.process.returncode != 0:
-            raise OffsetError(f"ngspice exit {self.process.returncode}; see {self.log_path}")
+        output = self.write(saved_vectors())
+        self.close()
         data = waves.read_wrdata(output)
         if data["time"][-1] < stop * 0.999:
             raise OffsetError(f"transient stopped at {data['time'][-1]:.4g} s of {stop:.4g} s; "

@@ -112,8 +112,15 @@ def trim_weights(thresholds, low_bits):
     `thresholds` maps each code of trim_codes(low_bits) to the input at which
     the slicer trips (mV). Bit 7 weighs code 128 against code 0, each bit from
     `low_bits` to 6 its own code against code 128, and the bits below share
-    the shift of code 128 + 2**low_bits - 1 in binary ratio. Returns
-    (weights, end_low, end_high), the ends being codes 0 and 255 against 128.
+    the shift of code 128 + 2**low_bits - 1 in binary ratio. Bits 0 to 6 are
+    then scaled together so that they add up to code 255 against code 128.
+    Returns (weights, end_low, end_high), the ends being codes 0 and 255
+    against 128.
+
+    The kick trim is slightly expansive, so single bits taken about code 128
+    add up to 8-10 % less than code 255. Left unscaled, a model linear in its
+    bits would step by that shortfall (about 24 mV) between codes 127 and
+    128, where the transistors step by about 2 mV.
     """
     needed = trim_codes(low_bits)
     missing = [code for code in needed if code not in thresholds]
@@ -126,6 +133,11 @@ def trim_weights(thresholds, low_bits):
     low_sum = values[needed[3]] - centre
     weights = [low_sum * (1 << b) / ((1 << low_bits) - 1) for b in range(low_bits)]
     weights += [values[128 + (1 << b)] - centre for b in range(low_bits, 7)]
+    upper = sum(weights)
+    if upper == 0 or (values[255] - centre) / upper <= 0:
+        raise MeasureError(f"trim weights: bits 0 to 6 add up to {upper:.4g} mV but code 255 "
+                           f"sits {values[255] - centre:.4g} mV from code 128")
+    weights = [weight * (values[255] - centre) / upper for weight in weights]
     weights.append(centre - values[0])
     return weights, values[0] - centre, values[255] - centre
 

@@ -20,7 +20,7 @@ VERILATOR_ROOT   := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 LOGIC_MODEL_LIBRARY ?= $(MODEL_LIBRARY)
 LOGIC_MODEL_INCLUDE ?= model
 
-# No -march=native: gcc 12.2 miscompiles under it on some hosts
+# Generic code generation only, because gcc 12.2 miscompiles host tuning on some hosts
 LOGIC_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -isystem $(VERILATOR_ROOT)/include \
                   -isystem $(VERILATOR_ROOT)/include/vltstd -isystem $(LOGIC_VERILATED) \
                   -Irtl/bench -I$(LOGIC_MODEL_INCLUDE)

@@ -93,3 +93,72 @@ def test_threshold_control_reads_every_decision_once_in_time_order():
         stops = [line for line in lines[:index] if line.startswith("stop when")]
         when = float(stops[-1].split(">")[1])
         assert when < lane.hold_edge(k, lane.first_search_cycle() + lane.THRESHOLD_STEPS)
+
+
+# pipe session
+
+FAKE_NGSPICE = """#!/bin/sh
+while read -r line; do
+    case "$line" in
+        "echo "*) echo "${line#echo }" ;;
+        quit) exit "${FAKE_EXIT:-0}" ;;
+    esac
+done
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tools))
+    return tmp_path
+
+
+def test_pipe_session_returns_the_tagged_line(fake_ngspice):
+    session = deck.PipeSession(fake_ngspice, "pipe", "* deck\n", ["echo @ready"])
+    session.send("echo @value 0.25 0.5")
+    assert session.wait("value").split()[1:] == ["0.25", "0.5"]
+    session.close()
+    assert "@value 0.25 0.5" in (fake_ngspice / "pipe.log").read_text()
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt", "no such vector v(x)",
+                                  "doAnalyses: Timestep too small"])
+def test_pipe_session_stops_at_an_ngspice_error(fake_ngspice, line):
+    session = deck.PipeSession(fake_ngspice, "pipe", "* deck\n", ["echo @ready"])
+    session.send(f"echo {line}", "echo @value 1")
+    with pytest.raises(DeckError, match="ngspice: "):
+        session.wait("value")
+    session.close()
+
+
+def test_pipe_session_fails_when_ngspice_ends_or_exits_non_zero(fake_ngspice, monkeypatch):
+    session = deck.PipeSession(fake_ngspice, "pipe", "* deck\n", ["echo @ready"])
+    session.send("quit")
+    with pytest.raises(DeckError, match="ended before @value"):
+        session.wait("value")
+    monkeypatch.setenv("FAKE_EXIT", "3")
+    session = deck.PipeSession(fake_ngspice, "pipe", "* deck\n", ["echo @ready"])
+    with pytest.raises(DeckError, match="exit 3"):
+        session.close()
+
+
+def test_pipe_session_raises_its_bench_exception(fake_ngspice):
+    class BenchError(Exception):
+        pass
+
+    class Session(deck.PipeSession):
+        failure = BenchError
+
+    with pytest.raises(BenchError, match="ended before @ready"):
+        Session(fake_ngspice, "pipe", "* deck\n", ["quit"])
+
+
+def test_pipe_session_without_ngspice_fails_plainly(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(DeckError, match="ngspice did not start"):
+        deck.PipeSession(tmp_path, "pipe", "* deck\n", ["echo @ready"])

@@ -136,6 +136,28 @@ def test_trim_weights_share_the_low_bits_in_binary_ratio():
     assert found[:4] == pytest.approx([1.0, 2.0, 4.0, 8.0])
 
 
+def test_trim_weights_close_the_gap_at_code_128_of_an_expansive_trim():
+    # 1.87 mV a code about code 128, 264 mV at either end
+    def threshold(code):
+        x = code - 128
+        return 3.0 + 1.87 * x + (264.0 - 1.87 * 128) * (x / 128) ** 3
+    points = {code: threshold(code) for code in trim_codes(5)}
+    found, end_low, end_high = trim_weights(points, 5)
+    assert end_high == pytest.approx(threshold(255) - 3.0)
+    assert sum(found[:7]) == pytest.approx(end_high)
+    assert found[7] == pytest.approx(-end_low) == pytest.approx(264.0)
+    singles = (points[159] - 3.0) + sum(points[128 + (1 << b)] - 3.0 for b in range(5, 7))
+    assert found[7] - singles > 15.0
+    assert abs(found[7] - sum(found[:7])) < 5.0
+
+
+def test_trim_weights_refuse_an_upper_half_of_the_wrong_sign():
+    points = trip_points([2.0 * (1 << b) for b in range(8)], 0.0, 5)
+    points[255] = -30.0
+    with pytest.raises(MeasureError, match="code 255"):
+        trim_weights(points, 5)
+
+
 def test_trim_weights_refuse_a_missing_code():
     points = trip_points([1.0] * 8, 0.0)
     del points[144]

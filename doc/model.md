@@ -51,7 +51,7 @@ The model's read eye at the CTLE output is compared below with the transistor la
 | Margin at 1e-12, 2 mV and 0.01 UI rms (model estimate) | 0.68 UI | 0.68 UI | 0.68 UI |
 | Training, word clocks to done | 6,987 | 6,987 | 6,987 |
 
-The trim is kept linear in its bits. At code 255 the bits together shift the threshold 8-10 % more than their single-bit weights add up to (263 against 240 mV at tt), so the model's trim is that much short at the top end. The lane converts its transistor trip codes into offsets through the same linear transfer, so offset codes trained on the model return to those trip codes.
+The trim is kept linear in its bits. The kick trim is slightly expansive: at code 255 the bits together shift the threshold 8-10 % more than their single-bit weights taken about code 128 add up to (263 against 240 mV at tt). Bits 0 to 6 are therefore scaled together so that they add up to code 255, and bit 7 is taken from code 0. Unscaled, the model stepped by about 24 mV between codes 127 and 128, where the transistors step by about 2 mV (bench dac). The model's steps about code 128 are then about 10 % larger than the transistors'. The lane converts its transistor trip codes into offsets through the same linear transfer, so offset codes trained on the model return to those trip codes.
 
 The margin is an estimate from the model over one PRBS7 period with the noise and jitter named, not a measured error rate. The pulse fit leaves a misfit of 15-20 mV on single samples, which is the CTLE's compression that a linear model cannot hold.
 
