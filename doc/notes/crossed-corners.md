@@ -45,3 +45,20 @@ Every row of the specification and of the project that these benches print holds
 - channel: the bench channel is a bench model that no corner parameter reaches, and signoff refuses `--at` for a deck that does not use the parameter, so its figures (9.24 dB, 1.51 %) are those of every corner.
 - pulse at the passive crossings: signoff refuses `--at rscale` for benches/pulse.sp, which does not name it. Both runs were made by hand from the deck that signoff wrote for ss, with the corner's model file, temperature, supplies, rscale and cscale edited in its .param lines (build/sim/frontend-x-*-pulse-hand).
 - window at slow cold and fast hot: not run. At about 140 CPU seconds a run it was kept to the two passive crossings.
+
+## 4. Lane at the crossings
+
+The whole lane, the only bench of the transmit blocks and of the read path's retime and demux under data, was run once at each crossing on the revision of the CI run, with `signoff sim signoff/gisdq.toml lane` and the same `--at` settings (schematic, mismatch seed 1, codes trained on the model characterised at the crossing, 184 UI). Every lane row holds at the four crossings, as the table below gives.
+
+| Figure | Slow cold | Fast hot, low supply | Slow, low passives | Fast, high passives | Limit |
+|---|---|---|---|---|---|
+| Read errors / bits | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 | 0 errors |
+| Write errors / bits | 0 / 136 | 0 / 137 | 0 / 136 | 0 / 137 | 0 errors |
+| Read eye, conditioned | 263.9 mV, 0.983 UI | 161.8 mV, 0.928 UI | 157.1 mV, 0.937 UI | 316.6 mV, 0.974 UI | 40 mV, 0.4 UI |
+| Model error, height / width | 4.7 % / 5.3 % | 18.7 % / 2.6 % | 11.6 % / 0.9 % | 7.9 % / 4.6 % | at most 20 % |
+| Largest remaining threshold | 3.3 mV | 2.7 mV | 2.3 mV | 3.5 mV | reported |
+| Write eye | 43.2 mV, 0.49 UI | 66.7 mV, 0.56 UI | 38.1 mV, 0.43 UI | 64.4 mV, 0.53 UI | reported |
+| Training, word clocks | 6,987 | 6,987 | 6,987 | 6,987 | at most 16,384 |
+| CPU seconds | 962 | 1,695 | 932 | 1,766 | |
+
+The model's height error comes within 1.3 % of its limit at fast hot with low supply, where the transistor eye is 162 mV and the model's linear pulse response does not follow the CTLE's compression at the lower supply.
