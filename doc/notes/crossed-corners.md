@@ -46,7 +46,7 @@ Every row of the specification and of the project that these benches print holds
 - pulse at the passive crossings: signoff refuses `--at rscale` for benches/pulse.sp, which does not name it. Both runs were made by hand from the deck that signoff wrote for ss, with the corner's model file, temperature, supplies, rscale and cscale edited in its .param lines (build/sim/frontend-x-*-pulse-hand).
 - window at slow cold and fast hot: not run. At about 140 CPU seconds a run it was kept to the two passive crossings.
 
-## 4. Lane at the crossings
+## 5. Lane at the crossings
 
 The whole lane, the only bench of the transmit blocks and of the read path's retime and demux under data, was run once at each crossing on the revision of the CI run, with `signoff sim signoff/gisdq.toml lane` and the same `--at` settings (schematic, mismatch seed 1, codes trained on the model characterised at the crossing, 184 UI). Every lane row holds at the four crossings, as the table below gives.
 
