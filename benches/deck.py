@@ -93,18 +93,23 @@ def reset_lines(release, supply="vdd_bench"):
             "vvss_bench vss_bench 0 0"]
 
 
-def pwl_bits(bits, start, period, high, low, edge=EDGE_0_100, digits=4):
-    """PWL points of an NRZ stream whose bit n starts at start + n * period."""
-    points = [(0.0, high if bits[0] else low)]
-    level = points[0][1]
-    for n, bit in enumerate(bits):
-        target = high if bit else low
+def pwl_levels(levels, start, period, edge=EDGE_0_100, digits=4, level_digits=None):
+    """PWL points of a multi-level stream whose level n starts at start + n * period."""
+    level_digits = digits if level_digits is None else level_digits
+    points = [(0.0, levels[0])]
+    level = levels[0]
+    for n, target in enumerate(levels):
         if target != level:
             t = start + n * period
             points.append((t - edge / 2, level))
             points.append((t + edge / 2, target))
             level = target
-    return " ".join(f"{t:.{digits}e} {v:.{digits}f}" for t, v in points)
+    return " ".join(f"{t:.{digits}e} {v:.{level_digits}f}" for t, v in points)
+
+
+def pwl_bits(bits, start, period, high, low, edge=EDGE_0_100, digits=4):
+    """PWL points of an NRZ stream whose bit n starts at start + n * period."""
+    return pwl_levels([high if bit else low for bit in bits], start, period, edge, digits)
 
 
 def slicer_nets():

@@ -115,6 +115,17 @@ def signoff_environment():
 # Deck parts
 # ------------------------------------------------------------------------------
 
+def read_front_end():
+    """DRAM driver, read channel, pad, termination, rx_vref, rx_bias and rx_ctle."""
+    return ["xdriver data dram_pad vddq 0 dram_driver",
+            "xchannel dram_pad pad 0 channel",
+            "xpad pad 0 rx_pad",
+            "xterm pad vddq 0 rx_term",
+            "xvref vref vddq 0 v0 v1 v2 v3 v4 rx_vref",
+            "xbias nbias vdd 0 rx_bias",
+            "xctle pad vref 0 ctlep ctlen nbias vdd 0 rx_ctle"]
+
+
 def deck_start(env, title):
     lines = header_lines(env, f"gisdq model {title}", BENCH_PARTS)
     return lines + ["vdd  vdd  0 {vdd}",
@@ -134,15 +145,8 @@ def front_end(env, hold=None):
     alone, which costs thousands of Newton iterations and settles the CTLE
     output several millivolts off, so every T/H tracks there."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = ["xdriver data dram_pad vddq 0 dram_driver",
-             "xchannel dram_pad pad 0 channel",
-             "xpad pad 0 rx_pad",
-             "xterm pad vddq 0 rx_term",
-             "xvref vref vddq 0 v0 v1 v2 v3 v4 rx_vref",
-             "xbias nbias vdd 0 rx_bias",
-             "xctle pad vref 0 ctlep ctlen nbias vdd 0 rx_ctle",
-             "xth0 ctlep ctlen vdd 0 0 holdp0 holdn0 vdd 0 rx_th",
-             "xth1 ctlep ctlen vdd 0 0 holdp1 holdn1 vdd 0 rx_th"]
+    lines = read_front_end() + ["xth0 ctlep ctlen vdd 0 0 holdp0 holdn0 vdd 0 rx_th",
+                                "xth1 ctlep ctlen vdd 0 0 holdp1 holdn1 vdd 0 rx_th"]
     if hold is None:
         lines += ["xth2 ctlep ctlen vdd 0 0 holdp2 holdn2 vdd 0 rx_th",
                   "xth3 ctlep ctlen vdd 0 0 holdp3 holdn3 vdd 0 rx_th"]
@@ -275,14 +279,8 @@ def reconnect_dip(env, folder):
     lines = deck_start(env, "reconnect dip")
     lines += vref_code_sources(VREF_REFERENCE)
     lines.append(f"vdata data 0 {vddq}")
-    lines += ["xdriver data dram_pad vddq 0 dram_driver",
-              "xchannel dram_pad pad 0 channel",
-              "xpad pad 0 rx_pad",
-              "xterm pad vddq 0 rx_term",
-              "xvref vref vddq 0 v0 v1 v2 v3 v4 rx_vref",
-              "xbias nbias vdd 0 rx_bias",
-              "xctle pad vref 0 ctlep ctlen nbias vdd 0 rx_ctle",
-              "xtrack ctlep ctlen vdd 0 0 trackp trackn vdd 0 rx_th",
+    lines += read_front_end()
+    lines += ["xtrack ctlep ctlen vdd 0 0 trackp trackn vdd 0 rx_th",
               "xhold ctlep ctlen hold_clk hold_clkb 0 holdp holdn vdd 0 rx_th"]
 
     # sampling and reconnecting T/H with their clocks and hold reset

@@ -92,19 +92,6 @@ def source_levels(pad, vterm, rscale):
     return (pad * (SOURCE_RESISTANCE + termination) - vterm * SOURCE_RESISTANCE) / termination
 
 
-def pwl_levels(levels, start, period, edge=EDGE_0_100):
-    """PWL points of a multi-level stream whose level n starts at start + n * period."""
-    points = [(0.0, levels[0])]
-    level = levels[0]
-    for n, target in enumerate(levels):
-        if target != level:
-            t = start + n * period
-            points.append((t - edge / 2, level))
-            points.append((t + edge / 2, target))
-            level = target
-    return " ".join(f"{t:.4e} {v:.5f}" for t, v in points)
-
-
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -128,7 +115,7 @@ def deck_text(env, bias, source, stop):
     lines.append("rcal cal 0 1")
 
     # pad source and pad capacitance
-    lines.append(f"vdata data 0 pwl({pwl_levels(source, DATA_START, UI)})")
+    lines.append(f"vdata data 0 pwl({deck.pwl_levels(source, DATA_START, UI, level_digits=5)})")
     lines.append(f"rdata data rx_pad {SOURCE_RESISTANCE:g}")
     lines.append("xrx_pad rx_pad 0 rx_pad")
 
