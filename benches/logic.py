@@ -26,8 +26,8 @@ RESET_TEST = ROOT / "build" / "logic" / "reset_test.vvp"
 
 # Model parameter sets of the typical and slow corners, and a channel whose
 # read eye sits at the specification's limit
-TYPICAL_PARAMETERS = ROOT / "tests" / "cases" / "model_tt.params"
-SLOW_PARAMETERS = ROOT / "tests" / "cases" / "model_ss.params"
+TYPICAL_PARAMETERS = ROOT / "ibis" / "gisdq_rx_tt.params"
+SLOW_PARAMETERS = ROOT / "ibis" / "gisdq_rx_ss.params"
 LIMIT_PARAMETERS = ROOT / "tests" / "cases" / "logic_limit_eye.params"
 
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9]+)$")

@@ -6,9 +6,10 @@
 
 #include <cctype>
 #include <cerrno>
-#include <cmath>
 #include <cstdlib>
 #include <sstream>
+
+#include "parameters.h"
 
 namespace gisdq::ami {
 
@@ -54,14 +55,6 @@ bool parse_integer(const std::string& text, long& value) {
   return end != begin && *end == '\0' && errno == 0;
 }
 
-bool parse_float(const std::string& text, double& value) {
-  const char* begin = text.c_str();
-  char* end = nullptr;
-  errno = 0;
-  value = std::strtod(begin, &end);
-  return end != begin && *end == '\0' && errno == 0 && std::isfinite(value);
-}
-
 // Checks one value against its declaration and returns it unquoted.
 std::string checked(const Declaration& declaration, const std::string& given) {
   const std::string name = declaration.name;
@@ -81,7 +74,7 @@ std::string checked(const Declaration& declaration, const std::string& given) {
     }
     case Type::Float: {
       double number = 0.0;
-      if (!parse_float(value, number))
+      if (!parse_number(value, number))
         throw AmiError("parameter " + name + ": '" + given + "' is not a number");
       break;
     }

@@ -30,8 +30,6 @@ class CtleTransfer {
   // Back to rest with zero input.
   void reset();
 
-  double gain() const { return gain_; }
-
  private:
   // First-order low pass of unit DC gain for an input linear between samples.
   struct LowPass {

@@ -6,11 +6,9 @@
 
 #include <algorithm>
 #include <cmath>
-#include <limits>
 #include <sstream>
 
 #include "embedded_parameters.h"
-#include "prbs.h"
 #include "slicer.h"
 
 namespace gisdq::ami {
@@ -65,22 +63,26 @@ void GisdqRx::initialise(double* impulse_matrix, long row_size, long aggressors)
     return std::vector<double>(impulse_matrix + r * row_size, impulse_matrix + (r + 1) * row_size);
   };
   std::vector<double> pulse = pulse_of(row(0));
-  sample_index_ = find_sample_index(pulse);
+  sample_index_ = find_sample_index(pulse, samples_per_ui_);
   std::vector<double> held;
   pulse = dipped(pulse, held);
 
   // thresholds of the speculating pair
-  const int code = settings().integer("h1_code");
-  if (code == kAutomaticH1) {
+  if (settings().text("h1_source") == "impulse") {
     // held[j] belongs to the edge j UIs after the first, which comes within one UI
     const auto after = static_cast<std::size_t>(sample_index_ / samples_per_ui_ + 1);
-    const double h1 = after < held.size() ? held[after] / 2 : 0.0;
-    threshold_one_ = h1;
-    threshold_zero_ = -h1;
+    if (after >= held.size())
+      throw AmiError("impulse response of " + std::to_string(row_size) +
+                     " samples ends before one UI after the sampling instant at sample " +
+                     std::to_string(sample_index_) + ", so h1 cannot be taken from it");
+    threshold_one_ = held[after] / 2;
+    threshold_zero_ = -held[after] / 2;
   } else {
+    // Code -128 asks the sn slicer for code 256, which the logic holds at 255.
+    const int code = settings().integer("h1_code");
     const Slicer slicer(*parameters_, 0);
-    threshold_one_ = slicer.trim(Slicer::kCentre + code) * kMillivolt;
-    threshold_zero_ = slicer.trim(Slicer::kCentre - code) * kMillivolt;
+    threshold_one_ = slicer.trim(std::clamp(Slicer::kCentre + code, 0, 255)) * kMillivolt;
+    threshold_zero_ = slicer.trim(std::clamp(Slicer::kCentre - code, 0, 255)) * kMillivolt;
   }
 
   // unrolled DFE on the post-cursor at the decision
@@ -146,48 +148,6 @@ std::vector<double> GisdqRx::impulse_of(const std::vector<double>& pulse) const 
     impulse[i] = (step[i] - (i > 0 ? step[i - 1] : 0.0)) / sample_interval();
   }
   return impulse;
-}
-
-long GisdqRx::find_sample_index(const std::vector<double>& pulse) const {
-  const auto bits = Prbs7::period();
-  const int period = Prbs7::kPeriod;
-  const long size = static_cast<long>(pulse.size());
-  const long n = samples_per_ui_;
-  double best_opening = -std::numeric_limits<double>::infinity();
-  long best_index = 0;
-  std::vector<double> samples(period);
-
-  // The search keeps within two UIs of the pulse's peak, so that a long
-  // impulse costs time in proportion to its length.
-  long peak = 0;
-  for (long i = 0; i < size; ++i)
-    if (std::abs(pulse[i]) > std::abs(pulse[peak])) peak = i;
-  const long start = std::max(0L, peak - 2 * n);
-  const long stop = std::min(size, peak + 2 * n + 1);
-  for (long index = start; index < stop; ++index) {
-    // every bit of one period at this delay from its launch, all cursors
-    std::fill(samples.begin(), samples.end(), 0.0);
-    for (long k = -(index / n); index + k * n < size; ++k) {
-      const double cursor = pulse[index + k * n];
-      for (int bit = 0; bit < period; ++bit)
-        if (bits[((bit - k) % period + period) % period]) samples[bit] += cursor;
-    }
-    double lowest_one[2] = {std::numeric_limits<double>::infinity(),
-                            std::numeric_limits<double>::infinity()};
-    double highest_zero[2] = {-std::numeric_limits<double>::infinity(),
-                              -std::numeric_limits<double>::infinity()};
-    for (int bit = 0; bit < period; ++bit) {
-      const int previous = bits[(bit - 1 + period) % period];
-      if (bits[bit]) lowest_one[previous] = std::min(lowest_one[previous], samples[bit]);
-      else highest_zero[previous] = std::max(highest_zero[previous], samples[bit]);
-    }
-    const double opening = std::min(lowest_one[0] - highest_zero[0], lowest_one[1] - highest_zero[1]);
-    if (opening > best_opening) {
-      best_opening = opening;
-      best_index = index;
-    }
-  }
-  return best_index;
 }
 
 double GisdqRx::dip(long long samples) const {

@@ -5,11 +5,11 @@
 // The input is the pad voltage less its mid-level, for symbols of +-0.5
 // about it. The CTLE transfer gives the differential CTLE output, to which
 // the mid-level output at the Vref code is added. The sampling instant is
-// the centre of the conditioned eye of the equalised pulse over a PRBS7
-// period, searched within two UIs of its peak, and the T/H samples there
-// once a UI, each reconnect pulling the output toward zero by the dip times
-// the value held at that edge. The speculating slicers of a phase sit at
-// two thresholds, and the decision of the UI before chooses between them.
+// taken from the equalised pulse by find_sample_index, as the model takes
+// it, and the T/H samples there once a UI, each reconnect pulling the
+// output toward zero by the dip times the value held at that edge. The
+// speculating slicers of a phase sit at two thresholds, h1_source choosing
+// their origin, and the decision of the UI before chooses between them.
 //
 // AMI_Init returns the impulse whose pulse is the equalised pulse with its
 // dips, less the difference of the two thresholds one UI after the
@@ -33,7 +33,6 @@ namespace gisdq::ami {
 
 class GisdqRx : public AmiModel {
  public:
-  static constexpr int kAutomaticH1 = 128;      // h1_code taking h1 from the impulse
   static constexpr int kMinimumSamples = 8;     // samples a UI
   static constexpr double kBitTimeTolerance = 1e-3;  // relative, against the characterised UI
 
@@ -50,7 +49,6 @@ class GisdqRx : public AmiModel {
 
   Parameters load_parameters() const;
   std::vector<double> pulse_of(const std::vector<double>& impulse) const;
-  long find_sample_index(const std::vector<double>& pulse) const;
   std::vector<double> dipped(const std::vector<double>& pulse, std::vector<double>& held) const;
   std::vector<double> impulse_of(const std::vector<double>& pulse) const;
   double dip(long long samples) const;

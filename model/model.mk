@@ -97,7 +97,9 @@ $(AMI_FILE): $(AMI_BUILD)/ami_file
 
 AMI_LANE = build/lane-$(CORNER)/spec/lane/$(CORNER)
 
-# The lane runs first when its folder holds no finished run.
+# The lane runs first when its folder holds no finished run. Grep for
+# cpu_seconds, which the lane prints after its eye and AMI figures, so that a
+# run stopped partway is not taken as finished.
 ami-check: corner-check model-build logic-build
-	@grep -qs '^read_eye_height_mv = ' $(AMI_LANE)/command.log || $(MAKE) lane CORNER=$(CORNER)
+	@grep -qs '^cpu_seconds = ' $(AMI_LANE)/command.log || $(MAKE) lane CORNER=$(CORNER)
 	$(PYTHON) scripts/ami_check.py $(AMI_LANE)

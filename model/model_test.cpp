@@ -15,6 +15,7 @@
 
 #include "parameters.h"
 #include "prbs.h"
+#include "read_channel.h"
 #include "receiver.h"
 
 namespace {
@@ -35,15 +36,34 @@ void check(bool condition, const std::string& what) {
 }
 
 // A triangle one UI each side of its peak: no ISI at the sampling instant.
-std::string write_parameters(const std::string& folder, const std::string& extra) {
+std::vector<double> triangle() {
+  std::vector<double> pulse(kCursors * kPoints);
+  for (int m = 0; m < kCursors * kPoints; ++m) {
+    const double distance = std::abs(m / static_cast<double>(kPoints) - kPeak);
+    pulse[m] = distance < 1.0 ? kMain * (1.0 - distance) : 0.0;
+  }
+  return pulse;
+}
+
+// A main cursor rising from 100 to 108 mV over UI 2, and a 40 mV pre-cursor
+// over one half of UI 1. The widest conditioned opening is at the last step
+// clear of the pre-cursor, 159 with it late and 191 with it early; a search
+// that left the pre-cursor out would take 191 in both.
+std::vector<double> precursor_pulse(bool late) {
+  std::vector<double> pulse(kCursors * kPoints, 0.0);
+  for (int m = 2 * kPoints; m < 3 * kPoints; ++m) pulse[m] = 100.0 + (m - 2 * kPoints) / 8.0;
+  const int first = late ? kPoints + kPoints / 2 : kPoints;
+  for (int m = first; m < first + kPoints / 2; ++m) pulse[m] = 40.0;
+  return pulse;
+}
+
+std::string write_parameters(const std::string& folder, const std::string& extra,
+                             const std::vector<double>& pulse = triangle()) {
   const std::string path = folder + "/model_test.params";
   std::ofstream file(path);
   file << "corner = test\nvdd = 0.7\nvddq = 0.7\nunit_interval_s = 62.5e-12\n"
        << "pulse_step_s = " << 62.5e-12 / kPoints << "\npulse_response_mv =";
-  for (int m = 0; m < kCursors * kPoints; ++m) {
-    const double distance = std::abs(m / static_cast<double>(kPoints) - kPeak);
-    file << " " << (distance < 1.0 ? kMain * (1.0 - distance) : 0.0);
-  }
+  for (double value : pulse) file << " " << value;
   file << "\npulse_baseline_mv = " << -kMain / 2 << "\nvref_code_reference = 16\n"
        << "vref_output_mv_per_code = -8\ndip_start_s = -15.625e-12\ndip_response = 0 0 0 0\n";
   for (int b = 0; b < 8; ++b) file << "trim_bit_mv_" << b << " = " << kWeight * (1 << b) << "\n";
@@ -88,6 +108,18 @@ int main(int argc, char** argv) {
   const std::string folder = argv[1];
   const std::array<int, 8> centre{128, 128, 128, 128, 128, 128, 128, 128};
   try {
+    // sampling instant with every cursor counted
+    for (const bool late : {true, false}) {
+      const long expected = late ? 159 : 191;
+      const std::string order = late ? "late" : "early";
+      check(gisdq::find_sample_index(precursor_pulse(late), kPoints) == expected,
+            "sampling search counts a " + order + " pre-cursor");
+      const gisdq::ReadChannel channel(
+          gisdq::Parameters::load(write_parameters(folder, "", precursor_pulse(late))));
+      check(std::abs(channel.sample_delay() - expected * 62.5e-12 / kPoints) < 1e-16,
+            "read channel takes its sampling instant with a " + order + " pre-cursor");
+    }
+
     const auto parameters = gisdq::Parameters::load(write_parameters(folder, ""));
 
     // data through a clean channel, discarding the filled pipeline

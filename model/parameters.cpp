@@ -22,6 +22,8 @@ std::string trimmed(const std::string& text) {
   return text.substr(first, last - first + 1);
 }
 
+}  // namespace
+
 bool parse_number(const std::string& field, double& number) {
   const char* begin = field.c_str();
   char* end = nullptr;
@@ -29,8 +31,6 @@ bool parse_number(const std::string& field, double& number) {
   number = std::strtod(begin, &end);
   return end != begin && *end == '\0' && errno == 0 && std::isfinite(number);
 }
-
-}  // namespace
 
 Parameters Parameters::load(const std::string& path) {
   std::ifstream file(path);

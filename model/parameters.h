@@ -54,6 +54,8 @@
 //   pad_pulse_baseline_mv     pad voltage with every bit 0 (mV)
 //   pad_pulse_fit_residual_mv largest misfit of the pad pulse fit (mV)
 //   ctle_fit_residual_mv      largest misfit of the CTLE transfer on the pulse (mV)
+//   ctle_fit_residual_late_mv largest misfit of the CTLE transfer after the
+//                             first two UIs of the pulse (mV)
 //   level_low_mv, level_high_mv  settled CTLE output at each data level (mV)
 //   ctle_common_mode_v        CTLE output common mode (V)
 //   vref_low_v, vref_step_mv  rx_vref output at code 0 (V) and its step (mV)
@@ -108,6 +110,10 @@ class Parameters {
   std::map<std::string, std::string> words_;            // word values by name
   std::string source_ = "parameters";                   // file name for messages
 };
+
+// Reads a whole field as one finite number, refusing trailing text, an
+// overflow and inf or nan; the parameter file and the AMI string share it.
+bool parse_number(const std::string& field, double& number);
 
 }  // namespace gisdq
 

@@ -51,7 +51,7 @@ ReadChannel::ReadChannel(const Parameters& parameters)
   if (sign_ != 1.0 && sign_ != -1.0) throw std::runtime_error(source + ": ctle_sign must be +1 or -1");
   if (dip_start_ > 0.0) throw std::runtime_error(source + ": dip_start_s must not be positive");
 
-  sample_delay_ = find_sample_delay();
+  sample_delay_ = find_sample_index(pulse_, grid_points_) * step_;
 
   // h1 knob: a triangle one UI each side of the post-cursor moves it alone
   // and leaves every other cursor at the sampling phase as measured.
@@ -87,24 +87,38 @@ double ReadChannel::h1() const { return pulse(sample_delay_ + unit_interval_) / 
 
 double ReadChannel::main_cursor() const { return pulse(sample_delay_); }
 
-double ReadChannel::find_sample_delay() const {
+long find_sample_index(const std::vector<double>& pulse, long samples_per_ui) {
   const auto bits = Prbs7::period();
   const int period = Prbs7::kPeriod;
+  const long size = static_cast<long>(pulse.size());
+  const long n = samples_per_ui;
   double best_opening = -std::numeric_limits<double>::infinity();
-  int best_index = 0;
-  for (int index = 0; index < cursors_ * grid_points_; ++index) {
-    // conditioned opening at this delay over one PRBS7 period
+  long best_index = 0;
+  std::vector<double> samples(period);
+
+  long peak = 0;
+  for (long i = 0; i < size; ++i)
+    if (std::abs(pulse[i]) > std::abs(pulse[peak])) peak = i;
+  const long start = std::max(0L, peak - 2 * n);
+  const long stop = std::min(size, peak + 2 * n + 1);
+  for (long index = start; index < stop; ++index) {
+    // every bit of one period at this delay from its launch, all cursors
+    std::fill(samples.begin(), samples.end(), 0.0);
+    for (long k = -(index / n); index + k * n < size; ++k) {
+      const double cursor = pulse[index + k * n];
+      for (int bit = 0; bit < period; ++bit)
+        if (bits[((bit - k) % period + period) % period]) samples[bit] += cursor;
+    }
+
+    // conditioned opening
     double lowest_one[2] = {std::numeric_limits<double>::infinity(),
                             std::numeric_limits<double>::infinity()};
     double highest_zero[2] = {-std::numeric_limits<double>::infinity(),
                               -std::numeric_limits<double>::infinity()};
-    for (int n = 0; n < period; ++n) {
-      double sample = 0.0;
-      for (int k = 0; index + k * grid_points_ < static_cast<int>(pulse_.size()); ++k)
-        if (bits[(n - k + 64 * period) % period]) sample += pulse_[index + k * grid_points_];
-      const int previous = bits[(n - 1 + period) % period];
-      if (bits[n]) lowest_one[previous] = std::min(lowest_one[previous], sample);
-      else highest_zero[previous] = std::max(highest_zero[previous], sample);
+    for (int bit = 0; bit < period; ++bit) {
+      const int previous = bits[(bit - 1 + period) % period];
+      if (bits[bit]) lowest_one[previous] = std::min(lowest_one[previous], samples[bit]);
+      else highest_zero[previous] = std::max(highest_zero[previous], samples[bit]);
     }
     const double opening = std::min(lowest_one[0] - highest_zero[0], lowest_one[1] - highest_zero[1]);
     if (opening > best_opening) {
@@ -112,7 +126,7 @@ double ReadChannel::find_sample_delay() const {
       best_index = index;
     }
   }
-  return best_index * step_;
+  return best_index;
 }
 
 }  // namespace gisdq

@@ -43,8 +43,8 @@ class ReadChannel {
   // Pulse response (mV) at a time after the bit's launch; zero outside it.
   double pulse(double time) const;
 
-  // Delay from a bit's launch to its sampling instant (s), at the centre of
-  // the conditioned eye of the pulse response before any knob.
+  // Delay from a bit's launch to its sampling instant (s), found by
+  // find_sample_index on the pulse response before any knob.
   double sample_delay() const { return sample_delay_; }
 
   // Data part of the output (mV) at `delay` after the launch of bit 0, for
@@ -71,8 +71,6 @@ class ReadChannel {
   double main_cursor() const;
 
  private:
-  double find_sample_delay() const;
-
   double unit_interval_;                 // UI (s)
   double step_;                          // pulse and dip grid step (s)
   int grid_points_;                      // grid steps a UI
@@ -87,6 +85,14 @@ class ReadChannel {
   std::vector<double> dip_;              // dip fraction a step
   double sample_delay_;                  // launch to sampling instant (s)
 };
+
+// Sampling instant of a pulse response given on a grid of samples_per_ui
+// steps a UI, as a grid index from the bit's launch: the delay of the widest
+// opening of the eye conditioned on the previous bit, over one PRBS7 period
+// with every cursor counted, pre-cursors included. The search keeps within
+// two UIs of the pulse's peak, so that a long pulse costs time in proportion
+// to its length. The model and the AMI library both take their instant here.
+long find_sample_index(const std::vector<double>& pulse, long samples_per_ui);
 
 }  // namespace gisdq
 

@@ -14,11 +14,13 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, ami  # noqa: E402
 
-LIBRARY = ROOT / "ibis" / "gisdq_rx.so"
+IBIS = ROOT / "ibis"
+LIBRARY = IBIS / "gisdq_rx.so"
 UI = 62.5e-12
 POINTS = 64
 STEP = UI / POINTS
 MAIN_MV = 200.0
+CODE = {"h1_source": '"code"'}
 
 
 # ------------------------------------------------------------------------------
@@ -116,6 +118,20 @@ class Model:
         self.library.AMI_Close(self.handle)
 
 
+def dfe_channel(post_mv):
+    pulse = triangle_pulse()
+    pulse[4 * POINTS - 32:4 * POINTS + 32] += post_mv
+    return pulse * 1e-3
+
+
+def outputs(model):
+    """Out parameters of an initialised model as numbers."""
+    text = model.out.value.decode()
+    assert text.startswith("(gisdq_rx (") and text.endswith("))"), text
+    return {name: float(value) for name, value in
+            (part.split() for part in text[len("(gisdq_rx ("):-2].split(") ("))}
+
+
 def pulse_of(impulse, step=STEP, points=POINTS):
     """Response to one UI of a unit step, from an impulse per second."""
     running = np.cumsum(impulse) * step
@@ -163,7 +179,7 @@ def test_scaling_refuses_a_short_pulse_or_a_bad_grid(pulse, step):
 def test_init_finds_the_peak_of_a_clean_pulse_and_keeps_it(library, tmp_path):
     path = parameter_file(tmp_path)
     impulse = ami.pulse_to_impulse(triangle_pulse() * 1e-3, UI, STEP)
-    model = Model(library, impulse, parameter_string(path, h1_code=0))
+    model = Model(library, impulse, parameter_string(path, **CODE, h1_code=0))
     assert model.done == 1, model.text
     assert "sample_delay_s 1.875e-10" in model.out.value.decode()
     pulse = pulse_of(model.equalised())
@@ -174,7 +190,7 @@ def test_init_finds_the_peak_of_a_clean_pulse_and_keeps_it(library, tmp_path):
 def test_init_follows_the_ctle_delay(library, tmp_path):
     path = replaced(parameter_file(tmp_path), "ctle_delay_s", 10 * STEP)
     impulse = ami.pulse_to_impulse(triangle_pulse() * 1e-3, UI, STEP)
-    model = Model(library, impulse, parameter_string(path, h1_code=0))
+    model = Model(library, impulse, parameter_string(path, **CODE, h1_code=0))
     assert model.done == 1, model.text
     assert np.argmax(pulse_of(model.equalised())) == 3 * POINTS + 10
     model.close()
@@ -187,7 +203,7 @@ def test_init_applies_the_ctle_as_the_characterisation_fits_it(library, tmp_path
                         ("ctle_pole2_hz", 3.2e10), ("ctle_delay_s", 6e-12)):
         replaced(path, name, value)
     impulse = ami.pulse_to_impulse(triangle_pulse() * 1e-3, UI, STEP)
-    model = Model(library, impulse, parameter_string(path, h1_code=0))
+    model = Model(library, impulse, parameter_string(path, **CODE, h1_code=0))
     assert model.done == 1, model.text
     expected = ctle_transfer(impulse, STEP, 0.83, 1.7e9, 5.2e9, 3.2e10, 6e-12)
     assert np.allclose(model.equalised(), expected, rtol=1e-9, atol=1e-6 * np.abs(expected).max())
@@ -202,8 +218,7 @@ def test_init_takes_h1_from_the_impulse_and_removes_it(library, tmp_path, post_m
     impulse = ami.pulse_to_impulse(pulse * 1e-3, UI, STEP)
     model = Model(library, impulse, parameter_string(path))
     assert model.done == 1, model.text
-    out = dict(part.strip("()").split() for part in model.out.value.decode()[9:-1].split(") ("))
-    assert float(out["h1_mv"]) == pytest.approx(post_mv / 2, rel=0.02)
+    assert outputs(model)["h1_mv"] == pytest.approx(post_mv / 2, rel=0.02)
     equalised = pulse_of(model.equalised())
     assert equalised[3 * POINTS] == pytest.approx(MAIN_MV * 1e-3, rel=0.01)
     assert abs(equalised[4 * POINTS]) < 0.01 * abs(post_mv) * 1e-3
@@ -213,33 +228,123 @@ def test_init_takes_h1_from_the_impulse_and_removes_it(library, tmp_path, post_m
 def test_init_takes_explicit_h1_codes_through_the_trim(library, tmp_path):
     path = parameter_file(tmp_path)
     impulse = ami.pulse_to_impulse(triangle_pulse() * 1e-3, UI, STEP)
-    model = Model(library, impulse, parameter_string(path, h1_code=-10))
+    model = Model(library, impulse, parameter_string(path, **CODE, h1_code=-10))
     assert model.done == 1, model.text
     assert "h1_mv -20" in model.out.value.decode()
     assert pulse_of(model.equalised())[4 * POINTS] == pytest.approx(0.040, rel=0.01)
     model.close()
 
 
-def test_init_uses_the_embedded_set_of_each_corner(library):
+@pytest.mark.parametrize("code, h1_mv", [(127, 254.0), (-128, -255.0)])
+def test_init_holds_the_end_codes_as_the_logic_does(library, tmp_path, code, h1_mv):
+    # sp at 128 + code and sn at 128 - code, 2 mV a code step; code -128
+    # puts sn at 256, held at 255
+    path = parameter_file(tmp_path)
+    impulse = ami.pulse_to_impulse(triangle_pulse() * 1e-3, UI, STEP)
+    model = Model(library, impulse, parameter_string(path, **CODE, h1_code=code))
+    assert model.done == 1, model.text
+    assert outputs(model)["h1_mv"] == pytest.approx(h1_mv, abs=1e-6)
+    model.close()
+
+
+def test_init_ignores_h1_code_while_h1_comes_from_the_impulse(library, tmp_path):
+    path = parameter_file(tmp_path)
+    impulse = ami.pulse_to_impulse(dfe_channel(60.0), UI, STEP)
+    found = []
+    for code in (0, 50):
+        model = Model(library, impulse, parameter_string(path, h1_code=code))
+        assert model.done == 1, model.text
+        found.append(outputs(model))
+        model.close()
+    assert found[0] == found[1]
+    assert found[0]["h1_mv"] == pytest.approx(30.0, rel=0.02)
+
+
+@pytest.mark.parametrize("cursors, done", [(4, 0), (5, 1)])
+def test_init_refuses_an_impulse_too_short_for_h1(library, tmp_path, cursors, done):
+    # The peak at 3 UI is the sampling instant; h1 needs the impulse to
+    # reach past 4 UI.
+    path = parameter_file(tmp_path)
+    impulse = ami.pulse_to_impulse(triangle_pulse(cursors=cursors) * 1e-3, UI, STEP)
+    model = Model(library, impulse, parameter_string(path))
+    assert model.done == done, model.text
+    if not done:
+        assert "ends before one UI after the sampling instant" in model.text
+    model.close()
+    coded = Model(library, impulse, parameter_string(path, **CODE, h1_code=0))
+    assert coded.done == 1, coded.text
+    coded.close()
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_init_embeds_the_parameter_file_of_each_corner(library, corner):
+    impulse = ami.pulse_to_impulse(dfe_channel(30.0), UI, STEP)
+    results = []
+    path = IBIS / f"gisdq_rx_{corner}.params"
+    for chosen in (f'(corner "{corner}")', f'(parameter_file "{path}")'):
+        model = Model(library, impulse, f"(gisdq_rx {chosen})")
+        assert model.done == 1, model.text
+        results.append((model.equalised(), model.out.value.decode()))
+        model.close()
+    assert np.array_equal(results[0][0], results[1][0])
+    assert results[0][1] == results[1][1]
+
+
+def test_init_uses_a_different_set_at_each_corner(library):
     impulse = ami.pulse_to_impulse(triangle_pulse() * 1e-3, UI, STEP)
     peaks = {}
     for corner in ("tt", "ss", "ff"):
-        model = Model(library, impulse, f'(gisdq_rx (corner "{corner}") (h1_code 0))')
+        model = Model(library, impulse, f'(gisdq_rx (corner "{corner}") (h1_source "code"))')
         assert model.done == 1, model.text
         peaks[corner] = pulse_of(model.equalised()).max()
         model.close()
     assert len(set(peaks.values())) == 3
 
 
+def test_init_dips_the_pulse_at_each_sampling_edge(library, tmp_path):
+    # The dip rises from 0 at -16 samples to 0.2 at the edge and falls to 0
+    # at +32 samples; the edge at 3 UI holds the 200 mV peak and no other
+    # edge holds anything.
+    dip = np.concatenate((np.linspace(0, 0.2, 17), np.linspace(0.2, 0, 33)[1:]))
+    path = replaced(parameter_file(tmp_path), "dip_response", " ".join(f"{d:.17g}" for d in dip))
+    impulse = ami.pulse_to_impulse(triangle_pulse() * 1e-3, UI, STEP)
+    model = Model(library, impulse, parameter_string(path, **CODE, h1_code=0))
+    assert model.done == 1, model.text
+    pulse = pulse_of(model.equalised()) * 1e3
+    expected = {3 * POINTS - 8: 175 - 20, 3 * POINTS: 200 - 40, 3 * POINTS + 8: 175 - 30,
+                3 * POINTS + 16: 150 - 20, 3 * POINTS + 40: 75.0, 2 * POINTS + 40: 125.0}
+    for index, value in expected.items():
+        assert pulse[index] == pytest.approx(value, abs=0.5), index
+    model.close()
+
+
+def test_init_impulse_is_the_get_wave_response_to_a_lone_bit(library, tmp_path):
+    dip = np.concatenate((np.linspace(0, 0.2, 17), np.linspace(0.2, 0, 97)[1:]))
+    path = replaced(parameter_file(tmp_path), "dip_response", " ".join(f"{d:.17g}" for d in dip))
+    pulse = dfe_channel(60.0)
+    model = Model(library, ami.pulse_to_impulse(pulse, UI, STEP), parameter_string(path))
+    assert model.done == 1, model.text
+    expected = pulse_of(model.equalised())
+    model.close()
+
+    # lone 1 at bit 20 against all 0s, one UI of output latency
+    launch = 20
+    outputs = []
+    for bits in (np.zeros(40, dtype=np.uint8), np.eye(1, 40, launch, dtype=np.uint8)[0]):
+        model = Model(library, ami.pulse_to_impulse(pulse, UI, STEP), parameter_string(path))
+        done, output, _ = model.get_wave(ami.pad_waveform(pulse, UI, STEP, bits))
+        assert done == 1
+        outputs.append(output)
+        model.close()
+    start = (launch + 1) * POINTS
+    response = (outputs[1] - outputs[0])[start:start + expected.size]
+    assert np.abs(expected).max() > 0.15
+    assert np.allclose(response, expected, atol=1e-6)
+
+
 # ------------------------------------------------------------------------------
 # AMI_GetWave
 # ------------------------------------------------------------------------------
-
-def dfe_channel(post_mv):
-    pulse = triangle_pulse()
-    pulse[4 * POINTS - 32:4 * POINTS + 32] += post_mv
-    return pulse * 1e-3
-
 
 @pytest.mark.parametrize("post_mv", [60.0, -40.0])
 def test_get_wave_decides_with_the_unrolled_dfe(library, tmp_path, post_mv):
@@ -266,7 +371,7 @@ def test_get_wave_adds_the_vref_shift(library, tmp_path):
     levels = []
     for code in (16, 20):
         model = Model(library, ami.pulse_to_impulse(pulse, UI, STEP),
-                      parameter_string(path, h1_code=0, vref_code=code))
+                      parameter_string(path, **CODE, h1_code=0, vref_code=code))
         _, output, clocks = model.get_wave(ami.pad_waveform(pulse, UI, STEP, ami.prbs.prbs7(64)))
         levels.append(output[np.round((clocks[10:] + UI / 2) / STEP).astype(int)].mean())
         model.close()
@@ -294,7 +399,7 @@ def test_get_wave_keeps_its_state_across_calls(library):
 def test_ami_eye_of_a_clean_pulse(tmp_path):
     path = parameter_file(tmp_path)
     found = ami.ami_eye(LIBRARY, triangle_pulse(), STEP, UI,
-                        {"corner": "tt", "vref_code": 16, "h1_code": 128, "ctle_setting": 0,
+                        {"corner": "tt", "vref_code": 16, "h1_source": "impulse", "ctle_setting": 0,
                          "parameter_file": str(path)})
     assert found.height_mv == pytest.approx(MAIN_MV, rel=0.01)
     assert found.width_ui == pytest.approx(1.0, abs=0.03)
@@ -314,7 +419,9 @@ def test_ami_eye_of_a_clean_pulse(tmp_path):
     ('(gisdq_rx (corner "nokit"))', "nokit"),
     ("(gisdq_rx (vref_code 32))", "outside"),
     ("(gisdq_rx (vref_code 1.5))", "not an integer"),
-    ("(gisdq_rx (h1_code -128))", "outside"),
+    ("(gisdq_rx (h1_code -129))", "outside"),
+    ("(gisdq_rx (h1_code 128))", "outside"),
+    ('(gisdq_rx (h1_source "auto"))', "not one of impulse, code"),
     ("(gisdq_rx (ctle_setting 1))", "ctle_setting"),
     ("(gisdq_rx (gain 3))", "unknown parameter gain"),
     ("(gisdq_rx (h1_mv 3))", "not an input"),

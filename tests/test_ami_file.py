@@ -63,7 +63,8 @@ def test_every_model_parameter_is_found_as_declared(parsed):
 def test_defaults_reach_the_model_parameter_string():
     configurator = AMIParamConfigurator(AMI_FILE.read_text())
     assert configurator.input_ami_params == {"root_name": "gisdq_rx", "corner": "tt",
-                                             "vref_code": 16, "h1_code": 128,
+                                             "vref_code": 16, "h1_source": "impulse",
+                                             "h1_code": 0,
                                              "ctle_setting": 0, "parameter_file": ""}
 
 

@@ -85,9 +85,10 @@ def test_bench_exits_1_without_its_programs(tmp_path):
     script = tmp_path / "logic.py"
     script.write_text(SCRIPT.read_text().replace(
         'ROOT = Path(__file__).resolve().parent.parent', f'ROOT = Path({str(tmp_path)!r})'))
-    (tmp_path / "tests" / "cases").mkdir(parents=True)
-    for name in ("model_tt.params", "model_ss.params", "logic_limit_eye.params"):
-        (tmp_path / "tests" / "cases" / name).write_text("corner = tt\n")
+    for name in ("ibis/gisdq_rx_tt.params", "ibis/gisdq_rx_ss.params",
+                 "tests/cases/logic_limit_eye.params"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("corner = tt\n")
     done = subprocess.run([sys.executable, str(script)], env=environment,
                           capture_output=True, text=True)
     assert done.returncode == 1

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 EYE = ROOT / "build" / "model" / "eye"
 MODEL_TEST = ROOT / "build" / "model" / "model_test"
-CASES = ROOT / "tests" / "cases"
+IBIS = ROOT / "ibis"
 
 UI = 62.5e-12
 POINTS = 64
@@ -130,7 +130,7 @@ def test_receiver_core_known_answers(tmp_path):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_case_parameter_files_load(corner):
-    path = CASES / f"model_{corner}.params"
+def test_corner_parameter_sets_load(corner):
+    path = IBIS / f"gisdq_rx_{corner}.params"
     found = figures(subprocess.run([str(EYE), str(path)], capture_output=True, text=True))
     assert found["eye_height_mv"] > 0
