@@ -16,6 +16,7 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -219,9 +220,13 @@ REOPEN = 0.004                # widening of a bracket bound after three equal de
 THRESHOLD_STEPS = 10
 
 
-def front_end_subckt():
-    """Text of subcircuit rx_front, derived from blocks/rx_top.sp."""
-    source = ROOT / "blocks" / "rx_top.sp"
+def front_end_subckt(source=ROOT / "blocks" / "rx_top.sp"):
+    """Text of subcircuit rx_front, derived from rx_top.
+
+    Every instance kept or dropped, every port dropped and every net whose
+    wire load is dropped must be found in `source`, so that a renamed
+    instance or net cannot leave a wire load on a floating net."""
+    source = Path(source)
     logical = []
     for raw in source.read_text().splitlines():
         line = raw.split("$", 1)[0].rstrip()
@@ -231,26 +236,30 @@ def front_end_subckt():
             logical[-1] += " " + line.lstrip()[1:].strip()
         else:
             logical.append(line.strip())
-    body, found = [], set()
+    body, found, ports, wires = [], set(), set(), set()
     for line in logical:
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
-            ports = [word for word in words[2:] if word.lower() not in FRONT_END_PORTS_DROPPED]
-            body.append(".subckt rx_front " + " ".join(ports))
+            ports = {word.lower() for word in words[2:]}
+            kept = [word for word in words[2:] if word.lower() not in FRONT_END_PORTS_DROPPED]
+            body.append(".subckt rx_front " + " ".join(kept))
         elif head in FRONT_END_DROPPED:
             found.add(head)
         elif head.startswith("cw_") and words[1].lower() in FRONT_END_WIRES_DROPPED:
-            continue
+            wires.add(words[1].lower())
         elif head == ".ends":
             body.append(".ends rx_front")
         else:
             if head.startswith("x"):
                 found.add(head)
             body.append(line)
-    missing = (FRONT_END_KEPT | FRONT_END_DROPPED) - found
+    lacking = {"instance": (FRONT_END_KEPT | FRONT_END_DROPPED) - found,
+               "port": FRONT_END_PORTS_DROPPED - ports,
+               "wire load": FRONT_END_WIRES_DROPPED - wires}
+    missing = [f"{kind} {name}" for kind, names in lacking.items() for name in sorted(names)]
     if missing:
-        raise DeckError(f"{source.name} lacks instance(s) {', '.join(sorted(missing))}")
+        raise DeckError(f"{source.name} lacks {', '.join(missing)}")
     return "\n".join(["* rx_front: rx_top without retiming, demux and divider"] + body) + "\n"
 
 
@@ -570,12 +579,12 @@ def model_eye(parameter_file):
     return values
 
 
-def ami_eye(env, parameters, parameter_file, vref_code):
-    """Read eye of the AMI library on this run's pad pulse and parameter file,
-    h1 taken from the equalised impulse."""
+def ami_eye(corner, parameters, parameter_file, vref_code):
+    """Eye at the decision of the AMI library on this run's pad pulse and
+    parameter file, h1 taken from the equalised impulse."""
     if not AMI_LIBRARY.is_file():
         raise DeckError(f"{AMI_LIBRARY.relative_to(ROOT)} is missing; run make model-build")
-    settings = {"corner": env["SIGNOFF_PROCESS"], "vref_code": vref_code, "h1_code": 128,
+    settings = {"corner": corner, "vref_code": vref_code, "h1_source": "impulse",
                 "ctle_setting": 0, "parameter_file": str(parameter_file)}
     return ami.ami_eye(AMI_LIBRARY, parameters["pad_pulse_response_mv"],
                        parameters["pulse_step_s"], parameters["unit_interval_s"], settings)
@@ -590,6 +599,30 @@ def error_pct(model, transistor):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+
+@dataclass
+class EyeTrace:
+    """Waveform a read eye was taken on: bit n of `bits` is centred at
+    first_centre + n UI, and the first `preamble` bits are left out."""
+    time: np.ndarray
+    values: np.ndarray
+    bits: np.ndarray
+    first_centre: float
+    preamble: int
+
+
+def transistor_read_eye(data, read_bits, timing):
+    """Read eye at the CTLE output of a lane waveform, conditioned on the
+    previous bit, and the trace it was taken on."""
+    time = data["time"]
+    differential = data["v(xdut.xrx.ctlep)"] - data["v(xdut.xrx.ctlen)"]
+    _, _, first_centre = best_phase(time, differential, 0.0, read_bits,
+                                    timing["read_eye_after"], time[-1])
+    covered = read_bits[:int((time[-1] - first_centre) / UI - 0.5)]
+    preamble = int((timing["read_eye_after"] - first_centre) / UI) + 1
+    read = eye.read_eye(time, differential, covered, first_centre, UI, preamble_ui=preamble)
+    return read, EyeTrace(time, differential, covered, first_centre, preamble)
+
 
 def measure(env, data, timing, read_bits, write_bits, stop):
     vdd = float(env["SIGNOFF_VDD"])
@@ -610,12 +643,7 @@ def measure(env, data, timing, read_bits, write_bits, stop):
     figures["read_bits"] = compared
 
     # read eye at the CTLE output
-    differential = data["v(xdut.xrx.ctlep)"] - data["v(xdut.xrx.ctlen)"]
-    _, _, first_centre = best_phase(time, differential, 0.0, read_bits,
-                                    timing["read_eye_after"], stop)
-    covered = read_bits[:int((time[-1] - first_centre) / UI - 0.5)]
-    read = eye.read_eye(time, differential, covered, first_centre, UI,
-                        preamble_ui=int((timing["read_eye_after"] - first_centre) / UI) + 1)
+    read, _ = transistor_read_eye(data, read_bits, timing)
     figures["read_eye_height_mv"] = read.height_mv
     figures["read_eye_width_ui"] = read.width_ui
     figures["read_eye_unconditioned_mv"] = read.unconditioned.height_mv
@@ -726,9 +754,11 @@ def main():
     figures["model_eye_width_ui"] = model["eye_width_ui"]
     figures["model_height_error_pct"] = error_pct(model["eye_height_mv"], read.height_mv)
     figures["model_width_error_pct"] = error_pct(model["eye_width_ui"], read.width_ui)
-    through_ami = ami_eye(env, parameters, parameter_file, codes["vref"])
+    through_ami = ami_eye(env["SIGNOFF_PROCESS"], parameters, parameter_file, codes["vref"])
     figures["ami_eye_height_mv"] = through_ami.height_mv
     figures["ami_eye_width_ui"] = through_ami.width_ui
+    figures["ami_eye_conditioned_mv"] = through_ami.conditioned_height_mv
+    figures["ami_h1_mv"] = through_ami.h1_mv
     figures["ami_height_error_pct"] = error_pct(through_ami.height_mv, read.height_mv)
     figures["ami_width_error_pct"] = error_pct(through_ami.width_ui, read.width_ui)
 

@@ -33,6 +33,8 @@ Parameter names, units and meaning:
     ctle_delay_s            delay of the CTLE transfer (s)
     ctle_fit_residual_mv    largest misfit of the CTLE transfer that maps the pad
                             pulse onto pulse_response_mv (mV)
+    ctle_fit_residual_late_mv  the same after the first two UIs, at most
+                            CTLE_LATE_MISFIT_MV (mV)
     level_low_mv            settled CTLE output with the DRAM driving 0 (mV)
     level_high_mv           settled CTLE output with the DRAM driving 1 (mV)
     ctle_common_mode_v      CTLE output common mode with the DRAM driving 1 (V)
@@ -104,6 +106,13 @@ MAX_STEP_FRONT_END = 3e-12
 
 # The CTLE's own delay, pad to output, is a few picoseconds; one UI bounds the fit.
 CTLE_MAX_DELAY = UI
+
+# Refuse a CTLE transfer that misses the output pulse by more than 10 mV
+# after its first two UIs: that is about 4 % of the smallest transistor read
+# eye (240 mV, lane at ff), well inside the model's 20 % row. The sets in
+# ibis/ leave 3.3 to 3.8 mV.
+CTLE_LATE_MISFIT_MV = 10.0
+
 MAX_STEP_DIP = 0.5e-12
 HOLD_LOADS = 20e-12
 
@@ -258,7 +267,8 @@ def pulse_response(env, folder):
     # pad pulse and the CTLE transfer between the two
     pad_pulse, pad_baseline, pad_residual = model_fit.fit_pulse_response(
         data["time"], data["v(pad)"] * 1e3, bits, PRBS_START, UI, first_bit, CURSORS, GRID_POINTS)
-    ctle = model_fit.fit_ctle_transfer(pad_pulse, pulse, UI / GRID_POINTS, CTLE_MAX_DELAY)
+    ctle = model_fit.fit_ctle_transfer(pad_pulse, pulse, UI / GRID_POINTS, CTLE_MAX_DELAY, UI,
+                                       CTLE_LATE_MISFIT_MV)
     return {"pulse_response_mv": pulse,
             "pulse_baseline_mv": float(np.mean(baseline)),
             "pulse_fit_residual_mv": residual,
@@ -270,7 +280,8 @@ def pulse_response(env, folder):
             "ctle_pole1_hz": ctle["pole1_hz"],
             "ctle_pole2_hz": ctle["pole2_hz"],
             "ctle_delay_s": ctle["delay_s"],
-            "ctle_fit_residual_mv": ctle["residual"]}, cpu
+            "ctle_fit_residual_mv": ctle["residual"],
+            "ctle_fit_residual_late_mv": ctle["residual_late"]}, cpu
 
 
 # ------------------------------------------------------------------------------

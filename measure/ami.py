@@ -5,12 +5,16 @@
 characterisation (pad_pulse_response_mv), one UI of a 1 among 0s on a grid
 of sample_interval from the bit's launch. AMI_Init takes its impulse, and
 AMI_GetWave the pad waveform of a PRBS7 stream, both for symbols of +-0.5
-about the pad mid-level. The eye is taken from the returned waveform about
-the sampling instants that AMI_GetWave gives, conditioned on the previous
-bit as the transistor read eye (measure/eye.py read_eye).
+about the pad mid-level. AMI_GetWave returns the CTLE output less the
+threshold that the previous decision selects, so the plain eye of its
+output about the sampling instants is the eye at the decision, the unrolled
+DFE included. For a DFE with the right h1 it equals the eye at the CTLE
+output conditioned on the previous bit (measure/eye.py read_eye), which the
+lane compares with it.
 """
 
 import ctypes
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -21,21 +25,27 @@ from measure import MeasureError, eye, prbs
 ROOT_NAME = "gisdq_rx"
 PRBS_SEED = 0x7F
 PERIODS = 3
+OUTPUT_NAMES = ("sample_delay_s", "h1_mv")
 
 
 @dataclass
 class AmiEye:
-    """AMI read eye: the conditioned eye with the run it came from.
+    """AMI read eye at the decision, with the run it came from.
 
-    `parameters_out` is the model's output parameter string after
-    AMI_Init, `clock_times` the clock times of AMI_GetWave (s), `output`
-    its waveform on `time`, where bit n of `bits` is sampled at
-    first_centre + n UI; the first `preamble_ui` bits are left out.
+    `read` is the eye of the AMI_GetWave output; its plain (unconditioned)
+    eye is the eye at the decision, and its conditioned eye is kept as an
+    extra figure. `outputs` holds the model's output parameters after
+    AMI_Init, `parameters_out` their string, `clock_times` the clock times
+    of AMI_GetWave (s), `output` its waveform on `time`, where bit n of
+    `bits` is sampled at first_centre + n UI; the first `preamble_ui` bits
+    are left out. `bits_compared` decisions matched the bits sent.
     """
     read: eye.ReadEye
+    outputs: dict
     parameters_out: str
     first_centre: float
     preamble_ui: int
+    bits_compared: int
     clock_times: np.ndarray = field(repr=False)
     time: np.ndarray = field(repr=False)
     output: np.ndarray = field(repr=False)
@@ -43,11 +53,27 @@ class AmiEye:
 
     @property
     def height_mv(self):
-        return self.read.height_mv
+        return self.read.unconditioned.height_mv
 
     @property
     def width_ui(self):
-        return self.read.width_ui
+        return self.read.unconditioned.width_ui
+
+    @property
+    def centre_ui(self):
+        return self.read.unconditioned.centre_ui
+
+    @property
+    def conditioned_height_mv(self):
+        return self.read.conditioned.height_mv
+
+    @property
+    def conditioned_width_ui(self):
+        return self.read.conditioned.width_ui
+
+    @property
+    def h1_mv(self):
+        return self.outputs["h1_mv"]
 
 
 def _pulse(pulse, ui, sample_interval):
@@ -89,6 +115,28 @@ def pad_waveform(pulse, ui, sample_interval, bits):
     return np.convolve(symbols, pulse)[:symbols.size]
 
 
+def output_parameters(text, required=OUTPUT_NAMES):
+    """Numbers of an output parameter string such as
+    (gisdq_rx (sample_delay_s 4.4e-10) (h1_mv -7.9)), by name."""
+    if not isinstance(text, str):
+        raise MeasureError(f"output parameters {text!r} are not a string")
+    body = re.fullmatch(rf"\s*\(\s*{ROOT_NAME}((?:\s*\(\s*\w+\s+[^()\s]+\s*\))*)\s*\)\s*", text)
+    if not body:
+        raise MeasureError(f"output parameters {text!r} are not ({ROOT_NAME} (name value) ...)")
+    values = {}
+    for name, value in re.findall(r"\(\s*(\w+)\s+([^()\s]+)\s*\)", body[1]):
+        if name in values:
+            raise MeasureError(f"output parameter {name} is given twice in {text!r}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"output parameter {name} is {value!r}, not a number") from None
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise MeasureError(f"output parameters {text!r} lack {', '.join(missing)}")
+    return values
+
+
 def _checked(model, what):
     # AMIModel drops the return codes of the library, so each bound function
     # gets a check that raises on a return of 0, with the message of AMI_Init.
@@ -104,12 +152,15 @@ def _checked(model, what):
 
 def ami_eye(library, pad_pulse_mv, sample_interval, ui, parameters, periods=PERIODS,
             preamble_ui=None):
-    """Read eye of the AMI library on a channel given by its pad pulse (mV).
+    """Read eye at the decision of the AMI library on a channel given by its
+    pad pulse (mV).
 
     `parameters` are the model-specific In parameters (corner, vref_code,
-    h1_code, ctle_setting, parameter_file). PRBS7 runs from its fixed seed
-    for `periods` periods; the first `preamble_ui` bits (by default the
-    pulse length and two more) are left out of the eye.
+    h1_source, h1_code, ctle_setting, parameter_file). PRBS7 runs from its
+    fixed seed for `periods` periods; the first `preamble_ui` bits (by
+    default the pulse length and two more) are left out of the eye. A
+    decision of the library that differs from the bit sent, or a clock time
+    missing from AMI_GetWave, is an error.
     """
     pulse = np.asarray(pad_pulse_mv, dtype=float) * 1e-3
     impulse = pulse_to_impulse(pulse, ui, sample_interval)
@@ -133,6 +184,7 @@ def ami_eye(library, pad_pulse_mv, sample_interval, ui, parameters, periods=PERI
     initializer.channel_response = impulse
     model.initialize(initializer)
     parameters_out = model.ami_params_out
+    outputs = output_parameters(parameters_out)
 
     # One call for the whole stream, because AMIModel.getWave strings together
     # every call's whole clock buffer, padding and end marker included.
@@ -142,7 +194,7 @@ def ami_eye(library, pad_pulse_mv, sample_interval, ui, parameters, periods=PERI
     clocks = np.asarray(clocks, dtype=float)
     ended = np.flatnonzero(clocks < 0)
     clocks = clocks[:ended[0]] if ended.size else clocks
-    if clocks.size < bits.size // 2:
+    if clocks.size < prbs.PERIOD:
         raise MeasureError(f"AMI_GetWave gave {clocks.size} clock times for {bits.size} bits")
     if np.max(np.abs(np.diff(clocks) - ui)) > 1e-3 * ui:
         raise MeasureError("AMI_GetWave clock times are not one UI apart")
@@ -152,9 +204,25 @@ def ami_eye(library, pad_pulse_mv, sample_interval, ui, parameters, periods=PERI
     time = np.arange(output.size) * sample_interval
     instants = instants[instants <= time[-1]]
     decisions = (np.interp(instants, time, output) > 0).astype(np.uint8)
-    _, _, latency = prbs.align(bits, decisions)
+    errors, compared, latency = prbs.align(bits, decisions)
+    if errors:
+        raise MeasureError(f"the AMI output decides {errors} of {compared} bits wrongly")
     first_centre = instants[0] + latency * ui
 
+    # The library gives a clock time for every UI of the input but the ones
+    # its latency holds back, and that latency is how far bit 0's decision
+    # lies after the sampling delay.
+    held_ui = int(round((first_centre - outputs["sample_delay_s"]) / ui))
+    expected = bits.size - held_ui
+    if held_ui < 0 or abs(clocks.size - expected) > 1:
+        raise MeasureError(f"AMI_GetWave gave {clocks.size} clock times for {bits.size} bits "
+                           f"at a latency of {held_ui} UI, {expected} expected")
+
+    # The output takes the next bit's threshold from the UI boundary on, so
+    # the eye stops one phase short of +0.5 UI; there a wrong h1 would show
+    # a spurious opening.
     covered = bits[:int((time[-1] - first_centre) / ui - 0.5)]
-    read = eye.read_eye(time, output, covered, first_centre, ui, preamble_ui=preamble_ui)
-    return AmiEye(read, parameters_out, first_centre, preamble_ui, clocks, time, output, covered)
+    read = eye.read_eye(time, output, covered, first_centre, ui, preamble_ui=preamble_ui,
+                        end_phase=False)
+    return AmiEye(read, outputs, parameters_out, first_centre, preamble_ui, compared, clocks,
+                  time, output, covered)

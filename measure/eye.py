@@ -51,7 +51,7 @@ class ReadEye:
         return self.conditioned.width_ui
 
 
-def _phase_samples(time, values, bits, first_centre, ui, first_bit, points):
+def _phase_samples(time, values, bits, first_centre, ui, first_bit, points, end_phase=True):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     bits = np.asarray(bits)
@@ -68,8 +68,10 @@ def _phase_samples(time, values, bits, first_centre, ui, first_bit, points):
     if first_bit >= bits.size:
         raise MeasureError(f"preamble leaves no bits ({bits.size} bits, first measured {first_bit})")
 
-    # sampling grid, both UI edges included
+    # sampling grid across one UI
     phases = np.linspace(-0.5, 0.5, points + 1)
+    if not end_phase:
+        phases = phases[:-1]
     index = np.arange(first_bit, bits.size)
     instants = first_centre + (index[:, None] + phases[None, :]) * ui
     if instants[0, 0] < time[0] or instants[-1, -1] > time[-1]:
@@ -106,7 +108,8 @@ def _eye(phases, opening):
     return Eye(height * 1e3, float(phases[centre]), float(stop - start), phases, opening * 1e3)
 
 
-def read_eye(time, differential, bits, first_centre, ui, preamble_ui=0, points=64, minimum=4):
+def read_eye(time, differential, bits, first_centre, ui, preamble_ui=0, points=64, minimum=4,
+             end_phase=True):
     """Read eye at the CTLE output, conditioned on the previous bit.
 
     `differential` is outp - outn in volts, `bits` the bits sent, bit 0
@@ -116,9 +119,12 @@ def read_eye(time, differential, bits, first_centre, ui, preamble_ui=0, points=6
     opening is the smaller of the two. Each of the four (previous, current)
     pairs must occur at least `minimum` times. Phases span one UI about the
     given centre, so an eye lying far from it is cut at the window edge.
+    With `end_phase` false the window stops one phase short of +0.5 UI,
+    for a waveform that already belongs to the next bit there.
     """
     first_bit = max(int(preamble_ui), 1)
-    phases, index, samples = _phase_samples(time, differential, bits, first_centre, ui, first_bit, points)
+    phases, index, samples = _phase_samples(time, differential, bits, first_centre, ui, first_bit,
+                                            points, end_phase)
     bits = np.asarray(bits).astype(np.uint8)
     current = bits[index]
     previous = bits[index - 1]

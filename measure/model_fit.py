@@ -83,7 +83,7 @@ def ctle_transfer(values, step, gain, zero_hz, pole1_hz, pole2_hz, delay_s):
         H(s) = gain * exp(-s delay) * (1 + s / wz) / ((1 + s / wp1) (1 + s / wp2))
 
     taken as a delay (linear interpolation, zero before the first sample),
-    a lead-lag section and a low pass. model/ctle.cpp applies the same steps.
+    a zero-pole section and a low pass. model/ctle.cpp applies the same steps.
     """
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or not np.isfinite(values).all():
@@ -97,22 +97,26 @@ def ctle_transfer(values, step, gain, zero_hz, pole1_hz, pole2_hz, delay_s):
     delayed = np.interp(grid - delay_s, np.concatenate(([-step], grid)),
                         np.concatenate(([0.0], values)), left=0.0)
     ratio = pole1_hz / zero_hz
-    lead_lag = gain * (ratio * delayed + (1 - ratio) * _low_pass(delayed, step, pole1_hz))
-    return _low_pass(lead_lag, step, pole2_hz)
+    zero_pole = gain * (ratio * delayed + (1 - ratio) * _low_pass(delayed, step, pole1_hz))
+    return _low_pass(zero_pole, step, pole2_hz)
 
 
 CTLE_STARTS_HZ = [(z, p1, p2) for z in (1e9, 3e9) for p1 in (6e9, 15e9) for p2 in (25e9, 60e9)]
 CTLE_CORNER_BOUNDS_HZ = (1e8, 2e11)
+CTLE_EARLY_UI = 2
 
 
-def fit_ctle_transfer(input_pulse, output_pulse, step, max_delay_s):
+def fit_ctle_transfer(input_pulse, output_pulse, step, max_delay_s, ui, late_limit):
     """CTLE transfer (ctle_transfer) that maps one pulse response onto another.
 
     Both pulses lie on the same grid of `step` seconds from the same launch.
     The gain, zero, two poles and a delay of at most `max_delay_s` are fitted
     by least squares from several starts. Returns a dict of gain, zero_hz,
-    pole1_hz (the lower pole), pole2_hz, delay_s and residual (the largest
-    misfit, in the units of `output_pulse`).
+    pole1_hz (the lower pole), pole2_hz, delay_s, residual (the largest
+    misfit) and residual_late (the largest misfit after the first
+    CTLE_EARLY_UI UIs of `ui` seconds), misfits in the units of
+    `output_pulse`. A fit whose optimiser fails, or whose late misfit
+    exceeds `late_limit`, is refused.
     """
     source = np.asarray(input_pulse, dtype=float)
     target = np.asarray(output_pulse, dtype=float)
@@ -124,6 +128,13 @@ def fit_ctle_transfer(input_pulse, output_pulse, step, max_delay_s):
     area = source.sum()
     if not abs(area) > 0 or not np.ptp(target) > 0:
         raise MeasureError("CTLE fit: a pulse is flat")
+    if not (step > 0 and ui >= step and late_limit > 0):
+        raise MeasureError(f"CTLE fit: step {step} s, UI {ui} s and late limit {late_limit} "
+                           "must be positive, the UI no shorter than the step")
+    early = int(round(CTLE_EARLY_UI * ui / step))
+    if source.size <= early:
+        raise MeasureError(f"CTLE fit: pulses of {source.size} samples end within the first "
+                           f"{CTLE_EARLY_UI} UIs")
 
     def misfit(point):
         gain, zero, pole1, pole2, delay = point
@@ -138,11 +149,18 @@ def fit_ctle_transfer(input_pulse, output_pulse, step, max_delay_s):
         found = least_squares(misfit, start, bounds=bounds)
         if best is None or found.cost < best.cost:
             best = found
+    if not best.success:
+        raise MeasureError(f"CTLE fit: the optimiser did not converge ({best.message})")
+
+    residual_late = float(np.max(np.abs(best.fun[early:])))
+    if residual_late > late_limit:
+        raise MeasureError(f"CTLE fit: misfit of {residual_late:.4g} after the first "
+                           f"{CTLE_EARLY_UI} UIs exceeds {late_limit:.4g}")
     gain, zero, pole1, pole2, delay = best.x
     pole1, pole2 = sorted((10 ** pole1, 10 ** pole2))
     return {"gain": float(gain), "zero_hz": float(10 ** zero), "pole1_hz": float(pole1),
             "pole2_hz": float(pole2), "delay_s": float(delay * step),
-            "residual": float(np.max(np.abs(best.fun)))}
+            "residual": float(np.max(np.abs(best.fun))), "residual_late": residual_late}
 
 
 def reconnect_dip(time, values, instant, ui, before=0.25, after=2.0, points=64, settle=0.4):

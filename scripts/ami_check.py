@@ -3,10 +3,11 @@
 # ami_check.py  AMI read eye against the transistor eye of a lane run
 # ==============================================================================
 """Usage: ami_check.py RUN, where RUN is the lane folder of one corner (for
-example build/lane-tt/spec/lane/tt). The transistor read eye is taken again
-from the run's waveform, as the lane takes it, and the AMI eye from the
-library through pyibis-ami on the run's own parameter file and trained Vref
-code. Both are printed with the lane's error figures.
+example build/lane-tt/spec/lane/tt). The transistor read eye at the CTLE
+output is taken again from the run's waveform, and the AMI eye at the
+decision from the library through pyibis-ami on the run's own parameter
+file and trained Vref code, both by the lane's own functions. Both are
+printed with the lane's error figures, h1 beside them.
 """
 
 import re
@@ -19,23 +20,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
 import model_parameters  # noqa: E402
-from measure import MeasureError, ami, eye, prbs, waves  # noqa: E402
+from measure import MeasureError, prbs, waves  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
 
 
 def transistor_eye(run):
-    """Read eye at the CTLE output of the lane waveform, with what it was measured on."""
+    """Read eye at the CTLE output of the lane waveform, with the trace it was taken on."""
     data = waves.read_wrdata(run / "lane.txt")
-    timing = lane.lane_timing()
     bits = prbs.prbs7(lane.SIMULATED_UI, seed=lane.READ_SEED)
-    time = data["time"]
-    differential = data["v(xdut.xrx.ctlep)"] - data["v(xdut.xrx.ctlen)"]
-    _, _, first_centre = lane.best_phase(time, differential, 0.0, bits, timing["read_eye_after"],
-                                         time[-1])
-    covered = bits[:int((time[-1] - first_centre) / lane.UI - 0.5)]
-    preamble = int((timing["read_eye_after"] - first_centre) / lane.UI) + 1
-    read = eye.read_eye(time, differential, covered, first_centre, lane.UI, preamble_ui=preamble)
-    return read, {"time": time, "differential": differential, "bits": covered,
-                  "first_centre": first_centre, "preamble": preamble}
+    return lane.transistor_read_eye(data, bits, lane.lane_timing())
 
 
 def trained_vref(run):
@@ -49,19 +43,17 @@ def trained_vref(run):
 def corner_of(run, parameters):
     corner = str(parameters.get("corner", ""))
     process = corner.split("_")[0]
-    if process not in ("tt", "ss", "ff"):
+    if process not in CORNERS:
         raise MeasureError(f"{run / 'lane.params'}: corner '{corner}' is not tt, ss or ff")
     return process
 
 
 def ami_read_eye(run):
-    """AMI eye on the lane run's own parameters, as benches/lane.py takes it."""
+    """AMI eye on the lane run's own parameters, and the run's corner."""
     parameter_file = run / "lane.params"
     parameters = model_parameters.read_parameters(parameter_file)
-    settings = {"corner": corner_of(run, parameters), "vref_code": trained_vref(run),
-                "h1_code": 128, "ctle_setting": 0, "parameter_file": str(parameter_file)}
-    return ami.ami_eye(lane.AMI_LIBRARY, parameters["pad_pulse_response_mv"],
-                       parameters["pulse_step_s"], parameters["unit_interval_s"], settings)
+    corner = corner_of(run, parameters)
+    return lane.ami_eye(corner, parameters, parameter_file, trained_vref(run)), corner
 
 
 def main():
@@ -70,18 +62,25 @@ def main():
     run = Path(sys.argv[1])
     try:
         transistors, _ = transistor_eye(run)
-        through_ami = ami_read_eye(run)
+        through_ami, corner = ami_read_eye(run)
         height_error = lane.error_pct(through_ami.height_mv, transistors.height_mv)
         width_error = lane.error_pct(through_ami.width_ui, transistors.width_ui)
     except (MeasureError, lane.DeckError, model_parameters.CharacteriseError, OSError,
             KeyError) as error:
         raise SystemExit(f"ami_check: {type(error).__name__}: {error}") from None
 
-    print(f"read eye conditioned on the previous bit, lane run {run}")
-    print(f"{'':24}{'height_mv':>12}{'width_ui':>12}")
-    print(f"{'transistors (schematic)':24}{transistors.height_mv:12.1f}{transistors.width_ui:12.3f}")
-    print(f"{'AMI library (model)':24}{through_ami.height_mv:12.1f}{through_ami.width_ui:12.3f}")
-    print(f"{'error_pct':24}{height_error:12.1f}{width_error:12.1f}")
+    rows = [("transistors, CTLE output, conditioned (schematic)", transistors.height_mv,
+             transistors.width_ui, transistors.h1_mv),
+            ("AMI library, at the decision (model)", through_ami.height_mv,
+             through_ami.width_ui, through_ami.h1_mv),
+            ("AMI library, output conditioned (model)", through_ami.conditioned_height_mv,
+             through_ami.conditioned_width_ui, through_ami.h1_mv)]
+    print(f"read eye at {corner}, lane run {run}")
+    print(f"{'':52}{'height_mv':>12}{'width_ui':>12}{'h1_mv':>12}")
+    for name, height, width, h1 in rows:
+        print(f"{name:52}{height:12.1f}{width:12.3f}{h1:12.2f}")
+    print(f"{'error_pct, decision against transistors':52}{height_error:12.1f}{width_error:12.1f}")
+    print(f"AMI decisions: {through_ami.bits_compared} bits compared, none in error")
     print(f"AMI output parameters: {through_ami.parameters_out}")
 
 

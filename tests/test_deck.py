@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import deck  # noqa: E402
 import lane  # noqa: E402
 from deck import DeckError  # noqa: E402
+from measure import prbs  # noqa: E402
 
 
 def test_applied_codes_add_h1_to_sp_and_take_it_from_sn():
@@ -61,6 +63,61 @@ def test_front_end_keeps_the_lane_instance_names():
     ports = text.splitlines()[1].split()[2:]
     assert "q0" not in ports and "clk2" not in ports and "rst_b" not in ports
     assert len(ports) == 1 + 4 + 1 + 5 + 64 + 4
+
+
+def test_front_end_of_an_unchanged_copy_is_the_same(tmp_path):
+    copy = tmp_path / "rx_top.sp"
+    copy.write_text((ROOT / "blocks" / "rx_top.sp").read_text())
+    assert lane.front_end_subckt(copy) == lane.front_end_subckt()
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("ck270 rst_b cal", "ck270 reset_b cal", "port rst_b"),
+    ("Cw_r0     r0     vss", "Cw_r0     retimed0 vss", "wire load r0"),
+    ("Cw_clk2_b clk2_b vss", "Cw_clk2_b clock2_b vss", "wire load clk2_b"),
+    ("xdemux  r0", "xdemultiplex r0", "instance xdemux")])
+def test_front_end_refuses_a_renamed_port_net_or_instance(tmp_path, old, new, words):
+    text = (ROOT / "blocks" / "rx_top.sp").read_text()
+    assert text.count(old) == 1
+    copy = tmp_path / "rx_top.sp"
+    copy.write_text(text.replace(old, new))
+    with pytest.raises(DeckError, match=words):
+        lane.front_end_subckt(copy)
+
+
+def lane_waveform(h1_mv, delay=250e-12):
+    """CTLE output of the lane's read stream: 100 mV a symbol plus h1_mv
+    times the previous symbol, flat over the half UI about each bit centre
+    and linear in between."""
+    timing = lane.lane_timing()
+    bits = prbs.prbs7(lane.SIMULATED_UI, seed=lane.READ_SEED)
+    symbols = 2.0 * bits - 1.0
+    centres = timing["read_start"] + delay + lane.UI * np.arange(bits.size)
+    levels = 1e-3 * (100.0 * symbols + h1_mv * np.concatenate(([-1.0], symbols[:-1])))
+    time = np.arange(0.0, timing["read_start"] + (bits.size + 4) * lane.UI, lane.UI / 32)
+    corners = np.stack((centres - lane.UI / 4, centres + lane.UI / 4), axis=1).ravel()
+    differential = np.interp(time, corners, np.repeat(levels, 2))
+    data = {"time": time, "v(xdut.xrx.ctlep)": 0.5 + differential / 2,
+            "v(xdut.xrx.ctlen)": 0.5 - differential / 2}
+    return data, bits, timing, centres[0]
+
+
+@pytest.mark.parametrize("h1_mv", [20.0, -15.0])
+def test_transistor_read_eye_of_a_known_post_cursor(h1_mv):
+    data, bits, timing, first_centre = lane_waveform(h1_mv)
+    read, trace = lane.transistor_read_eye(data, bits, timing)
+    assert read.height_mv == pytest.approx(200.0, abs=1.0)
+    assert read.unconditioned.height_mv == pytest.approx(200.0 - 2 * abs(h1_mv), abs=1.0)
+    assert read.h1_mv == pytest.approx(h1_mv, abs=0.5)
+    assert trace.first_centre == pytest.approx(first_centre, abs=2e-12)
+    assert trace.preamble == int((timing["read_eye_after"] - trace.first_centre) / lane.UI) + 1
+
+
+def test_transistor_read_eye_refuses_a_missing_node():
+    data, bits, timing, _ = lane_waveform(20.0)
+    del data["v(xdut.xrx.ctlen)"]
+    with pytest.raises(KeyError):
+        lane.transistor_read_eye(data, bits, timing)
 
 
 def test_hold_edges_step_one_unit_interval_in_phase_order():

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, prbs
+from measure import MeasureError, model_fit, prbs
 from measure.model_fit import (ctle_transfer, driver_resistance, fit_ctle_transfer,
                                fit_pulse_response, reconnect_dip, trim_codes, trim_weights)
 
@@ -216,6 +216,9 @@ def test_ctle_transfer_refuses_bad_values(arguments):
         ctle_transfer(np.ones(10), *arguments)
 
 
+LATE_LIMIT_MV = 10.0
+
+
 def channel_pulse():
     phases = np.arange(20 * POINTS) / POINTS
     return 200 * np.exp(-((phases - 5.0) / 0.8) ** 2) + 40 * np.exp(-((phases - 6.5) / 1.5) ** 2)
@@ -225,29 +228,82 @@ def test_ctle_fit_recovers_a_known_transfer():
     step = UI / POINTS
     pad = channel_pulse()
     output = ctle_transfer(pad, step, 0.83, 1.7e9, 5.2e9, 32e9, 6e-12)
-    found = fit_ctle_transfer(pad, output, step, UI)
+    found = fit_ctle_transfer(pad, output, step, UI, UI, LATE_LIMIT_MV)
     assert found["gain"] == pytest.approx(0.83, rel=0.01)
     assert found["zero_hz"] == pytest.approx(1.7e9, rel=0.02)
     assert found["pole1_hz"] == pytest.approx(5.2e9, rel=0.02)
     assert found["pole2_hz"] == pytest.approx(32e9, rel=0.05)
     assert found["delay_s"] == pytest.approx(6e-12, abs=0.3e-12)
-    assert found["residual"] < 0.05
+    assert found["residual"] < 0.05 and found["residual_late"] < 0.05
 
 
 def test_ctle_fit_keeps_a_negative_gain():
     step = UI / POINTS
     pad = channel_pulse()
     output = ctle_transfer(pad, step, -0.83, 1.7e9, 5.2e9, 32e9, 6e-12)
-    assert fit_ctle_transfer(pad, output, step, UI)["gain"] == pytest.approx(-0.83, rel=0.01)
+    found = fit_ctle_transfer(pad, output, step, UI, UI, LATE_LIMIT_MV)
+    assert found["gain"] == pytest.approx(-0.83, rel=0.01)
 
 
 def test_ctle_fit_refuses_mismatched_or_garbled_pulses():
     pad = channel_pulse()
     with pytest.raises(MeasureError):
-        fit_ctle_transfer(pad, pad[:-1], UI / POINTS, UI)
+        fit_ctle_transfer(pad, pad[:-1], UI / POINTS, UI, UI, LATE_LIMIT_MV)
     garbled = pad.copy()
     garbled[100] = np.nan
     with pytest.raises(MeasureError):
-        fit_ctle_transfer(pad, garbled, UI / POINTS, UI)
+        fit_ctle_transfer(pad, garbled, UI / POINTS, UI, UI, LATE_LIMIT_MV)
     with pytest.raises(MeasureError):
-        fit_ctle_transfer(np.zeros(pad.size), pad, UI / POINTS, UI)
+        fit_ctle_transfer(np.zeros(pad.size), pad, UI / POINTS, UI, UI, LATE_LIMIT_MV)
+
+
+def bump(centre_ui, height_mv):
+    phases = np.arange(20 * POINTS) / POINTS
+    return height_mv * np.exp(-((phases - centre_ui) / 0.3) ** 2)
+
+
+def test_ctle_fit_reports_an_early_misfit_apart_from_the_late_one():
+    step = UI / POINTS
+    pad = channel_pulse()
+    output = ctle_transfer(pad, step, 0.83, 1.7e9, 5.2e9, 32e9, 6e-12) + bump(1.0, 15.0)
+    found = fit_ctle_transfer(pad, output, step, UI, UI, LATE_LIMIT_MV)
+    assert found["residual"] == pytest.approx(15.0, abs=0.5)
+    assert found["residual_late"] < 0.5
+
+
+@pytest.mark.parametrize("height_mv, refused", [(8.0, False), (20.0, True), (-20.0, True)])
+def test_ctle_fit_refuses_a_late_misfit_over_its_limit(height_mv, refused):
+    step = UI / POINTS
+    pad = channel_pulse()
+    output = ctle_transfer(pad, step, 0.83, 1.7e9, 5.2e9, 32e9, 6e-12) + bump(14.0, height_mv)
+    if refused:
+        with pytest.raises(MeasureError, match="after the first 2 UIs exceeds 10"):
+            fit_ctle_transfer(pad, output, step, UI, UI, LATE_LIMIT_MV)
+    else:
+        found = fit_ctle_transfer(pad, output, step, UI, UI, LATE_LIMIT_MV)
+        assert found["residual_late"] == pytest.approx(abs(height_mv), abs=0.5)
+
+
+def test_ctle_fit_refuses_an_optimiser_that_fails(monkeypatch):
+    real = model_fit.least_squares
+
+    def failing(*arguments, **keywords):
+        found = real(*arguments, **keywords)
+        found.success = False
+        found.message = "iteration limit"
+        return found
+
+    monkeypatch.setattr(model_fit, "least_squares", failing)
+    pad = channel_pulse()
+    output = ctle_transfer(pad, UI / POINTS, 0.83, 1.7e9, 5.2e9, 32e9, 6e-12)
+    with pytest.raises(MeasureError, match="did not converge"):
+        fit_ctle_transfer(pad, output, UI / POINTS, UI, UI, LATE_LIMIT_MV)
+
+
+@pytest.mark.parametrize("size, ui, limit", [(2 * POINTS, UI, LATE_LIMIT_MV),
+                                             (20 * POINTS, UI / (2 * POINTS), LATE_LIMIT_MV),
+                                             (20 * POINTS, UI, 0.0), (20 * POINTS, UI, np.nan)])
+def test_ctle_fit_refuses_a_short_pulse_or_a_bad_limit(size, ui, limit):
+    pad = channel_pulse()[:size]
+    with pytest.raises(MeasureError):
+        fit_ctle_transfer(pad, pad, UI / POINTS, UI, ui, limit)
