@@ -56,7 +56,7 @@ Nstate_reset_n state       reset    vss         vss nmos_lvt l=20n nfin=1
 
 * true output, two inverters; the second drives the demux and eight RTL clock pins
 xstate_b state   state_b vdd vss clk_div2_inverter fins_n=3  fins_p=4  $ fanout 4
-xclk2    state_b clk2    vdd vss clk_div2_inverter fins_n=12 fins_p=15
+xclk2    state_b clk2    vdd vss clk_div2_inverter fins_n=12 fins_p=15  $ within 2.7 ps of clk2_b
 
 * complement output, pass gate then inverter to match the true path
 * The 1/2-fin pass gate has the delay of the xstate_b inverter, and xclk2_b

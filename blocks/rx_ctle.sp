@@ -9,8 +9,8 @@
 .subckt rx_ctle in vref cal out_p out_n nbias vdd vss
 
 * calibration inverter
-Ncal_n cal_b cal vss vss nmos_lvt l=20n nfin=2  $ static control, minimum drive
-Ncal_p cal_b cal vdd vdd pmos_lvt l=20n nfin=2  $ static control, minimum drive
+Ncal_n cal_b cal vss vss nmos_lvt l=20n nfin=2  $ static control, drive not timed
+Ncal_p cal_b cal vdd vdd pmos_lvt l=20n nfin=2  $ static control, drive not timed
 
 * series gate, pad to input device, 10 fins a device: gate within 0.6 dB of
 * the pad at 8 GHz at ss; the PMOS carries the signal near mid-rail at ss

@@ -14,10 +14,13 @@
 * track-and-hold
 xth in_p in_n ck ck_b reset hold_p hold_n vdd vss rx_th
 
-* slicer clock, ck_b through two inverters; the first drives the second at
-* fanout 4, and the second drives two slicers, the mux and the delay chain
-xslicer_ck_b ck_b        slicer_ck_b vdd vss rx_phase_inverter fins_n=3  fins_p=4
-xslicer_ck   slicer_ck_b slicer_ck   vdd vss rx_phase_inverter fins_n=12 fins_p=16
+* slicer clock, ck_b through two inverters
+* The second drives about 114 gate fins of the two slicers, the mux and the
+* delay chain (fanout 4.1), and the rising trim plates through the slicers'
+* transmission gates. At ss with wire loads doubled its 20-80 % rise takes 41
+* to 45 ps, and it crosses vdd/2 29 ps after ck_b.
+xslicer_ck_b ck_b        slicer_ck_b vdd vss rx_phase_inverter fins_n=3  fins_p=4   $ fanout 4
+xslicer_ck   slicer_ck_b slicer_ck   vdd vss rx_phase_inverter fins_n=12 fins_p=16  $ fanout 4.1
 
 * mux latch clock, ck through two inverters matched to the slicer clock's
 * first; the second drives the mux latch alone
@@ -34,13 +37,15 @@ xmux qp qn sel mux_ck slicer_ck d d_b vdd vss rx_dfe_mux
 * hold reset delay, two skewed stages and a sharp inverter from the slicer clock
 * The 36-fin gates are the loads that set the delay, and they outweigh the
 * wire loads, so the delay follows the slicer's decision time across corners
-* and wire loads. late_b falls through the strong NMOS of xlate_b, so the
-* reset reaches vdd/2 within 8 ps at ss with doubled loads.
-xdelay1 slicer_ck delay1 vdd vss rx_phase_slow_fall fins=4  $ 4 fins: light load on the slicer clock
+* and wire loads. late_b falls through the strong NMOS of xlate_b, and the
+* reset reaches vdd/2 7.6 ps after late_b falls at ss with wire loads doubled.
+* That is only 2.8 ps before ck rises and ends the reset, and with 0.45 fF wire
+* loads at ss the reset no longer reaches vdd/2.
+xdelay1 slicer_ck delay1 vdd vss rx_phase_slow_fall fins=4   $ 4 fins: light slicer clock load
 xdelay2 delay1    delay2 vdd vss rx_phase_slow_rise fins=36  $ 36 fins: load of delay1
 
 * 36-fin NMOS: load of delay2 and the sharp fall of late_b; 4-fin PMOS: late_b
-* high again within 25 ps of the slicer clock falling at ss with doubled loads
+* high again 24.8 ps after the slicer clock falls at ss with wire loads doubled
 xlate_b delay2 late_b vdd vss rx_phase_inverter fins_n=36 fins_p=4
 
 * reset = not ck and not late_b, high from the end of the delay until ck rises

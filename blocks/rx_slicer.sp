@@ -11,24 +11,24 @@
 .subckt rx_slicer in_p in_n ck c0 c1 c2 c3 c4 c5 c6 c7 q q_b vdd vss
 
 * input pair and clocked tail
-Ntail    tail          ck   vss  vss nmos_lvt  l=20n nfin=12 $ 12 fins: 5 mV decided in 73 ps at ss, wire loads doubled
-Ninput_p integration_p in_p tail vss nmos_slvt l=20n nfin=3  $ 3 fins: kickback within 3 mV at ss
-Ninput_n integration_n in_n tail vss nmos_slvt l=20n nfin=3  $ matches Ninput_p
+Ntail    tail          ck   vss  vss nmos_lvt  l=20n nfin=12  $ 12 fins: 5 mV in 73 ps, ss 0.3 fF
+Ninput_p integration_p in_p tail vss nmos_slvt l=20n nfin=3   $ 3 fins: kickback within 3 mV at ss
+Ninput_n integration_n in_n tail vss nmos_slvt l=20n nfin=3   $ matches Ninput_p
 
 * The neutralising pair couples each integration node onto the opposite
 * input as the input pair's drain-gate capacitance couples it onto its own,
 * so that a partner slicer's decision moves the held difference less.
-Cneutral_p integration_p in_n {0.075e-15*cscale}
-Cneutral_n integration_n in_p {0.075e-15*cscale}
+Cneutral_p integration_p in_n {0.075e-15*cscale}  $ kickback 2.0 mV at ss, 3 mV allowed
+Cneutral_n integration_n in_p {0.075e-15*cscale}  $ matches Cneutral_p
 
-* cross-coupled latch, 3 fins a device: 2 ps off the slowest decision
+* cross-coupled latch, 3 fins a device: the 5 mV decision 2 ps faster at ss with wire loads doubled
 Nlatch_p_down latch_p latch_n integration_p vss nmos_lvt l=20n nfin=3
 Nlatch_n_down latch_n latch_p integration_n vss nmos_lvt l=20n nfin=3
 Nlatch_p_up   latch_p latch_n vdd           vdd pmos_lvt l=20n nfin=3
 Nlatch_n_up   latch_n latch_p vdd           vdd pmos_lvt l=20n nfin=3
 
-* precharge while ck is low, 2 fins: latch_p and latch_n back to vdd in 30 ps;
-* 4 fins: full reset of the trim load on the integration nodes at ss
+* precharge while ck is low, at ss with wire loads doubled: 2 fins bring the latch nodes
+* within 10 % of vdd in 42 ps of the 127 ps low phase, 4 fins the integration nodes in 56 ps
 Nprecharge_latch_p       latch_p       ck vdd vdd pmos_lvt l=20n nfin=2
 Nprecharge_latch_n       latch_n       ck vdd vdd pmos_lvt l=20n nfin=2
 Nprecharge_integration_p integration_p ck vdd vdd pmos_lvt l=20n nfin=4
@@ -110,9 +110,10 @@ Cw_code7_b       code7_b       vss {cwire*cscale}
 .ends rx_slicer
 
 * One trim plate and its capacitor. The plate follows rise while up is high,
-* else fall. Every plate carries 192 aF a fin with its pad and wire, so that
-* all plates move with one waveform and a bit's kick is set by its capacitor
-* alone; the (fins - 1) wire loads keep that true when cwire changes.
+* else fall. Every plate carries 192 aF of trim and pad a fin, and the wire
+* load of cwire a fin on top, so that all plates move with one waveform and a
+* bit's kick is set by its capacitor alone; the (fins - 1) extra wire loads
+* keep that true when cwire changes.
 .subckt rx_slicer_plate node rise fall up up_b vdd vss params: fins=1 trim=6e-18 pad=0
 Nrise_n plate up   rise vss nmos_lvt l=20n nfin={fins}  $ 1 fin a 192 aF: one time constant for all
 Nrise_p plate up_b rise vdd pmos_lvt l=20n nfin={fins}  $ as Nrise_n
@@ -124,7 +125,8 @@ Cpad     plate vss   {(pad + (fins - 1)*cwire)*cscale}
 Cw_plate plate vss   {cwire*cscale}
 .ends rx_slicer_plate
 
-* Inverter, 1 fin a side unless given: the code complements are static
+* Inverter, 1 fin a side unless given: the code complements are static, so
+* their drive is not timed
 .subckt rx_slicer_inverter in out vdd vss params: fins_n=1 fins_p=1
 Nup   out in vdd vdd pmos_lvt l=20n nfin={fins_p}
 Ndown out in vss vss nmos_lvt l=20n nfin={fins_n}

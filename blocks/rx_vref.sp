@@ -8,7 +8,7 @@
 
 .subckt rx_vref vref vddq vss v0 v1 v2 v3 v4
 
-* code inverters, static code, minimum drive
+* code inverters, static code, so their drive is not timed
 xcode0 v0 v0_b vddq vss rx_vref_inverter
 xcode1 v1 v1_b vddq vss rx_vref_inverter
 xcode2 v2 v2_b vddq vss rx_vref_inverter

@@ -8,6 +8,8 @@
 * 1 select on clk2 and streams 2 and 3 on clk2_late (clk2 retimed on ck_2),
 * so that every select edge falls well clear of the sampling edges on either
 * side. The flops are dynamic C2MOS and every node is refreshed within 250 ps.
+* Each flop inverts, so the captured and selected halves are complements and
+* the retiming flop restores the true stream.
 
 .subckt tx_mux84 t0 t1 t2 t3 t4 t5 t6 t7 clk2 clk2_b ck_0 ck_1 ck_2 ck_3 s0 s1 s2 s3 vdd vss
 
@@ -19,46 +21,46 @@ Nlate_n clk2_late clk2_late_b vss vss nmos_lvt l=20n nfin=2  $ 2 fins: drives tw
 Nlate_p clk2_late clk2_late_b vdd vdd pmos_lvt l=20n nfin=3  $ 3 fins: rise matches fall
 
 * first half of the word on clk2 falling
-xfirst0 t0 first0 clk2 clk2_b vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ drives one mux input
-xfirst1 t1 first1 clk2 clk2_b vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
-xfirst2 t2 first2 clk2 clk2_b vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
-xfirst3 t3 first3 clk2 clk2_b vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
+xfirst0 t0 first0_b clk2 clk2_b vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ drives one mux input
+xfirst1 t1 first1_b clk2 clk2_b vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
+xfirst2 t2 first2_b clk2 clk2_b vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
+xfirst3 t3 first3_b clk2 clk2_b vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
 
 * second half of the word on clk2 rising
 * These flops share the launching edge of the RTL flops, so they take the
 * word launched one edge before. Their hold margin is the launch delay of t4..t7.
-xsecond0 t4 second0 clk2_b clk2 vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
-xsecond1 t5 second1 clk2_b clk2 vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
-xsecond2 t6 second2 clk2_b clk2 vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
-xsecond3 t7 second3 clk2_b clk2 vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
+xsecond0 t4 second0_b clk2_b clk2 vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
+xsecond1 t5 second1_b clk2_b clk2 vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
+xsecond2 t6 second2_b clk2_b clk2 vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
+xsecond3 t7 second3_b clk2_b clk2 vdd vss tx_mux84_flop fins_n=2 fins_p=2  $ as xfirst0
 
 * half-word select
-xpick0 first0 second0 pick0 clk2      clk2_b      vdd vss tx_mux84_select
-xpick1 first1 second1 pick1 clk2      clk2_b      vdd vss tx_mux84_select
-xpick2 first2 second2 pick2 clk2_late clk2_late_b vdd vss tx_mux84_select
-xpick3 first3 second3 pick3 clk2_late clk2_late_b vdd vss tx_mux84_select
+xpick0 first0_b second0_b pick0_b clk2      clk2_b      vdd vss tx_mux84_select
+xpick1 first1_b second1_b pick1_b clk2      clk2_b      vdd vss tx_mux84_select
+xpick2 first2_b second2_b pick2_b clk2_late clk2_late_b vdd vss tx_mux84_select
+xpick3 first3_b second3_b pick3_b clk2_late clk2_late_b vdd vss tx_mux84_select
 
 * stream retiming on the rising edge of ck_(k+2)
-xstream0 pick0 s0 ck_0 ck_2 vdd vss tx_mux84_flop fins_n=3 fins_p=4  $ drives one serialiser branch
-xstream1 pick1 s1 ck_1 ck_3 vdd vss tx_mux84_flop fins_n=3 fins_p=4  $ as xstream0
-xstream2 pick2 s2 ck_2 ck_0 vdd vss tx_mux84_flop fins_n=3 fins_p=4  $ as xstream0
-xstream3 pick3 s3 ck_3 ck_1 vdd vss tx_mux84_flop fins_n=3 fins_p=4  $ as xstream0
+xstream0 pick0_b s0 ck_0 ck_2 vdd vss tx_mux84_flop fins_n=3 fins_p=4  $ drives a serialiser branch
+xstream1 pick1_b s1 ck_1 ck_3 vdd vss tx_mux84_flop fins_n=3 fins_p=4  $ as xstream0
+xstream2 pick2_b s2 ck_2 ck_0 vdd vss tx_mux84_flop fins_n=3 fins_p=4  $ as xstream0
+xstream3 pick3_b s3 ck_3 ck_1 vdd vss tx_mux84_flop fins_n=3 fins_p=4  $ as xstream0
 
 * wire loads
 Cw_clk2_late_b clk2_late_b vss {cwire*cscale}
 Cw_clk2_late   clk2_late   vss {cwire*cscale}
-Cw_first0      first0      vss {cwire*cscale}
-Cw_first1      first1      vss {cwire*cscale}
-Cw_first2      first2      vss {cwire*cscale}
-Cw_first3      first3      vss {cwire*cscale}
-Cw_second0     second0     vss {cwire*cscale}
-Cw_second1     second1     vss {cwire*cscale}
-Cw_second2     second2     vss {cwire*cscale}
-Cw_second3     second3     vss {cwire*cscale}
-Cw_pick0       pick0       vss {cwire*cscale}
-Cw_pick1       pick1       vss {cwire*cscale}
-Cw_pick2       pick2       vss {cwire*cscale}
-Cw_pick3       pick3       vss {cwire*cscale}
+Cw_first0_b    first0_b    vss {cwire*cscale}
+Cw_first1_b    first1_b    vss {cwire*cscale}
+Cw_first2_b    first2_b    vss {cwire*cscale}
+Cw_first3_b    first3_b    vss {cwire*cscale}
+Cw_second0_b   second0_b   vss {cwire*cscale}
+Cw_second1_b   second1_b   vss {cwire*cscale}
+Cw_second2_b   second2_b   vss {cwire*cscale}
+Cw_second3_b   second3_b   vss {cwire*cscale}
+Cw_pick0_b     pick0_b     vss {cwire*cscale}
+Cw_pick1_b     pick1_b     vss {cwire*cscale}
+Cw_pick2_b     pick2_b     vss {cwire*cscale}
+Cw_pick3_b     pick3_b     vss {cwire*cscale}
 Cw_s0          s0          vss {cwire*cscale}
 Cw_s1          s1          vss {cwire*cscale}
 Cw_s2          s2          vss {cwire*cscale}
@@ -66,8 +68,8 @@ Cw_s3          s3          vss {cwire*cscale}
 
 .ends tx_mux84
 
-* One C2MOS flop taking in on the falling edge of ck, with an output
-* inverter of fins_n and fins_p fins whose rise matches its fall.
+* One C2MOS flop taking in on the falling edge of ck, output inverted. Its
+* output inverter has fins_n and fins_p fins, whose rise matches its fall.
 .subckt tx_mux84_flop in out ck ck_b vdd vss params: fins_n=2 fins_p=2
 
 * master clocked inverter, 2 fins: dynamic node

@@ -53,21 +53,21 @@ Three chains were carried through the benches. The dac runs of the first two wer
 
 ## 5. Fix
 
-The chain has two skewed stages and one inverter. xdelay1 has a 1-fin SLVT NMOS and a 4-fin LVT PMOS, so the slicer clock carries little extra load. xdelay2 has a 1-fin SLVT PMOS and a 36-fin LVT NMOS. xlate_b is an LVT inverter with a 36-fin NMOS and a 4-fin PMOS. The 36-fin gates set the delay of the slow edges, and the strong NMOS of xlate_b pulls late_b down sharply into the reset gate. The chain has 6 devices against 18 before. The hand deck gave the timing below (build/reset-deck/final3-*). The reset lead is the time from the reset reaching vdd/2 to ck rising.
+The chain has two skewed stages and one inverter. xdelay1 has a 1-fin SLVT NMOS and a 4-fin LVT PMOS, so the slicer clock carries little extra load. xdelay2 has a 1-fin SLVT PMOS and a 36-fin LVT NMOS. xlate_b is an LVT inverter with a 36-fin NMOS and a 4-fin PMOS. The 36-fin gates set the delay of the slow edges, and the strong NMOS of xlate_b pulls late_b down sharply into the reset gate. The chain has 6 devices against 18 before. The hand deck gave the timing below (build/reset-deck/final3-*). The reset delay is the time from late_b falling through vdd/2 to the reset reaching vdd/2, and the reset lead the time from there to ck rising. The late_b recovery is the time from the slicer clock falling through vdd/2 to late_b rising through vdd/2. The reset delay and late_b recovery come from a later run of a deck built the same way on the same netlist (build/mend-phase/CORNER-LOAD, schematic, 88 to 100 CPU seconds a run), which repeated the other columns within 0.05 ps. Each figure is the worst of 30 cycles.
 
-| Corner, wire load | Decision, ps | late_b falls, ps | Start margin, ps | Reset lead, ps | End margin, ps |
-|---|---|---|---|---|---|
-| tt, 0.15 fF | 44.5 | 58.6 | 14.0 | 40.6 | 86.7 |
-| ss, 0.15 fF | 61.5 | 76.0 | 14.5 | 14.3 | 77.2 |
-| ff, 0.15 fF | 32.8 | 48.9 | 16.1 | 55.2 | 93.8 |
-| tt, 0.3 fF | 51.1 | 63.3 | 12.2 | 33.0 | 82.9 |
-| ss, 0.3 fF | 72.8 | 83.5 | 10.8 | 2.8 | 73.3 |
-| ff, 0.3 fF | 37.4 | 52.0 | 14.7 | 50.1 | 91.1 |
-| tt, 0.45 fF | 58.3 | 68.0 | 9.7 | 25.7 | 79.5 |
-| ss, 0.45 fF | 84.2 | 91.0 | 6.8 | none | 70.6 |
-| ff, 0.45 fF | 42.1 | 55.2 | 13.1 | 45.2 | 88.5 |
+| Corner, wire load | Decision, ps | late_b falls, ps | Start margin, ps | Reset delay, ps | Reset lead, ps | late_b recovery, ps | End margin, ps |
+|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 44.5 | 58.6 | 14.0 | 4.8 | 40.6 | 18.6 | 86.7 |
+| ss, 0.15 fF | 61.5 | 76.0 | 14.5 | 6.3 | 14.3 | 22.7 | 77.2 |
+| ff, 0.15 fF | 32.8 | 48.9 | 16.1 | 3.7 | 55.2 | 14.6 | 93.8 |
+| tt, 0.3 fF | 51.1 | 63.3 | 12.2 | 5.6 | 33.0 | 20.6 | 82.9 |
+| ss, 0.3 fF | 72.8 | 83.5 | 10.8 | 7.6 | 2.8 | 24.8 | 73.3 |
+| ff, 0.3 fF | 37.4 | 52.0 | 14.7 | 4.2 | 50.1 | 15.9 | 91.1 |
+| tt, 0.45 fF | 58.3 | 68.0 | 9.7 | 6.3 | 25.7 | 22.5 | 79.5 |
+| ss, 0.45 fF | 84.2 | 91.0 | 6.8 | none | none | 26.5 | 70.6 |
+| ff, 0.45 fF | 42.1 | 55.2 | 13.1 | 4.7 | 45.2 | 17.2 | 88.5 |
 
-With 0.45 fF the start margin falls to 9.7 ps at tt. At ss, late_b falls 0.7 ps before ck rises, so the reset stays below vdd/2 and barely shorts the hold pair. The 10 ps start margin cannot be held there together with a reset that reaches vdd/2 at 0.3 fF, because the decision ends 116 ps after the hold edge, 9 ps before ck rises. At ss with 0.3 fF the reset reaches vdd/2 only 2.8 ps before ck rises. The spread of the chain delay under device mismatch was not measured.
+With 0.45 fF the start margin falls to 9.7 ps at tt. At ss, late_b falls 0.7 ps before ck rises, so the reset stays below vdd/2 and barely shorts the hold pair. The 10 ps start margin cannot be held there together with a reset that reaches vdd/2 at 0.3 fF, because the decision ends 116 ps after the hold edge, 9 ps before ck rises. At ss with 0.3 fF the reset reaches vdd/2 7.6 ps after late_b falls and only 2.8 ps before ck rises. The spread of the chain delay under device mismatch was not measured.
 
 The benches gave the figures below (schematic, `signoff sim signoff/gisdq.toml BENCH --corner C`, runs in build/reset-BENCH-CORNER, ss-w2 with `--at cwire=0.3e-15`). Every dac row was met at the four corner loads.
 

@@ -57,4 +57,20 @@ The fall inverter has 16 PMOS and 12 NMOS fins and the rise transmission gate 16
 
 The larger plate clocks load the slicer clock. In the hand deck at nominal load its rising edge comes 4 ps later at tt and 6 ps later at ss, and at ss the rx_phase hold reset narrows from 16 to 6 ps, and its chain ends 7 ps before the next hold edge instead of 15 ps. With the present reset chain, the ss corner with doubled loads still fails in the dac bench as in section 2.
 
+The slicer clock and the precharge were later timed in every cycle with the rx_phase deck of doc/notes/sampler-reset-wireload.md on the present netlist, with its three-stage reset chain (schematic, build/mend-phase/CORNER-LOAD, 30 cycles a run). xslicer_ck drives about 114 gate fins of the two slicers, the mux and the reset chain (fanout 4.1), and the rising plates of both slicers through their transmission gates. The rise is timed from 20 to 80 % of vdd and from ck_b to the slicer clock at vdd/2. The precharge columns give the time from the slicer clock falling through vdd/2 until the last latch or integration node of either slicer is back within 10 % of vdd. The table gives the worst cycle, and the last column the shortest time the slicer clock stays low.
+
+| Corner, wire load | Rise 20-80 %, ps | ck_b to slicer clock, ps | Latch nodes, ps | Integration nodes, ps | Clock low, ps |
+|---|---|---|---|---|---|
+| tt, 0.15 fF | 26.7 | 19.8 | 25.6 | 32.4 | 125.5 |
+| ss, 0.15 fF | 39.3 | 26.2 | 36.8 | 49.6 | 126.4 |
+| ff, 0.15 fF | 20.5 | 16.3 | 18.6 | 22.6 | 125.1 |
+| tt, 0.3 fF | 30.3 | 21.9 | 29.3 | 36.2 | 125.9 |
+| ss, 0.3 fF | 45.0 | 29.1 | 42.3 | 56.0 | 127.5 |
+| ff, 0.3 fF | 22.9 | 17.7 | 21.1 | 24.7 | 125.2 |
+| tt, 0.45 fF | 33.9 | 23.8 | 33.1 | 39.9 | 126.3 |
+| ss, 0.45 fF | 50.6 | 31.6 | 47.6 | 62.0 | 128.7 |
+| ff, 0.45 fF | 25.3 | 19.0 | 23.7 | 26.8 | 125.3 |
+
+At ss with 0.3 fF the 3-fin latch takes 42 ps to recover through its 2-fin precharge devices, and the integration nodes 56 ps, so the precharge ends at least 71 ps before the slicer clock rises again.
+
 The offset bench at tt (`signoff sim ... offset --corner tt`, build/slicer-a1-offset-tt, 837 CPU seconds) gave a residual of 2.99 mV and a raw offset of 126.9 mV with no pinned codes. With the trim-exchange fault applied to the new netlist, the dac bench at tt gave a step of -123.1 mV from code 127 to 128 (build/slicer-a1-fault-tt), so dac_monotonic still fails under it. The fault patch keeps its capacitor values; only its line numbers moved.
