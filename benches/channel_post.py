@@ -14,8 +14,14 @@ from skrf.media import DistributedCircuit
 from skrf.network import a2s
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.waves import read_wrdata  # noqa: E402
+
 CHANNEL_FILE = ROOT / "benches" / "parts" / "channel.sp"
 PULSE_FILE = "channel_pulse.txt"
+PULSE_COLUMNS = ("time", "v(source)", "v(near)")
 TOUCHSTONE_FILE = "gisdq_channel.s2p"
 
 TERMINATION = 50.0
@@ -168,23 +174,17 @@ def read_pulse(path):
     if not path.is_file():
         raise InputError(f"{path}: pulse response not found (did the deck run?)")
 
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise InputError(f"{path}: empty")
-    header = [word.lower() for word in lines[0].split()]
-    if header != ["time", "v(source)", "v(near)"]:
-        raise InputError(f"{path}: expected columns time v(source) v(near), found {lines[0].strip()!r}")
     try:
-        table = np.array([[float(word) for word in line.split()]
-                          for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise InputError(f"{path}: not a table of numbers ({error})") from None
-    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 100:
+        columns = read_wrdata(path, PULSE_COLUMNS)
+    except MeasureError as error:
+        raise InputError(str(error)) from None
+    if sorted(columns) != sorted(PULSE_COLUMNS):
+        raise InputError(f"{path}: expected columns {' '.join(PULSE_COLUMNS)}, "
+                         f"found {' '.join(columns)}")
+    if len(columns["time"]) < 100:
         raise InputError(f"{path}: expected at least 100 rows of 3 numbers")
-    if not np.all(np.isfinite(table)):
-        raise InputError(f"{path}: holds values that are not finite")
 
-    time, source, near = table.T
+    time, source, near = (columns[name] for name in PULSE_COLUMNS)
     if time[0] != 0 or np.any(np.diff(time) < 0):
         raise InputError(f"{path}: time must start at 0 and never fall")
     peak = np.max(np.abs(source))

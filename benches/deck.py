@@ -78,7 +78,7 @@ def header_lines(env, title, levels=()):
 
 
 def clock_lines(delay, supply="vdd_bench"):
-    """The four forwarded clock phases, ck0 falling first after `delay`."""
+    """The four forwarded clock phases, ck0 rising first after `delay`."""
     lines = []
     for k, name in enumerate(PHASES):
         lines.append(f"xsource_{name} {name} {supply} 0 clock_source "

@@ -4,9 +4,10 @@
 """The receive pin is the pad capacitance, rx_term to its own supply, and
 the CTLE input with rx_bias, rx_vref at code 16 and four rx_th as its load,
 as in benches/rl.sp. The transmit pin is tx_sst with the pad capacitance,
-its inputs held by resistors for the DC decks and driven through clk_buf
-and tx_ser41 for the edges. Tables and figures go to $SIGNOFF_DIR, where
-scripts/write_ibis.py reads them.
+its inputs held by resistors for the DC decks. For the edges it is the whole
+of tx_top, with its clock buffers, divider, mux and serialiser, fed with
+words from kit flip-flops on clk2 as in the lane. Tables and figures go to
+$SIGNOFF_DIR, where scripts/write_ibis.py reads them.
 """
 
 import os
@@ -21,7 +22,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import deck  # noqa: E402
 from deck import DeckError, environment, header_lines, printed_values, run_ngspice  # noqa: E402
+from lane import KIT_BUFFER, KIT_FLOP  # noqa: E402
 from measure import MeasureError, ibis_tables, waves  # noqa: E402
+from measure.edges import crossings  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants
@@ -38,17 +41,22 @@ SPLIT_TOLERANCE = 1e-6
 
 # Edge timing. The clocks start at CLOCK_DELAY; window k of cycle m opens
 # when ck_k rises, CLOCK_DELAY + m * CLOCK_PERIOD + k * UI at the sources.
-# s1..s3 take the new level while window 0 is open and s0 while window 2 is
-# open, so the pad moves when window 1 opens, launched by the ck90 edge as in
-# mission mode. Each s edge is centred 55 ps after its window opens at the
-# sources, so that it stays inside the window for clk_buf delays from 5 to
-# 42 ps. The delay from the source edge to ck_1 at half vdd is 24 ps at tt.
+# Reset is released midway between two ck0 rising edges. Word n reaches the
+# launch flops at WORD_START + n * WORD_PERIOD, midway between the two ck0
+# edges that can raise clk2, as in the lane, and word 0 holds from time zero.
+# The words hold t0 apart from t1..t7, so each pad edge goes out in window 1
+# and is launched by a ck90 edge as in mission mode. The record of an edge
+# starts at the ck90 source edge before its crossing of the mid level.
 CLOCK_DELAY = 100e-12
-RISING_CYCLE = 1
-FALLING_CYCLE = 3
-EARLY_INPUTS = (1, 2, 3)
-INPUT_LEAD = 55e-12
-INPUT_OHM = 50.0
+RESET_RELEASE = 0.2e-9
+WORD_START = CLOCK_DELAY + 160e-12 + 2 * deck.CLOCK_PERIOD
+RISING_WORD = (0, 1, 1, 1, 1, 1, 1, 1)
+FALLING_WORD = (1, 0, 0, 0, 0, 0, 0, 0)
+WORDS = ((0,) * 8, RISING_WORD, FALLING_WORD, (0,) * 8, (0,) * 8)
+# A word reaches the pad a word period or more after its launch, and by then
+# the start-up states under uic have left the mux, so edges are sought from
+# here on.
+EDGES_AFTER = WORD_START + 2 * deck.WORD_PERIOD
 RECORD = 250e-12
 RECORD_STEP = 2e-12
 SETTLE_WINDOW = 30e-12
@@ -72,6 +80,11 @@ class BenchError(Exception):
 def launch_time(cycle):
     """Source time of the ck90 edge that opens window 1 of `cycle`."""
     return CLOCK_DELAY + cycle * deck.CLOCK_PERIOD + deck.UI
+
+
+def launch_before(crossing):
+    """Source time of the last ck90 edge at or before `crossing`."""
+    return launch_time(np.floor((crossing - launch_time(0)) / deck.CLOCK_PERIOD))
 
 
 def sweep_range(vddq):
@@ -257,70 +270,83 @@ def driver(env, folder):
 # Transmit pin: edges into 50 ohm fixtures
 # ------------------------------------------------------------------------------
 
-def input_pwl(early):
-    """Level steps of one serialiser input: low before RISING_CYCLE, high up
-    to FALLING_CYCLE, then low, each step inside its window."""
-    offset = INPUT_LEAD if early else 2 * deck.UI + INPUT_LEAD
-    steps = [CLOCK_DELAY + cycle * deck.CLOCK_PERIOD + offset
-             for cycle in (RISING_CYCLE, FALLING_CYCLE)]
-    half = deck.EDGE_0_100 / 2
-    points = [(0.0, 0), (steps[0] - half, 0), (steps[0] + half, 1),
-              (steps[1] - half, 1), (steps[1] + half, 0)]
-    return " ".join(f"{t:.4e} {'{vdd}' if level else '0'}" for t, level in points)
-
-
 def edge_deck(env, fixture, supply, stop):
-    lines = header_lines(env, f"gisdq ibis transmit edges, fixture to {fixture}")
-    lines += [f".include {ROOT / 'benches' / 'parts' / 'pad.sp'}",
-              f".include {ROOT / 'benches' / 'parts' / 'clock_source.sp'}"]
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = header_lines(env, f"gisdq ibis transmit edges, fixture to {fixture}",
+                         ["blocks/tx_top.sp", "benches/parts/pad.sp",
+                          "benches/parts/clock_source.sp"])
 
-    # supplies and clocks
+    # supplies, clocks and reset
     lines += ["vdd       vdd       0 {vdd}",
               "vddq      vddq      0 {vddq}",
               "vdd_bench vdd_bench 0 {vdd}"]
     lines += deck.clock_lines(CLOCK_DELAY)
-    lines += [f"xbuffer_{name} {name} ck_{k} vdd 0 clk_buf" for k, name in enumerate(deck.PHASES)]
+    lines += deck.reset_lines(RESET_RELEASE)
 
-    # serialiser inputs
-    for k in range(4):
-        lines.append(f"vs{k} s{k}_source 0 pwl({input_pwl(k in EARLY_INPUTS)})")
-        lines.append(f"rs{k} s{k}_source s{k} {INPUT_OHM:g}")
+    # Inputs that carry the same bit in every word share one launch flop and
+    # buffer, which halves the time of the deck. QN inverts, so D carries the
+    # complement.
+    inputs = {}
+    for i in range(8):
+        bits = tuple(word[i] for word in WORDS)
+        inputs.setdefault(bits, []).append(i)
+    nets = [""] * 8
+    for bits, group in inputs.items():
+        name = group[0]
+        pwl = deck.pwl_bits([1 - bit for bit in bits], WORD_START, deck.WORD_PERIOD, vdd, 0.0)
+        lines += [f"vword_{name} word_{name} 0 pwl({pwl})",
+                  f"xlaunch_{name} 0 vdd_bench clk2 word_{name} launch_{name} {KIT_FLOP}",
+                  f"xbuffer_{name} 0 vdd_bench launch_{name} t{name} {KIT_BUFFER}"]
+        for i in group:
+            nets[i] = f"t{name}"
 
-    # serialiser, driver, pad and fixture
-    lines += ["xser s0 s1 s2 s3 ck_0 ck_1 ck_2 ck_3 ser serb vdd 0 tx_ser41",
-              "xdrive ser serb pad vddq vdd 0 tx_sst",
+    # write path, pad and fixture
+    lines += [f"xtx {' '.join(nets)} {' '.join(deck.PHASES)} rstb clk2 pad vdd vddq 0 tx_top",
               "xpad pad 0 rx_pad",
               f"rfixture pad fixture {FIXTURE_OHM:g}",
               f"vfixture fixture 0 {supply}"]
 
-    # routing between blocks, as in tx_top
-    nets = [f"ck_{k}" for k in range(4)] + [f"s{k}" for k in range(4)] + ["ser", "serb"]
-    lines += [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in nets]
-
-    lines += [deck.SOLVER_OPTIONS,
-              f".tran 0.5e-12 {stop:.4e} 0 {MAX_STEP:.1e}",
-              ".control",
+    lines += deck.transient_lines(stop, MAX_STEP)
+    lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=7",
               "run",
-              f"wrdata tx_edges_{fixture}.txt v(pad) v(ser) v(ck_1)",
+              f"wrdata tx_edges_{fixture}.txt v(pad)",
               "quit",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
+def edge_starts(time, pad):
+    """Record starts of the one rising and the one falling pad edge that the
+    words send."""
+    after = time >= EDGES_AFTER
+    low, high = np.min(pad[after]), np.max(pad[after])
+    found = {}
+    for edge, direction in (("rising", 1), ("falling", -1)):
+        times = crossings(time[after], pad[after], (low + high) / 2, direction)
+        if times.size != 1:
+            raise BenchError(f"{times.size} {edge} pad edges from {EDGES_AFTER * 1e9:.2f} ns, "
+                             "one expected")
+        found[edge] = launch_before(times[0])
+    return found
+
+
 def edges(env, folder):
-    stop = launch_time(FALLING_CYCLE) + RECORD + 10e-12
+    stop = WORD_START + len(WORDS) * deck.WORD_PERIOD
     figures, cpu = {}, 0.0
     for fixture, supply in FIXTURES:
         data, seconds = deck.run_transient(folder, f"tx_edges_{fixture}",
                                            edge_deck(env, fixture, supply, stop), stop)
         cpu += seconds
-        for edge, cycle in (("rising", RISING_CYCLE), ("falling", FALLING_CYCLE)):
-            start = launch_time(cycle)
+        starts = edge_starts(data["time"], data["v(pad)"])
+        for edge, start in starts.items():
+            if start + RECORD > stop:
+                raise BenchError(f"{edge} edge into the {fixture} fixture goes out "
+                                 f"{(start + RECORD - stop) * 1e12:.0f} ps too late to record")
             record = waves.resample(data, RECORD_STEP, start, start + RECORD)
             time = record["time"] - start
             pad = record["v(pad)"]

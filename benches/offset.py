@@ -37,6 +37,9 @@ PAUSE_AFTER = 140e-12
 # still be regenerating at the pause, at ss with doubled wire loads. Its
 # output is then read once more this much later, when the set-reset latch
 # has settled as the mux latch would see it, and only then called undecided.
+# The next pad level and codes then go out this much later too, so in a
+# cycle that reads twice the pad has about 90 ps, not 130 ps, to settle. The
+# residual figures were measured with this timing.
 RESOLVE_AFTER = 40e-12
 # The hold edge feeds the clock through to the CTLE output, so the output is
 # read this far ahead of the edge.

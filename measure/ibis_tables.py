@@ -9,7 +9,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.edges import checked_waveform, crossings
-from measure.waves import numeric_rows
+from measure.waves import column_names, numeric_rows
 
 # Every I-V table of gisdq.ibs has these rows at every corner. The span covers
 # -vddq to 2 vddq at the highest vddq of the corners, 0.735 V, and 91 rows
@@ -43,7 +43,7 @@ def read_columns(path, names):
     if len(lines) < 3:
         raise MeasureError(f"{path}: a header and at least two rows expected")
 
-    header = [name.lower() for name in lines[0].split()]
+    header = column_names(path, lines[0])
     columns = dict(zip(header, numeric_rows(path, lines[1:], len(header), first_line=2).T))
     missing = [name for name in names if name.lower() not in columns]
     if missing:

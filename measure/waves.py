@@ -29,14 +29,11 @@ def read_wrdata(path, names=()):
         raise MeasureError(f"{path}: empty waveform file")
 
     # header
-    header = [name.lower() for name in lines[0].split()]
+    header = column_names(path, lines[0])
     if header[0] != TIME:
         raise MeasureError(
             f"{path}: first column is '{header[0]}', not time; "
             "write with wr_singlescale and wr_vecnames set")
-    repeated = sorted({name for name in header if header.count(name) > 1})
-    if repeated:
-        raise MeasureError(f"{path}: vector names repeated in header: {', '.join(repeated)}")
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two data rows")
 
@@ -82,6 +79,15 @@ def resample(waves, step, start=None, stop=None):
         if name != TIME:
             resampled[name] = np.interp(grid, time, values)
     return resampled
+
+
+def column_names(path, line):
+    """Lower-cased names of a header line, each of which may appear once."""
+    header = [name.lower() for name in line.split()]
+    repeated = sorted({name for name in header if header.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: names repeated in header: {', '.join(repeated)}")
+    return header
 
 
 def numeric_rows(path, lines, width, first_line=1):

@@ -9,6 +9,7 @@
 # signoff empties the folder itself before a run.
 
 import argparse
+import csv
 import json
 import math
 import os
@@ -45,8 +46,9 @@ COST_MINUTES = {"lane": 22, "offset": 14, "window": 4, "model": 3, "dac": 3,
 
 # Figures of the margin table, in table order
 FIGURES = (
-    "lane.read_eye_height_mv", "lane.read_eye_width_ui", "lane.read_errors",
+    "lane.read_eye_height_mv", "lane.read_eye_width_ui", "lane.read_errors", "lane.read_bits",
     "lane.write_eye_height_mv", "lane.write_eye_width_ui", "lane.write_errors",
+    "lane.write_bits",
     "lane.model_height_error_pct", "lane.model_width_error_pct",
     "lane.ami_height_error_pct", "lane.ami_width_error_pct",
     "lane.rx_energy_pj_bit", "lane.term_energy_pj_bit", "lane.tx_energy_pj_bit",
@@ -54,7 +56,7 @@ FIGURES = (
     "dac.range_pos_mv", "dac.range_neg_mv", "dac.step_max_mv", "dac.step_min_mv",
     "dac.kickback_mv", "dac.decision_time_code0_ps", "dac.decision_time_code255_ps",
     "rl.return_loss_db",
-    "window.window_min_ps",
+    "window.window_min_ps", "window.decision_errors",
     "model.train_word_clocks", "model.margin_1e12_ui",
     "ctle.ctle_cm_v", "ctle.ctle_rout_ohm", "ctle.ctle_peaking_db",
 )
@@ -63,6 +65,8 @@ FIGURES = (
 PANELS = (
     ("Read eye height", ("lane.read_eye_height_mv",)),
     ("Read eye width", ("lane.read_eye_width_ui",)),
+    ("Write eye height", ("lane.write_eye_height_mv",)),
+    ("Bit errors", ("lane.read_errors", "lane.write_errors", "window.decision_errors")),
     ("Decision window", ("window.window_min_ps",)),
     ("Trim range", ("dac.range_pos_mv", "dac.range_neg_mv")),
     ("Return loss", ("rl.return_loss_db",)),
@@ -71,11 +75,14 @@ PANELS = (
 
 # Units of figures that no row holds, by the suffix of their name
 UNITS = (("_db", "dB"), ("_mv", "mV"), ("_ps", "ps"), ("_ui", "UI"), ("_ohm", "ohm"),
+         ("_errors", "bits"), ("_bits", "bits"),
          ("_pct", "%"), ("_pj_bit", "pJ/bit"), ("_v", "V"))
 
 FIGURE_LINE = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<corner>\w+)"
                          r"(?P<extra>(?: [\w.]+=\S+)*): (?P<figures>.*)$")
-ROW_LINE = re.compile(r"^row (?P<name>\w+), (?P<state>\w+)")
+ROW_LINE = re.compile(r"^row (?P<name>\w+), (?P<state>not measured|met|missed|measured)\b"
+                      r"(?:[^:]*: (?P<value>\S+) (?P<rest>.*))?")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 CUT = re.compile(r"^(?P<printed>.*) and (?P<more>\d+) more$")
 LOG_FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*"
                         r"(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -87,14 +94,15 @@ class FigureError(Exception):
 
 
 # ------------------------------------------------------------------------------
-# Figures printed by signoff sim
+# Figures and rows printed by signoff sim
 # ------------------------------------------------------------------------------
 
-def parse_figures(text, bench, corner, wire, folder=None):
+def parse_figures(text, bench, corner, wire, folder=None, limits=()):
     """Figures of one run by point; the base point is "", crossed points are
     their parameters other than cwire, as "cscale=0.9 rscale=0.85". signoff
     sim cuts a line after 30 figures ("... and 6 more"), so a cut line is
-    completed from the logs of its point under folder/spec/BENCH."""
+    completed from its point's command.log under folder/spec/BENCH and
+    checked against folder/spec/values.csv."""
     points = {}
     prefix = f"{bench} {corner}"
     for line in text.splitlines():
@@ -124,8 +132,8 @@ def parse_figures(text, bench, corner, wire, folder=None):
                 raise FigureError(f"unparsed figure {pair.strip()!r} in {shorten(line.strip())!r}")
             figures[found["name"]] = number(found["value"], line)
         if cut:
-            point = (corner + match["extra"]).replace("=", "_").replace(" ", "_")
-            figures = completed(figures, int(cut["more"]), folder, bench, point)
+            figures = completed(figures, int(cut["more"]), folder, bench,
+                                corner + match["extra"], limits)
         if label in points:
             raise FigureError(f"point {prefix} {label} printed twice")
         points[label] = figures
@@ -134,42 +142,117 @@ def parse_figures(text, bench, corner, wire, folder=None):
     return points
 
 
-def completed(printed, more, folder, bench, point):
-    """A cut figure line completed from its point's logs, which must agree
-    with every figure that the line did print."""
+def completed(printed, more, folder, bench, where, limits=()):
+    """A cut figure line completed from the bench's own output, command.log,
+    whose `name = number` lines must number exactly those of the line and
+    agree with every figure it printed and with the rows' values in
+    spec/values.csv at this point."""
+    point = where.replace("=", "_").replace(" ", "_")
     if folder is None:
         raise FigureError(f"{bench} {point}: figure line cut and no run folder to complete it")
-    logs = Path(folder) / "spec" / bench / point
+    log = Path(folder) / "spec" / bench / point / "command.log"
+    if not log.is_file():
+        raise FigureError(f"{bench} {point}: figure line cut and no {log} to complete it")
     figures = {}
-    for name in ("command.log", "run.log", "post.log"):
-        if (logs / name).is_file():
-            for line in (logs / name).read_text(errors="replace").splitlines():
-                found = LOG_FIGURE.match(line)
-                if found:
-                    figures[found["name"]] = float(found["value"])
+    for line in log.read_text(errors="replace").splitlines():
+        found = LOG_FIGURE.match(line)
+        if found:
+            if found["name"] in figures:
+                raise FigureError(f"{log}: {found['name']} printed twice")
+            figures[found["name"]] = number(found["value"], line)
+    if len(figures) != len(printed) + more:
+        raise FigureError(f"{log}: {len(figures)} figures, the figure line "
+                          f"{len(printed) + more}")
     for name, value in printed.items():
-        if name not in figures or not math.isclose(figures[name], value, rel_tol=1e-3,
-                                                   abs_tol=1e-9):
-            raise FigureError(f"{bench} {point}: {name} in {logs} does not agree with the "
-                              "figure line")
-    if len(figures) < len(printed) + more:
-        raise FigureError(f"{bench} {point}: {logs} holds {len(figures)} figures, "
-                          f"the line {len(printed) + more}")
+        if name not in figures or not agrees(figures[name], value):
+            raise FigureError(f"{log}: {name} does not agree with the figure line")
+
+    # rows' values at this point
+    names = {limit.name: limit.figure.split(".", 1)[1] for limit in limits
+             if limit.figure.startswith(bench + ".")}
+    for row, values in read_values(folder).items():
+        name = names.get(row)
+        for place, value in values:
+            if name is not None and place == where and not agrees(figures.get(name), value):
+                raise FigureError(f"{log}: {name} does not agree with row {row} in "
+                                  "spec/values.csv")
     return figures
+
+
+def agrees(found, expected):
+    return found is not None and math.isclose(found, expected, rel_tol=1e-4, abs_tol=1e-9)
+
+
+def read_values(folder):
+    """Values of spec/values.csv of a run folder, as row: [(where, value)]."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise FigureError(f"{path} not found")
+    with open(path, newline="") as handle:
+        table = list(csv.reader(handle))
+    if not table or table[0] != VALUES_HEADER:
+        raise FigureError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values = {}
+    for line_number, line in enumerate(table[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise FigureError(f"{path}:{line_number}: {len(line)} fields")
+        values.setdefault(line[0], []).append((line[1], number(line[2], ",".join(line))))
+    return values
+
+
+@dataclass
+class Row:
+    state: str
+    value: float | None = None
+    text: str = ""
+
+
+def row_states(text):
+    """Each row line of a run, as "row NAME, missed on the schematic: 8 bits
+    (at most 0) at ss cwire=4.5e-16"; a row line of another form fails."""
+    rows = {}
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        found = ROW_LINE.match(line)
+        if not found:
+            raise FigureError(f"unparsed row line {shorten(line.strip())!r}")
+        if found["name"] in rows:
+            raise FigureError(f"row {found['name']} printed twice")
+        row = Row(found["state"])
+        if row.state != "not measured":
+            if found["value"] is None:
+                raise FigureError(f"no value on row line {shorten(line.strip())!r}")
+            row.value = number(found["value"], line)
+            row.text = f"{found['value']} {found['rest'].split(' (', 1)[0]}".strip()
+        rows[found["name"]] = row
+    return rows
+
+
+def checked_rows(text, folder):
+    """Row states from the run's output, which alone says met or missed.
+    spec/values.csv holds no state and nothing of a row that was not
+    measured, so it serves as a check that the row lines are complete: each
+    measured row has values there, one of them the value of its line."""
+    rows = row_states(text)
+    values = read_values(folder)
+    for name in values:
+        if name not in rows:
+            raise FigureError(f"row {name} is in spec/values.csv and has no row line")
+    for name, row in rows.items():
+        found = [value for _, value in values.get(name, [])]
+        if row.state == "not measured":
+            if found:
+                raise FigureError(f"row {name} is not measured and has values in "
+                                  "spec/values.csv")
+        elif not any(agrees(row.value, value) for value in found):
+            raise FigureError(f"row {name}: {row.value:g} on its line is not in "
+                              "spec/values.csv")
+    return rows
 
 
 def shorten(text, length=160):
     return text if len(text) <= length else text[:length - 3] + "..."
-
-
-def row_states(text):
-    """met or missed of each row line, as "row NAME, missed on the schematic: ..."."""
-    states = {}
-    for line in text.splitlines():
-        found = ROW_LINE.match(line)
-        if found:
-            states[found["name"]] = found["state"]
-    return states
 
 
 def number(text, line):
@@ -255,27 +338,46 @@ def holds(value, limit):
             and (limit.maximum is None or value <= limit.maximum))
 
 
-def state(value, limits):
-    """met or missed against the binding rows, stretch rows said apart."""
+def bounded(limit):
+    return limit.minimum is not None or limit.maximum is not None
+
+
+def state(value, limits, rows=None):
+    """met or missed against the binding rows, stretch rows said apart. With
+    `rows`, the run's row lines, each state is signoff's own, which must
+    agree with the value against the row's bounds."""
     if value is None:
         return "no figure"
-    binding = [limit for limit in limits if not limit.stretch]
-    stretch = [limit for limit in limits
-               if limit.stretch and (limit.minimum is not None or limit.maximum is not None)]
+    binding = [limit for limit in limits if not limit.stretch and bounded(limit)]
+    stretch = [limit for limit in limits if limit.stretch and bounded(limit)]
     words = []
-    if binding:
-        words.append("met" if all(holds(value, limit) for limit in binding) else "missed")
-    if stretch:
-        words.append("stretch " + ("met" if all(holds(value, limit) for limit in stretch)
-                                   else "missed"))
+    for prefix, held in (("", binding), ("stretch ", stretch)):
+        if not held:
+            continue
+        found = [holds(value, limit) for limit in held]
+        if rows is not None:
+            printed = []
+            for limit, met in zip(held, found):
+                row = rows.get(limit.name)
+                if row is None:
+                    raise FigureError(f"row {limit.name} has no row line")
+                if row.state in ("met", "missed") and (row.state == "met") != met:
+                    raise FigureError(f"row {limit.name} is {row.state} by its row line and "
+                                      f"{value:g} against {limit_text([limit])}")
+                printed.append(row.state)
+            word = next((name for name in ("not measured", "missed") if name in printed),
+                        "met")
+        else:
+            word = "met" if all(found) else "missed"
+        words.append(prefix + word)
     return ", ".join(words) if words else "reported"
 
 
 def worst(values, limits):
     """The value nearest to failing its bound: least against a minimum, greatest
-    against a maximum. A figure held both ways has no single worst."""
-    values = [value for value in values if value is not None]
-    if not values:
+    against a maximum. A point without its figure leaves no worst, and a
+    figure held both ways has no single worst."""
+    if not values or any(value is None for value in values):
         return None
     low = any(limit.minimum is not None for limit in limits)
     high = any(limit.maximum is not None for limit in limits)
@@ -305,6 +407,7 @@ class Run:
     cpu_seconds: float | None = None
     wall_seconds: float | None = None
     points: dict = field(default_factory=dict)
+    rows: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
     unexplained: bool = False
 
@@ -315,6 +418,20 @@ class Run:
     @property
     def failed(self):
         return self.returncode is None or self.unexplained or not self.points
+
+    @property
+    def missed(self):
+        """Rows missed or not measured, with their values."""
+        return [(name, row) for name, row in self.rows.items()
+                if row.state in ("missed", "not measured")]
+
+    @property
+    def condition(self):
+        if self.failed:
+            return "failed"
+        if self.problems:
+            return "incomplete"
+        return "rows missed" if self.missed else "done"
 
     def value(self, name, point=""):
         return self.points.get(point, {}).get(name)
@@ -369,9 +486,9 @@ def simulate(bench, corner, wire, out, running):
     return result
 
 
-def collect(bench, corner, wire, out):
+def collect(bench, corner, wire, out, limits=()):
     """A run as its files left it; any gap is recorded, never passed over."""
-    _, log, err, record = run_paths(out, bench, corner, wire)
+    folder, log, err, record = run_paths(out, bench, corner, wire)
     run = Run(bench, corner, wire)
     if record.is_file():
         try:
@@ -388,17 +505,25 @@ def collect(bench, corner, wire, out):
         return run
     text = log.read_text()
     try:
-        run.points = parse_figures(text, bench, corner, wire, run_paths(out, *run.key)[0])
+        run.points = parse_figures(text, bench, corner, wire, folder, limits)
     except FigureError as problem:
         run.problems.append(str(problem))
+    try:
+        run.rows = checked_rows(text, folder)
+    except FigureError as problem:
+        run.problems.append(str(problem))
+        run.unexplained = True
 
-    # signoff sim exits 1 on a missed row, which this report shows itself
-    if run.returncode not in (0, None) and "missed" not in row_states(text).values():
+    # signoff sim exits 1 on a missed row, and only then
+    if run.returncode not in (0, None) and not run.missed and not run.unexplained:
         run.problems.append(f"signoff sim exited {run.returncode} with no row missed")
         run.unexplained = True
         if err.is_file():
             run.problems += [line.strip() for line in err.read_text().splitlines()
                              if line.strip()][-2:]
+    if run.returncode == 0 and run.missed:
+        run.problems.append(f"signoff sim exited 0 with row {run.missed[0][0]} missed")
+        run.unexplained = True
     if run.points:
         printed = run.points.get("", {})
         for figure in FIGURES:
@@ -441,7 +566,10 @@ def table_rows(runs, limits, corners, nominal, doubled):
                                    if point and point_keys(point) == at]
                         value = worst(crossed, held)
                     values.append(value)
-                    states.append(absence(run) if value is None else state(value, held))
+                    if run is None or run.failed or value is None:
+                        states.append(absence(run))
+                    else:
+                        states.append(state(value, held, run.rows))
                 change, percent = move(*values)
                 unit = next((limit.unit for limit in held if limit.unit), unit_of(name))
                 rows.append({"figure": figure, "unit": unit, "corner": label,
@@ -484,10 +612,40 @@ def markdown_table(rows):
 
 
 def scan_series(runs, limits, figure, wires):
+    """Points of one figure in the scan as (cwire, value, missed), and the
+    cwire values whose run failed or left the figure out."""
     bench, name = figure.split(".", 1)
-    points = [(float(wire), runs[(bench, SCAN_CORNER, wire)].value(name)) for wire in wires
-              if (bench, SCAN_CORNER, wire) in runs]
-    return [(wire, value) for wire, value in points if value is not None]
+    held = [limit.name for limit in limits_for(limits, figure, SCAN_CORNER)
+            if bounded(limit) and not limit.stretch]
+    points, absent = [], []
+    for wire in sorted(wires, key=float):
+        run = runs.get((bench, SCAN_CORNER, wire))
+        if run is None:
+            continue
+        value = None if run.failed else run.value(name)
+        if value is None:
+            absent.append(float(wire))
+            continue
+        missed = any(run.rows.get(row) is not None and run.rows[row].state == "missed"
+                     for row in held)
+        points.append((float(wire), value, missed))
+    return points, absent
+
+
+def scan_rows(runs, wires):
+    """Rows missed or not measured by each run of the scan, by cwire."""
+    lines = []
+    for wire in sorted(wires, key=float):
+        for bench in SCAN_BENCHES:
+            run = runs.get((bench, SCAN_CORNER, wire))
+            if run is None:
+                continue
+            met = sum(row.state == "met" for row in run.rows.values())
+            missed = ", ".join(f"{name} {row.text}".strip() if row.state == "missed"
+                               else f"{name} not measured" for name, row in run.missed)
+            lines.append(f"| {float(wire) * 1e15:g} | {bench} | {run.condition} | {met} "
+                         f"| {missed or 'none'} |")
+    return lines
 
 
 def write_plot(path, runs, limits, wires):
@@ -495,15 +653,27 @@ def write_plot(path, runs, limits, wires):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, 3, figsize=(10, 5.6), dpi=100)
+    figure, axes = plt.subplots(2, 4, figsize=(13, 5.8), dpi=100)
     for axis, (title, figures) in zip(axes.flat, PANELS):
         drawn = False
+        missed, failed = [], set()
         for name in figures:
-            series = scan_series(runs, limits, name, wires)
+            series, absent = scan_series(runs, limits, name, wires)
             if series:
-                axis.plot([w * 1e15 for w, _ in series], [v for _, v in series], "o-",
+                axis.plot([w * 1e15 for w, _, _ in series], [v for _, v, _ in series], "o-",
                           label=name.split(".", 1)[1], markersize=4)
                 drawn = True
+            missed += [(w, v) for w, v, miss in series if miss]
+            failed.update(absent)
+
+        # missed rows and failed runs
+        if missed:
+            axis.plot([w * 1e15 for w, _ in missed], [v for _, v in missed], "s",
+                      markersize=9, markerfacecolor="none", markeredgecolor="firebrick",
+                      label="row missed")
+        for count, wire in enumerate(sorted(failed)):
+            axis.axvline(wire * 1e15, color="firebrick", linewidth=4, alpha=0.25,
+                         label=None if count else "run failed")
         bounds = {}
         for limit in limits_for(limits, figures[0], SCAN_CORNER):
             for bound in (limit.minimum, limit.maximum):
@@ -522,7 +692,8 @@ def write_plot(path, runs, limits, wires):
         axis.set_ylabel(unit, fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.4)
-        axis.legend(fontsize=6)
+        if axis.get_legend_handles_labels()[0]:
+            axis.legend(fontsize=6)
     figure.suptitle(f"Margins against wire load at {SCAN_CORNER} (schematic, "
                     "scripts/wireload.py)", fontsize=10)
     figure.tight_layout()
@@ -533,6 +704,7 @@ def write_plot(path, runs, limits, wires):
 
 def write_doc(path, command, runs, rows, nominal, doubled, scan, plotted):
     failed = [run for run in runs.values() if run.failed or run.problems]
+    missed = [run for run in runs.values() if run.condition == "rows missed"]
     known = [run.cpu_seconds for run in runs.values() if run.cpu_seconds is not None]
     lines = [
         "<!-- Generated by scripts/wireload.py; rerun it rather than edit this page. -->",
@@ -556,7 +728,9 @@ def write_doc(path, command, runs, rows, nominal, doubled, scan, plotted):
         "",
         "The table below sets each figure at doubled wire load beside its nominal value. "
         "Limits are the rows of signoff/gisdq.toml and its limits file held at that corner. "
-        "A crossed row gives the worst value over its crossed points.",
+        "A crossed row gives the worst value over its crossed points. Each state is the one "
+        "that signoff sim printed for the row; missing marks a figure or a crossed point that "
+        "the run did not print, and failed a run that printed no figures.",
         "",
         *markdown_table(rows),
         "",
@@ -565,7 +739,15 @@ def write_doc(path, command, runs, rows, nominal, doubled, scan, plotted):
     ]
     if plotted:
         lines += [f"The margins at {SCAN_CORNER} are plotted against cwire in "
-                  "doc/plots/wireload_ss.png, with the binding limits drawn.", ""]
+                  "doc/plots/wireload_ss.png, with the binding limits drawn, a square round "
+                  "each point whose row was missed and a band at each cwire whose run failed. "
+                  "The rows of every scan run are counted below, with those missed or not "
+                  "measured named.",
+                  "",
+                  "| cwire (fF) | Bench | State | Rows met | Rows missed |",
+                  "|---|---|---|---|---|",
+                  *scan_rows(runs, (nominal, doubled) + tuple(scan)),
+                  ""]
     else:
         lines += [f"No scan was run, because {SCAN_CORNER} was not among the corners.", ""]
     lines += [
@@ -574,23 +756,28 @@ def write_doc(path, command, runs, rows, nominal, doubled, scan, plotted):
         "The runs are listed below with their CPU time, which is that of signoff sim and "
         "every process it waited for, so a run that failed may show less than it used. "
         f"The total is {sum(known) / 60:.1f} "
-        f"CPU minutes over {len(known)} of {len(runs)} runs"
-        + (f", and {len(failed)} {'run' if len(failed) == 1 else 'runs'} failed or "
-           "left figures out." if failed
-           else ", and every run printed its figures."),
+        f"CPU minutes over {len(known)} of {len(runs)} runs. "
+        + (f"{count_text(failed)} failed or left figures out" if failed
+           else "Every run printed its figures")
+        + (f", and {count_text(missed)} printed {'its' if len(missed) == 1 else 'their'} "
+           "figures and missed a row." if missed else "."),
         "",
-        "| Bench | Corner | cwire (F) | State | CPU (min) | Wall (min) | Problems |",
-        "|---|---|---|---|---|---|---|",
+        "| Bench | Corner | cwire (F) | State | Rows missed | CPU (min) | Wall (min) "
+        "| Problems |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for run in sorted(runs.values(), key=lambda r: (r.bench, r.corner, float(r.wire))):
-        condition = "failed" if run.failed else ("incomplete" if run.problems else "done")
         cpu = "" if run.cpu_seconds is None else f"{run.cpu_seconds / 60:.1f}"
         wall = "" if run.wall_seconds is None else f"{run.wall_seconds / 60:.1f}"
         problems = "; ".join(run.problems).replace(f"{ROOT}/", "").replace("|", "/")
-        lines.append(f"| {run.bench} | {run.corner} | {run.wire} | {condition} | {cpu} | {wall} "
-                     f"| {problems} |")
+        lines.append(f"| {run.bench} | {run.corner} | {run.wire} | {run.condition} "
+                     f"| {len(run.missed)} | {cpu} | {wall} | {problems} |")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def count_text(runs):
+    return f"{len(runs)} {'run' if len(runs) == 1 else 'runs'}"
 
 
 # ------------------------------------------------------------------------------
@@ -609,7 +796,7 @@ def names(text, allowed, what):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Run the corner benches at nominal and doubled wire load and write "
-                    f"{DOC} and {PLOT}. The whole run costs about 6 CPU hours.")
+                    f"{DOC} and {PLOT}. The whole run took 302 CPU minutes for 52 runs.")
     parser.add_argument("--jobs", type=int, default=6,
                         help="signoff sim runs at once, one core each (default 6)")
     parser.add_argument("--benches", default=",".join(BENCHES),
@@ -661,10 +848,14 @@ def main(argv=None):
                     os.killpg(pid, signal.SIGTERM)
                 raise
 
-    runs = {key: collect(*key, out) for key in planned}
+    runs = {key: collect(*key, out, limits) for key in planned}
 
     # page and plot
-    rows = table_rows(runs, limits, arguments.corners, NOMINAL, DOUBLED)
+    try:
+        rows = table_rows(runs, limits, arguments.corners, NOMINAL, DOUBLED)
+    except FigureError as problem:
+        print(f"wireload: {problem}", file=sys.stderr)
+        return 1
     plotted = bool(scan)
     if plotted:
         write_plot(ROOT / arguments.plot, runs, limits, (NOMINAL, SCAN[0], DOUBLED, SCAN[1]))
@@ -673,13 +864,18 @@ def main(argv=None):
     write_doc(ROOT / arguments.doc, command, runs, rows, NOMINAL, DOUBLED, scan, plotted)
 
     bad = [run for run in runs.values() if run.failed or run.problems]
+    missed = [run for run in runs.values() if run.condition == "rows missed"]
     for run in bad:
         print(f"wireload: {run.bench} {run.corner} cwire={run.wire}: "
               f"{'; '.join(run.problems) or 'failed'}", file=sys.stderr)
+    for run in missed:
+        print(f"wireload: {run.bench} {run.corner} cwire={run.wire}: missed "
+              f"{', '.join(name for name, _ in run.missed)}", file=sys.stderr)
     total = sum(run.cpu_seconds or 0 for run in runs.values())
     print(f"wireload: wrote {arguments.doc}" + (f" and {arguments.plot}" if plotted else "")
-          + f"; {len(runs)} runs, {total / 60:.1f} CPU min, {len(bad)} failed or incomplete")
-    return 1 if bad else 0
+          + f"; {len(runs)} runs, {total / 60:.1f} CPU min, {len(bad)} failed or incomplete, "
+          f"{len(missed)} with rows missed")
+    return 1 if bad or missed else 0
 
 
 if __name__ == "__main__":

@@ -38,14 +38,18 @@ COLUMNS = (("typ", "tt"), ("min", "ss"), ("max", "ff"))
 # specification's 40 mV read eye height.
 THRESHOLD_MARGIN = 0.020
 
-FIGURES = ("rx_c_comp_ff", "rx_vref_v", "rx_termination_ohm", "tx_c_comp_ff", "tx_pullup_ohm",
-           "tx_pulldown_ohm", "tx_ramp_rise_dv_v", "tx_ramp_rise_dt_ps", "tx_ramp_fall_dv_v",
-           "tx_ramp_fall_dt_ps")
+FIGURES = ("rx_c_comp_ff", "rx_vref_v", "rx_termination_ohm", "rx_ctle_current_max_ua",
+           "tx_c_comp_ff", "tx_pullup_ohm", "tx_pulldown_ohm", "tx_ramp_rise_dv_v",
+           "tx_ramp_rise_dt_ps", "tx_ramp_fall_dv_v", "tx_ramp_fall_dt_ps")
 CORNER_VALUES = ("vdd", "vddq", "temperature", "rscale", "cscale")
 WAVEFORMS = (("rising", "gnd"), ("rising", "vddq"), ("falling", "gnd"), ("falling", "vddq"))
 
 # Direction in which each table's current must run with its voltage column
 MONOTONIC = {"rx_gnd_clamp": 1, "rx_power_clamp": -1, "tx_pulldown": 1, "tx_pullup": -1}
+
+# The CTLE input conducts through its gates to Vref beyond the rails, so a GND
+# clamp drawing less than this out of the pin at -vddq is a sweep that missed it.
+CLAMP_CURRENT_MIN = 1e-6
 
 
 class WriterError(Exception):
@@ -140,6 +144,20 @@ def read_waveform(folder, edge, fixture):
     return voltage
 
 
+def check_ground_clamp(folder, current, vddq, largest_ua):
+    """The GND clamp must draw current out of the pin below ground, and its
+    largest current must be the bench's rx_ctle_current_max_ua."""
+    path = Path(folder) / "rx_gnd_clamp.txt"
+    below = np.interp(-vddq, ibis_tables.grid(), current)
+    if not below < -CLAMP_CURRENT_MIN:
+        raise WriterError(f"{path}: {below * 1e6:.4g} uA at -vddq ({-vddq:g} V), the clamp "
+                          f"must draw more than {CLAMP_CURRENT_MIN * 1e6:g} uA out of the pin")
+    largest = np.max(np.abs(current)) * 1e6
+    if not math.isclose(largest, largest_ua, rel_tol=1e-4):
+        raise WriterError(f"{path}: largest current {largest:.6g} uA, the bench's "
+                          f"rx_ctle_current_max_ua is {largest_ua:g}")
+
+
 def load_corner(folder, corner):
     """Figures, corner values, I-V tables and waveforms of one ibis run."""
     folder = Path(folder)
@@ -154,6 +172,8 @@ def load_corner(folder, corner):
             raise WriterError(f"{folder / bench.FIGURES_FILE}: {name} = {figures[name]:g}, "
                               "a positive value expected")
     tables = {name: read_table(folder, name) for name in bench.TABLES}
+    check_ground_clamp(folder, tables["rx_gnd_clamp"], values["vddq"],
+                       figures["rx_ctle_current_max_ua"])
     waveforms = {key: read_waveform(folder, *key) for key in WAVEFORMS}
     return {"figures": figures, "corner": values, "tables": tables, "waveforms": waveforms}
 
@@ -261,7 +281,8 @@ def notes(data):
         "clamp tables. The ramp is taken from the rising waveform into 50 ohm to "
         "ground and the falling waveform into 50 ohm to vddq. Waveforms start at "
         "the bench source of the ck90 clock edge that launches the bit through "
-        "clk_buf and tx_ser41, so they include that delay.",
+        "tx_top, whose clock buffers also drive its mux and divider as on the "
+        "die, so they include that delay.",
     ]
     lines = ["[Notes]"]
     for n, paragraph in enumerate(paragraphs):

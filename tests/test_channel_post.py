@@ -218,10 +218,36 @@ def test_read_constants_known_values():
 # Bad input
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("folder", ["garbled", "wrong_columns", "absent"])
-def test_bad_pulse_file_fails(capsys, folder):
+@pytest.mark.parametrize("folder, words", [
+    ("garbled", "channel_pulse.txt:121: 4 columns, header names 3"),
+    ("wrong_columns", "no vector 'v(source)'"),
+    ("absent", "not found"),
+])
+def test_bad_pulse_file_fails(capsys, folder, words):
     assert channel_post.main([str(CASES / folder), "--channel", str(LOSSLESS)]) == 1
-    assert "channel_post:" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert error.startswith("channel_post:") and words in error
+
+
+@pytest.mark.parametrize("header, words", [
+    ("time v(source) v(near) v(near)", "names repeated in header: v(near)"),
+    ("time v(source) v(near) v(far)", "found time v(source) v(near) v(far)"),
+    ("v(source) time v(near)", "not time"),
+])
+def test_pulse_file_with_a_wrong_header_fails(tmp_path, capsys, header, words):
+    time = np.arange(0, 1e-9, STEP)
+    table = np.column_stack([time, gaussian(time, START), gaussian(time, START + 150e-12)]
+                            + ([time] if len(header.split()) == 4 else []))
+    np.savetxt(tmp_path / "channel_pulse.txt", table, fmt="%.10e", header=header, comments="")
+    assert channel_post.main([str(tmp_path), "--channel", str(LOSSLESS)]) == 1
+    assert words in capsys.readouterr().err
+
+
+def test_short_pulse_file_fails(tmp_path, capsys):
+    time = STEP * np.arange(99)
+    write_pulse(tmp_path, time, gaussian(time, 5e-12), np.zeros_like(time))
+    assert channel_post.main([str(tmp_path), "--channel", str(LOSSLESS)]) == 1
+    assert "at least 100 rows" in capsys.readouterr().err
 
 
 def test_missing_constant_fails(tmp_path, capsys):

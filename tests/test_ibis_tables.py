@@ -54,6 +54,7 @@ def test_wrdata_header_of_a_dc_sweep_is_read(tmp_path):
     ("voltage current\n0 1\n0.1 nan\n", "non-finite"),
     ("voltage current\n0 1\n", "at least two rows"),
     ("voltage other\n0 1\n0.1 2\n", "no column current"),
+    ("voltage current Current\n0 1 2\n0.1 2 3\n", "names repeated in header: current"),
 ])
 def test_garbled_column_files_are_refused(tmp_path, text, message):
     path = tmp_path / "table.txt"

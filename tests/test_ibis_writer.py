@@ -29,7 +29,9 @@ def make_run(runs, corner):
     folder = write_ibis.run_folder(runs, corner)
     folder.mkdir(parents=True)
     rows = ibis_tables.grid()
-    tables = {"rx_gnd_clamp": rows * 1e-6, "rx_power_clamp": -rows / termination,
+    # gates to Vref conducting 5 kohm beyond either rail
+    clamp = (np.minimum(rows, 0) + np.maximum(rows - vddq, 0)) / 5000
+    tables = {"rx_gnd_clamp": clamp, "rx_power_clamp": -rows / termination,
               "tx_pulldown": rows / driver, "tx_pullup": -rows / driver}
     for name, current in tables.items():
         ibis_tables.write_columns(folder / f"{name}.txt", {"voltage": rows, "current": current})
@@ -44,8 +46,10 @@ def make_run(runs, corner):
 
     dv, dt = RAMP[corner]
     figures = {"rx_c_comp_ff": 200.0 * vddq / 0.7, "rx_vref_v": 0.7213 * vddq,
-               "rx_termination_ohm": termination, "tx_c_comp_ff": 190.0, "tx_pullup_ohm": driver,
-               "tx_pulldown_ohm": driver, "tx_ramp_rise_dv_v": dv, "tx_ramp_rise_dt_ps": dt,
+               "rx_termination_ohm": termination,
+               "rx_ctle_current_max_ua": np.max(np.abs(clamp)) * 1e6,
+               "tx_c_comp_ff": 190.0, "tx_pullup_ohm": driver, "tx_pulldown_ohm": driver,
+               "tx_ramp_rise_dv_v": dv, "tx_ramp_rise_dt_ps": dt,
                "tx_ramp_fall_dv_v": dv, "tx_ramp_fall_dt_ps": dt * 1.2}
     (folder / bench.FIGURES_FILE).write_text(
         "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
@@ -124,6 +128,10 @@ def test_missing_corner_run_is_refused(runs, tmp_path):
     (bench.FIGURES_FILE, "tx_pullup_ohm = 46", "tx_pullup_ohm = nan", "not finite"),
     (bench.FIGURES_FILE, "rx_c_comp_ff", "rx_c_comp", "no value for rx_c_comp_ff"),
     (bench.CORNER_FILE, "corner = ss", "corner = tt", "corner tt, ss expected"),
+    (bench.FIGURES_FILE, "rx_ctle_current_max_ua", "rx_ctle_current",
+     "no value for rx_ctle_current_max_ua"),
+    (bench.FIGURES_FILE, "rx_ctle_current_max_ua = 1", "rx_ctle_current_max_ua = 2",
+     "rx_ctle_current_max_ua is 2"),
 ])
 def test_garbled_corner_files_are_refused(runs, tmp_path, name, old, new, message):
     path = write_ibis.run_folder(runs, "ss") / name
@@ -151,4 +159,30 @@ def test_waveform_of_the_wrong_direction_is_refused(runs, tmp_path):
     rising.write_text(falling.read_text())
     falling.write_text(rising_text)
     with pytest.raises(write_ibis.WriterError, match="a rising waveform runs from"):
+        write_ibis.write(runs, tmp_path / "gisdq.ibs")
+
+
+def replace_ground_clamp(runs, corner, clamp):
+    path = write_ibis.run_folder(runs, corner) / "rx_gnd_clamp.txt"
+    ibis_tables.write_columns(path, {"voltage": ibis_tables.grid(), "current": clamp})
+
+
+def test_ground_clamp_of_zeros_is_refused(runs, tmp_path):
+    replace_ground_clamp(runs, "tt", np.zeros_like(ibis_tables.grid()))
+    with pytest.raises(write_ibis.WriterError, match="0 uA at -vddq"):
+        write_ibis.write(runs, tmp_path / "gisdq.ibs")
+
+
+def test_ground_clamp_that_conducts_above_vddq_only_is_refused(runs, tmp_path):
+    rows = ibis_tables.grid()
+    replace_ground_clamp(runs, "ff", np.maximum(rows - 0.735, 0) / 5000)
+    with pytest.raises(write_ibis.WriterError, match="must draw more than 1 uA"):
+        write_ibis.write(runs, tmp_path / "gisdq.ibs")
+
+
+def test_ground_clamp_under_a_microampere_is_refused(runs, tmp_path):
+    rows = ibis_tables.grid()
+    clamp = (np.minimum(rows, 0) + np.maximum(rows - 0.665, 0)) * 1e-6
+    replace_ground_clamp(runs, "ss", clamp)
+    with pytest.raises(write_ibis.WriterError, match="-0.665 uA at -vddq"):
         write_ibis.write(runs, tmp_path / "gisdq.ibs")

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -257,3 +259,54 @@ def test_hold_values_need_a_clock():
     with pytest.raises(MeasureError):
         hold_values(time, np.ones(time.size), np.zeros(time.size), 0.5, 100 * PS, 250 * PS,
                     10 * PS, 60 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Bench cycle
+# ------------------------------------------------------------------------------
+
+class ReadSession:
+    """Stands in for the ngspice session: each read returns the next set of
+    slicer output levels."""
+
+    def __init__(self, *reads):
+        self.reads = list(reads)
+        self.stops = []
+
+    def advance(self, stop):
+        self.stops.append(stop)
+
+    def values(self, name, expressions):
+        assert len(expressions) == 2
+        return self.reads.pop(0)
+
+
+def offset_bench(session):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import offset
+    env = {"SIGNOFF_VDD": "0.7"}
+    return offset, offset.Bench(session, env, {(0, "sp"): 128, (0, "sn"): 128})
+
+
+def test_cycle_reads_once_when_decided():
+    session = ReadSession([0.69, 0.01])
+    offset, bench = offset_bench(session)
+    assert bench.cycle() == (0, {(0, "sn"): 1, (0, "sp"): 0})
+    assert session.stops == [pytest.approx(offset.CLOCK_DELAY + offset.PAUSE_AFTER)]
+
+
+def test_cycle_accepts_a_late_decision():
+    session = ReadSession([0.69, 0.35], [0.69, 0.68])
+    offset, bench = offset_bench(session)
+    bench.cycles = 3
+    assert bench.cycle() == (3, {(0, "sn"): 1, (0, "sp"): 1})
+    stop = offset.CLOCK_DELAY + 3 * offset.CLOCK_PERIOD + offset.PAUSE_AFTER
+    assert session.stops == [pytest.approx(stop), pytest.approx(stop + offset.RESOLVE_AFTER)]
+    assert bench.cycles == 4
+
+
+def test_cycle_undecided_twice_fails():
+    session = ReadSession([0.35, 0.02], [0.33, 0.02])
+    offset, bench = offset_bench(session)
+    with pytest.raises(offset.OffsetError, match="slicer sn of seed 1 output at 0.330 V"):
+        bench.cycle()

@@ -4,6 +4,7 @@
 
 import importlib.util
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -21,9 +22,19 @@ rl ss cscale=0.9 cwire=3e-16 rscale=0.85: return_loss_db=12.8, return_loss_8ghz_
 rl ss cscale=1.1 cwire=3e-16 rscale=1.15: return_loss_db=9.95, return_loss_8ghz_db=9.95
 rl ss cwire=3e-16 temp=0: return_loss_db=10.3, return_loss_8ghz_db=10.3
 row return_loss, met on the schematic: 10.41 dB (at least 10) at ss cwire=3e-16
-row return_loss_crossed_passives, missed on the schematic: 9.95 dB (at least 10)
+row return_loss_crossed_passives, missed on the schematic: 9.95 dB (at least 10) at ss \
+cscale=1.1 cwire=3e-16 rscale=1.15
 Not a sign-off. Schematic of rx_term; runs in build/x/spec
 """
+
+
+def row_line(name, value, unit, bound, where, state=None):
+    """A row line as signoff sim prints it; bound is ("at least", 10)."""
+    if state is None:
+        kind, limit = bound
+        state = "met" if (value >= limit if kind == "at least" else value <= limit) else "missed"
+    return (f"row {name}, {state} on the schematic: {value:g} {unit} "
+            f"({bound[0]} {bound[1]:g}) at {where}")
 
 
 def rl_text(wire, base, passives=(12.8, 11.0), temperature=10.9):
@@ -31,6 +42,27 @@ def rl_text(wire, base, passives=(12.8, 11.0), temperature=10.9):
     lines += [f"rl ss cscale={c} cwire={wire} rscale={r}: return_loss_db={v}"
               for (c, r), v in zip([(0.9, 0.85), (1.1, 1.15)], passives)]
     lines.append(f"rl ss cwire={wire} temp=0: return_loss_db={temperature}")
+    where = f"ss cwire={wire}"
+    lines += [row_line("return_loss", base, "dB", ("at least", 10), where),
+              row_line("return_loss_crossed_passives", min(passives), "dB", ("at least", 10),
+                       where),
+              row_line("return_loss_crossed_temperature", temperature, "dB", ("at least", 10),
+                       where)]
+    return "\n".join(lines) + "\n"
+
+
+def ctle_text(corner, wire, figures):
+    """Figure line and base rows of a ctle run with the given figures."""
+    where = f"{corner} cwire={wire}"
+    lines = [f"ctle {where}: " + ", ".join(f"{name}={value}" for name, value in figures.items())]
+    if "ctle_cm_v" in figures:
+        lines += [row_line("ctle_common_mode_low", figures["ctle_cm_v"], "V", ("at least", 0.4),
+                           where),
+                  row_line("ctle_common_mode_high", figures["ctle_cm_v"], "V", ("at most", 0.5),
+                           where)]
+    if "ctle_rout_ohm" in figures:
+        lines.append(row_line("ctle_output_resistance", figures["ctle_rout_ohm"], "ohm",
+                              ("at most", 200), where))
     return "\n".join(lines) + "\n"
 
 
@@ -84,8 +116,37 @@ def test_point_printed_twice_fails():
 
 
 def test_row_states():
-    assert wireload.row_states(RL_DOUBLED) == {"return_loss": "met",
-                                                "return_loss_crossed_passives": "missed"}
+    rows = wireload.row_states(RL_DOUBLED)
+    assert {name: row.state for name, row in rows.items()} == {
+        "return_loss": "met", "return_loss_crossed_passives": "missed"}
+    assert rows["return_loss_crossed_passives"].value == pytest.approx(9.95)
+    assert rows["return_loss_crossed_passives"].text == "9.95 dB"
+
+
+def test_row_states_not_measured_and_reported():
+    text = ("row dac_step, not measured: 1 of 1 runs gave no value: at ss cwire=4.5e-16, "
+            "the command of bench dac exited with 1\n"
+            "row raw_offset, measured on the schematic: 105.73 mV (no limit) at ss\n")
+    rows = wireload.row_states(text)
+    assert (rows["dac_step"].state, rows["dac_step"].value) == ("not measured", None)
+    assert (rows["raw_offset"].state, rows["raw_offset"].value) == ("measured", 105.73)
+
+
+@pytest.mark.parametrize("line, words", [
+    ("row return_loss, passed on the schematic: 10.4 dB", "unparsed row line"),
+    ("row return_loss met: 10.4 dB", "unparsed row line"),
+    ("row return_loss, met on the schematic", "no value"),
+    ("row return_loss, met on the schematic: x dB (at least 10)", "not a number"),
+])
+def test_garbled_row_line_fails(line, words):
+    with pytest.raises(wireload.FigureError, match=words):
+        wireload.row_states(line + "\n")
+
+
+def test_row_printed_twice_fails():
+    line = row_line("return_loss", 10.4, "dB", ("at least", 10), "ss cwire=3e-16")
+    with pytest.raises(wireload.FigureError, match="twice"):
+        wireload.row_states(f"{line}\n{line}\n")
 
 
 # ------------------------------------------------------------------------------
@@ -133,7 +194,7 @@ def test_reported_and_missing(limits):
 
 
 @pytest.mark.parametrize("values", [[12.0, 10.0, 11.0], [10.0, 12.0, 11.0],
-                                    [11.0, None, 10.0, 12.0]])
+                                    [11.0, 12.0, 10.0]])
 def test_worst_in_any_order(limits, values):
     at_least = wireload.limits_for(limits, "rl.return_loss_db", "ss", ("temp",))
     at_most = wireload.limits_for(limits, "ctle.ctle_rout_ohm", "ss", ("temp",))
@@ -143,8 +204,29 @@ def test_worst_in_any_order(limits, values):
 
 def test_worst_of_nothing_and_both_ways(limits):
     assert wireload.worst([None, None], []) is None
+    assert wireload.worst([], []) is None
     with pytest.raises(wireload.FigureError):
         wireload.worst([1.0, 2.0], wireload.limits_for(limits, "ctle.ctle_cm_v", "tt"))
+
+
+@pytest.mark.parametrize("values", [[11.0, None, 10.0, 12.0], [None, 12.0, 10.0]])
+def test_worst_with_a_point_left_out_is_none(limits, values):
+    at_least = wireload.limits_for(limits, "rl.return_loss_db", "ss", ("temp",))
+    assert wireload.worst(values, at_least) is None
+
+
+def test_state_from_row_lines(limits):
+    held = wireload.limits_for(limits, "rl.return_loss_db", "ss")
+    met = wireload.row_states(row_line("return_loss", 10.4, "dB", ("at least", 10), "ss"))
+    missed = wireload.row_states(row_line("return_loss", 9.6, "dB", ("at least", 10), "ss"))
+    assert wireload.state(10.4, held, met) == "met"
+    assert wireload.state(9.6, held, missed) == "missed"
+    with pytest.raises(wireload.FigureError, match="is met by its row line and 9.6"):
+        wireload.state(9.6, held, met)
+    with pytest.raises(wireload.FigureError, match="is missed by its row line and 10.4"):
+        wireload.state(10.4, held, missed)
+    with pytest.raises(wireload.FigureError, match="return_loss has no row line"):
+        wireload.state(10.4, held, {})
 
 
 @pytest.mark.parametrize("nominal, doubled, change, percent", [
@@ -163,23 +245,50 @@ def test_move_without_a_value():
 # Runs and table
 # ------------------------------------------------------------------------------
 
-def fake_run(out, bench, corner, wire, text, returncode=0, record=True):
-    _, log, err, json_path = wireload.run_paths(out, bench, corner, wire)
+ROW_VALUE = re.compile(r"^row (\w+), (?:met|missed|measured) [^:]*: (\S+) .* at (.*)$")
+
+
+def fake_run(out, bench, corner, wire, text, returncode=0, record=True, values=None):
+    """Log, error file, run record and spec/values.csv of one run; the values
+    default to those of the text's row lines."""
+    folder, log, err, json_path = wireload.run_paths(out, bench, corner, wire)
     log.parent.mkdir(parents=True, exist_ok=True)
     if text is not None:
         log.write_text(text)
+        if values is None:
+            values = [ROW_VALUE.match(line).group(1, 3, 2) for line in text.splitlines()
+                      if ROW_VALUE.match(line)]
+    if values is not None:
+        (folder / "spec").mkdir(parents=True, exist_ok=True)
+        (folder / "spec" / "values.csv").write_text(
+            "row,where,value,unit,netlist\n"
+            + "".join(f"{row},{where},{value},,schematic\n" for row, where, value in values))
     err.write_text("ngspice: timestep too small\n" if returncode else "")
     if record:
         json_path.write_text(json.dumps({"returncode": returncode, "cpu_seconds": 12.0,
                                          "wall_seconds": 13.0}))
 
 
+def collected(out, keys, limits=()):
+    return {key: wireload.collect(*key, out, limits) for key in keys}
+
+
 def test_collect_good_run(tmp_path):
+    fake_run(tmp_path, "rl", "ss", "0.3e-15", rl_text("3e-16", 10.41), returncode=0)
+    run = wireload.collect("rl", "ss", "0.3e-15", tmp_path)
+    assert not run.failed and run.problems == [] and run.condition == "done"
+    assert run.cpu_seconds == 12.0
+    assert run.value("return_loss_db") == pytest.approx(10.41)
+    assert run.rows["return_loss"].state == "met"
+
+
+def test_collect_run_with_a_missed_row(tmp_path):
     fake_run(tmp_path, "rl", "ss", "0.3e-15", RL_DOUBLED, returncode=1)
     run = wireload.collect("rl", "ss", "0.3e-15", tmp_path)
     assert not run.failed and run.problems == []
-    assert run.cpu_seconds == 12.0
-    assert run.value("return_loss_db") == pytest.approx(10.41)
+    assert run.condition == "rows missed"
+    assert [(name, row.text) for name, row in run.missed] == [
+        ("return_loss_crossed_passives", "9.95 dB")]
 
 
 @pytest.mark.parametrize("text, returncode, record, words", [
@@ -188,17 +297,54 @@ def test_collect_good_run(tmp_path):
     (RL_DOUBLED.replace("10.41,", "x,", 1), 0, True, "not a number"),
     (RL_DOUBLED.replace("row return_loss_crossed_passives, missed", "row x, met"), 1, True,
      "no row missed"),
+    (RL_DOUBLED, 0, True, "exited 0 with row return_loss_crossed_passives missed"),
+    (RL_DOUBLED.replace(", missed on", ", passed on"), 1, True, "unparsed row line"),
     (RL_DOUBLED, 0, False, "no run record"),
 ])
 def test_collect_failed_run(tmp_path, text, returncode, record, words):
     fake_run(tmp_path, "rl", "ss", "0.3e-15", text, returncode, record)
     run = wireload.collect("rl", "ss", "0.3e-15", tmp_path)
+    assert run.failed and run.condition == "failed"
+    assert any(words in problem for problem in run.problems)
+
+
+@pytest.mark.parametrize("values, words", [
+    ([("return_loss", "ss cwire=3e-16", 10.41)], "return_loss_crossed_passives: 9.95 on its "
+                                                 "line is not in spec/values.csv"),
+    ([("return_loss", "ss cwire=3e-16", 10.9),
+      ("return_loss_crossed_passives", "ss cwire=3e-16", 9.95)], "return_loss: 10.41"),
+    ([("return_loss", "ss cwire=3e-16", 10.41),
+      ("return_loss_crossed_passives", "ss cwire=3e-16", 9.95),
+      ("return_loss_crossed_temperature", "ss cwire=3e-16 temp=0", 10.3)],
+     "return_loss_crossed_temperature is in spec/values.csv and has no row line"),
+])
+def test_row_lines_checked_against_values(tmp_path, values, words):
+    fake_run(tmp_path, "rl", "ss", "0.3e-15", RL_DOUBLED, returncode=1, values=values)
+    run = wireload.collect("rl", "ss", "0.3e-15", tmp_path)
     assert run.failed
     assert any(words in problem for problem in run.problems)
 
 
+def test_collect_without_values_fails(tmp_path):
+    fake_run(tmp_path, "rl", "ss", "0.3e-15", RL_DOUBLED, returncode=1)
+    (wireload.run_paths(tmp_path, "rl", "ss", "0.3e-15")[0] / "spec" / "values.csv").unlink()
+    run = wireload.collect("rl", "ss", "0.3e-15", tmp_path)
+    assert run.failed
+    assert any("values.csv not found" in problem for problem in run.problems)
+
+
+def test_not_measured_rows_of_a_failed_run(tmp_path):
+    text = ("dac ss cwire=4.5e-16: the command of bench dac exited with 1: dac: MeasureError\n"
+            "row dac_step, not measured: 1 of 1 runs gave no value: at ss cwire=4.5e-16\n")
+    fake_run(tmp_path, "dac", "ss", "0.45e-15", text, returncode=1)
+    run = wireload.collect("dac", "ss", "0.45e-15", tmp_path)
+    assert run.condition == "failed"
+    assert [name for name, _ in run.missed] == ["dac_step"]
+    assert not any("no row missed" in problem for problem in run.problems)
+
+
 def test_collect_missing_figure(tmp_path):
-    fake_run(tmp_path, "ctle", "ss", "0.3e-15", "ctle ss cwire=3e-16: ctle_cm_v=0.45\n")
+    fake_run(tmp_path, "ctle", "ss", "0.3e-15", ctle_text("ss", "3e-16", {"ctle_cm_v": 0.45}))
     run = wireload.collect("ctle", "ss", "0.3e-15", tmp_path)
     assert not run.failed
     assert "ctle_rout_ohm not printed" in run.problems
@@ -207,8 +353,7 @@ def test_collect_missing_figure(tmp_path):
 def test_table_rows(tmp_path, limits):
     fake_run(tmp_path, "rl", "ss", "0.15e-15", rl_text("1.5e-16", 10.47, (12.9, 10.6)))
     fake_run(tmp_path, "rl", "ss", "0.3e-15", rl_text("3e-16", 10.41, (10.2, 12.8)))
-    runs = {key: wireload.collect(*key, tmp_path)
-            for key in [("rl", "ss", "0.15e-15"), ("rl", "ss", "0.3e-15")]}
+    runs = collected(tmp_path, [("rl", "ss", "0.15e-15"), ("rl", "ss", "0.3e-15")])
     rows = {row["corner"]: row for row in wireload.table_rows(runs, limits, ["ss"],
                                                               "0.15e-15", "0.3e-15")
             if row["figure"] == "rl.return_loss_db"}
@@ -226,11 +371,41 @@ def test_table_rows(tmp_path, limits):
     assert (crossed["nominal"], crossed["doubled"]) == (10.6, 10.2)
 
 
+def test_table_takes_missed_from_the_row_lines(tmp_path, limits):
+    fake_run(tmp_path, "rl", "ss", "0.15e-15", rl_text("1.5e-16", 10.47, (12.9, 10.6)))
+    fake_run(tmp_path, "rl", "ss", "0.3e-15", rl_text("3e-16", 10.41, (9.7, 12.8)),
+             returncode=1)
+    runs = collected(tmp_path, [("rl", "ss", "0.15e-15"), ("rl", "ss", "0.3e-15")])
+    rows = {row["corner"]: row for row in wireload.table_rows(runs, limits, ["ss"],
+                                                              "0.15e-15", "0.3e-15")}
+    crossed = rows["ss, cscale and rscale crossed"]
+    assert (crossed["nominal_state"], crossed["doubled_state"]) == ("met", "missed")
+    assert rows["ss"]["doubled_state"] == "met"
+
+
+def test_table_refuses_a_row_line_against_its_value(tmp_path, limits):
+    text = rl_text("3e-16", 10.41).replace("row return_loss, met", "row return_loss, missed")
+    fake_run(tmp_path, "rl", "ss", "0.3e-15", text, returncode=1)
+    runs = collected(tmp_path, [("rl", "ss", "0.3e-15")])
+    with pytest.raises(wireload.FigureError, match="return_loss is missed by its row line"):
+        wireload.table_rows(runs, limits, ["ss"], "0.15e-15", "0.3e-15")
+
+
+def test_crossed_point_without_its_figure_is_missing(tmp_path, limits):
+    text = rl_text("3e-16", 10.41).replace("temp=0: return_loss_db=", "temp=0: other_db=")
+    fake_run(tmp_path, "rl", "ss", "0.3e-15", text)
+    runs = collected(tmp_path, [("rl", "ss", "0.3e-15")])
+    rows = {row["corner"]: row for row in wireload.table_rows(runs, limits, ["ss"],
+                                                              "0.15e-15", "0.3e-15")}
+    temperature = rows["ss, temp crossed"]
+    assert temperature["doubled"] is None and temperature["doubled_state"] == "missing"
+    assert rows["ss, cscale and rscale crossed"]["doubled_state"] == "met"
+
+
 def test_table_marks_a_failed_run(tmp_path, limits):
     fake_run(tmp_path, "rl", "ss", "0.15e-15", rl_text("1.5e-16", 10.47))
     fake_run(tmp_path, "rl", "ss", "0.3e-15", "", returncode=1)
-    runs = {key: wireload.collect(*key, tmp_path)
-            for key in [("rl", "ss", "0.15e-15"), ("rl", "ss", "0.3e-15")]}
+    runs = collected(tmp_path, [("rl", "ss", "0.15e-15"), ("rl", "ss", "0.3e-15")])
     row = wireload.table_rows(runs, limits, ["ss"], "0.15e-15", "0.3e-15")[0]
     assert row["doubled"] is None and row["move"] is None
     assert (row["nominal_state"], row["doubled_state"]) == ("met", "failed")
@@ -238,11 +413,10 @@ def test_table_marks_a_failed_run(tmp_path, limits):
 
 def test_table_marks_a_missing_figure(tmp_path, limits):
     fake_run(tmp_path, "ctle", "tt", "0.15e-15",
-             "ctle tt cwire=1.5e-16: ctle_cm_v=0.45, ctle_peaking_db=7.1\n")
+             ctle_text("tt", "1.5e-16", {"ctle_cm_v": 0.45, "ctle_peaking_db": 7.1}))
     fake_run(tmp_path, "ctle", "tt", "0.3e-15",
-             "ctle tt cwire=3e-16: ctle_cm_v=0.46, ctle_rout_ohm=150\n")
-    runs = {key: wireload.collect(*key, tmp_path)
-            for key in [("ctle", "tt", "0.15e-15"), ("ctle", "tt", "0.3e-15")]}
+             ctle_text("tt", "3e-16", {"ctle_cm_v": 0.46, "ctle_rout_ohm": 150}))
+    runs = collected(tmp_path, [("ctle", "tt", "0.15e-15"), ("ctle", "tt", "0.3e-15")])
     rows = {(row["figure"], row["corner"]): row
             for row in wireload.table_rows(runs, limits, ["tt"], "0.15e-15", "0.3e-15")}
     rout = rows[("ctle.ctle_rout_ohm", "tt")]
@@ -252,6 +426,13 @@ def test_table_marks_a_missing_figure(tmp_path, limits):
     assert peaking["nominal_state"] == "reported"
     assert peaking["doubled_state"] == "missing"
     assert wireload.unit_of("window_min_ps") == "ps" and wireload.unit_of("ctle_cm_v") == "V"
+    assert wireload.unit_of("decision_errors") == "bits"
+
+
+def test_error_and_bit_counts_are_in_the_table():
+    for figure in ("lane.read_errors", "lane.read_bits", "lane.write_errors", "lane.write_bits",
+                   "window.decision_errors"):
+        assert figure in wireload.FIGURES
 
 
 def test_longest_first_and_scan_at_ss():
@@ -261,6 +442,17 @@ def test_longest_first_and_scan_at_ss():
     assert planned[0][0] == "lane" and planned[-1][0] == "rl"
     assert ("lane", "ss", "0.45e-15") in planned and ("offset", "ss", "0.45e-15") not in planned
     assert len(wireload.run_list(["rl"], ["tt"], "0.15e-15", "0.3e-15", ())) == 2
+
+
+def test_scan_series_marks_missed_and_failed(tmp_path, limits):
+    fake_run(tmp_path, "rl", "ss", "0.15e-15", rl_text("1.5e-16", 10.47))
+    fake_run(tmp_path, "rl", "ss", "0.3e-15", rl_text("3e-16", 9.8), returncode=1)
+    fake_run(tmp_path, "rl", "ss", "0.45e-15", "", returncode=1)
+    wires = ("0.45e-15", "0.3e-15", "0.15e-15")
+    runs = collected(tmp_path, [("rl", "ss", wire) for wire in wires])
+    series, absent = wireload.scan_series(runs, limits, "rl.return_loss_db", wires)
+    assert series == [(0.15e-15, 10.47, False), (0.3e-15, 9.8, True)]
+    assert absent == [0.45e-15]
 
 
 def test_collect_only_writes_page_and_plot(tmp_path):
@@ -276,7 +468,17 @@ def test_collect_only_writes_page_and_plot(tmp_path):
     assert text.startswith("<!-- Generated by scripts/wireload.py")
     row = "| rl.return_loss_db | dB | ss | 10.47 | 10.41 | -0.06 | -0.6 | at least 10 | met | met |"
     assert row in text
+    assert "| 0.45 | rl | done | 3 | none |" in text
+    assert "| rl | ss | 0.45e-15 | done | 0 |" in text
     assert plot.stat().st_size > 10000
+
+    # a missed row at one scan point
+    fake_run(out, "rl", "ss", "0.225e-15", rl_text("2.25e-16", 9.9), returncode=1)
+    assert wireload.main(arguments) == 1
+    text = doc.read_text()
+    assert "| 0.225 | rl | rows missed | 2 | return_loss 9.9 dB |" in text
+    assert "| rl | ss | 0.225e-15 | rows missed | 1 |" in text
+    assert "1 run printed its figures and missed a row" in text
 
     fake_run(out, "rl", "ss", "0.45e-15", "rl ss cwire=4.5e-16: return_loss_db=?\n")
     assert wireload.main(arguments) == 1
@@ -288,32 +490,48 @@ def test_collect_only_writes_page_and_plot(tmp_path):
 # ------------------------------------------------------------------------------
 
 CUT_LINE = "dac tt cwire=3e-16: range_pos_mv=199.6, range_neg_mv=202.07 and 2 more\n"
+DAC_LOG = ("range_pos_mv = 199.601\nrange_neg_mv = 202.072\nkickback_mv = 1.58508\n"
+           "step_max_mv = 2.39\n")
+DAC_VALUES = [("dac_range_positive", "tt cwire=3e-16", 199.601),
+              ("dac_range_positive", "tt cscale=0.9 cwire=3e-16", 150.0),
+              ("slicer_kickback", "tt cwire=3e-16", 1.58508)]
 
 
-def write_command_log(folder, text):
+def write_command_log(folder, text, values=DAC_VALUES):
     logs = folder / "spec" / "dac" / "tt_cwire_3e-16"
     logs.mkdir(parents=True, exist_ok=True)
     (logs / "command.log").write_text(text)
+    (folder / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        + "".join(f"{row},{where},{value},mV,schematic\n" for row, where, value in values))
 
 
-def test_cut_line_completed_from_log(tmp_path):
-    write_command_log(tmp_path, "range_pos_mv = 199.601\nrange_neg_mv = 202.072\n"
-                                "kickback_mv = 1.58508\nstatus: done\ncycles = 123\n")
-    points = wireload.parse_figures(CUT_LINE, "dac", "tt", "0.3e-15", tmp_path)
+def test_cut_line_completed_from_log(tmp_path, limits):
+    write_command_log(tmp_path, "status: done\n" + DAC_LOG)
+    points = wireload.parse_figures(CUT_LINE, "dac", "tt", "0.3e-15", tmp_path, limits)
     assert points[""]["kickback_mv"] == pytest.approx(1.58508)
     assert points[""]["range_pos_mv"] == pytest.approx(199.601)
+    assert len(points[""]) == 4
 
 
-@pytest.mark.parametrize("log, words", [
-    (None, "no run folder"),
-    ("range_pos_mv = 262.41\nrange_neg_mv = 202.072\nkickback_mv = 1.6\ncycles = 1\n",
-     "does not agree"),
-    ("range_pos_mv = 199.601\nrange_neg_mv = 202.072\nkickback_mv = 1.6\n", "holds 3 figures"),
-    ("", "does not agree"),
+@pytest.mark.parametrize("log, values, words", [
+    (DAC_LOG + "cycles = 123\n", DAC_VALUES, "5 figures, the figure line 4"),
+    (DAC_LOG.replace("step_max_mv = 2.39\n", ""), DAC_VALUES, "3 figures, the figure line 4"),
+    (DAC_LOG.replace("199.601", "262.41"), DAC_VALUES,
+     "range_pos_mv does not agree with the figure line"),
+    (DAC_LOG + "kickback_mv = 1.6\n", DAC_VALUES, "kickback_mv printed twice"),
+    (DAC_LOG, [("slicer_kickback", "tt cwire=3e-16", 2.1)],
+     "kickback_mv does not agree with row slicer_kickback"),
+    ("", DAC_VALUES, "0 figures"),
 ])
-def test_cut_line_without_a_matching_log_fails(tmp_path, log, words):
-    if log is not None:
-        write_command_log(tmp_path, log)
+def test_cut_line_against_its_log_and_values(tmp_path, limits, log, values, words):
+    write_command_log(tmp_path, log, values)
     with pytest.raises(wireload.FigureError, match=words):
-        wireload.parse_figures(CUT_LINE, "dac", "tt", "0.3e-15",
-                               tmp_path if log is not None else None)
+        wireload.parse_figures(CUT_LINE, "dac", "tt", "0.3e-15", tmp_path, limits)
+
+
+def test_cut_line_without_its_log_fails(tmp_path, limits):
+    with pytest.raises(wireload.FigureError, match="no run folder"):
+        wireload.parse_figures(CUT_LINE, "dac", "tt", "0.3e-15", None, limits)
+    with pytest.raises(wireload.FigureError, match="command.log to complete it"):
+        wireload.parse_figures(CUT_LINE, "dac", "tt", "0.3e-15", tmp_path, limits)

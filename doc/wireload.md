@@ -10,7 +10,7 @@ No analog block of gisdq is drawn, so the wire-load run stands in for a layout c
 
 ## 2. Margins
 
-The table below sets each figure at doubled wire load beside its nominal value. Limits are the rows of signoff/gisdq.toml and its limits file held at that corner. A crossed row gives the worst value over its crossed points.
+The table below sets each figure at doubled wire load beside its nominal value. Limits are the rows of signoff/gisdq.toml and its limits file held at that corner. A crossed row gives the worst value over its crossed points. Each state is the one that signoff sim printed for the row; missing marks a figure or a crossed point that the run did not print, and failed a run that printed no figures.
 
 | Figure | Unit | Corner | Nominal | Doubled | Move | Move % | Limit | At nominal | At doubled |
 |---|---|---|---|---|---|---|---|---|---|
@@ -23,6 +23,9 @@ The table below sets each figure at doubled wire load beside its nominal value. 
 | lane.read_errors | bits | tt | 0 | 0 | +0 |  | at most 0, at most 0 | met | met |
 | lane.read_errors | bits | ss | 0 | 0 | +0 |  | at most 0 | met | met |
 | lane.read_errors | bits | ff | 0 | 0 | +0 |  | at most 0 | met | met |
+| lane.read_bits | bits | tt | 144 | 144 | +0 | +0.0 | at least 127, at least 127 | met | met |
+| lane.read_bits | bits | ss | 144 | 144 | +0 | +0.0 | at least 127 | met | met |
+| lane.read_bits | bits | ff | 144 | 144 | +0 | +0.0 | at least 127 | met | met |
 | lane.write_eye_height_mv | mV | tt | 55.54 | 44.22 | -11.3 | -20.4 | stretch reported | reported | reported |
 | lane.write_eye_height_mv | mV | ss | 28.84 | 12.49 | -16.3 | -56.7 | stretch reported | reported | reported |
 | lane.write_eye_height_mv | mV | ff | 72.2 | 63.33 | -8.87 | -12.3 | stretch reported | reported | reported |
@@ -32,6 +35,9 @@ The table below sets each figure at doubled wire load beside its nominal value. 
 | lane.write_errors | bits | tt | 0 | 0 | +0 |  | at most 0, at most 0 | met | met |
 | lane.write_errors | bits | ss | 0 | 0 | +0 |  | at most 0 | met | met |
 | lane.write_errors | bits | ff | 0 | 0 | +0 |  | at most 0 | met | met |
+| lane.write_bits | bits | tt | 137 | 137 | +0 | +0.0 | at least 127, at least 127 | met | met |
+| lane.write_bits | bits | ss | 136 | 136 | +0 | +0.0 | at least 127 | met | met |
+| lane.write_bits | bits | ff | 137 | 137 | +0 | +0.0 | at least 127 | met | met |
 | lane.model_height_error_pct | % | tt | 1.077 | 1.842 | +0.765 | +71.0 | at most 20 | met | met |
 | lane.model_height_error_pct | % | ss | 4.466 | 5.666 | +1.2 | +26.9 | at most 20 | met | met |
 | lane.model_height_error_pct | % | ff | 6.654 | 6.132 | -0.522 | -7.9 | at most 20 | met | met |
@@ -92,6 +98,9 @@ The table below sets each figure at doubled wire load beside its nominal value. 
 | window.window_min_ps | ps | tt | 200.5 | 192.9 | -7.63 | -3.8 | none | reported | reported |
 | window.window_min_ps | ps | ss | 183.1 | 190.5 | +7.41 | +4.0 | at least 120 | met | met |
 | window.window_min_ps | ps | ff | 211.5 | 206.5 | -4.97 | -2.3 | at least 120 | met | met |
+| window.decision_errors | bits | tt | 0 | 0 | +0 |  | none | reported | reported |
+| window.decision_errors | bits | ss | 0 | 0 | +0 |  | at most 0 | met | met |
+| window.decision_errors | bits | ff | 0 | 0 | +0 |  | at most 0 | met | met |
 | model.train_word_clocks | word clocks | tt | 6987 | 6987 | +0 | +0.0 | at most 16384 | met | met |
 | model.train_word_clocks | word clocks | ss | 6987 | 6987 | +0 | +0.0 | at most 16384 | met | met |
 | model.train_word_clocks | word clocks | ff | 6987 | 6987 | +0 | +0.0 | at most 16384 | met | met |
@@ -116,63 +125,86 @@ The table below sets each figure at doubled wire load beside its nominal value. 
 
 ## 3. Scan at ss
 
-The margins at ss are plotted against cwire in doc/plots/wireload_ss.png, with the binding limits drawn.
+The margins at ss are plotted against cwire in doc/plots/wireload_ss.png, with the binding limits drawn, a square round each point whose row was missed and a band at each cwire whose run failed. The rows of every scan run are counted below, with those missed or not measured named.
+
+| cwire (fF) | Bench | State | Rows met | Rows missed |
+|---|---|---|---|---|
+| 0.15 | lane | done | 16 | none |
+| 0.15 | window | done | 2 | none |
+| 0.15 | dac | done | 9 | none |
+| 0.15 | ctle | done | 5 | none |
+| 0.15 | rl | done | 3 | none |
+| 0.225 | lane | done | 16 | none |
+| 0.225 | window | done | 2 | none |
+| 0.225 | dac | done | 9 | none |
+| 0.225 | ctle | done | 5 | none |
+| 0.225 | rl | done | 3 | none |
+| 0.3 | lane | done | 16 | none |
+| 0.3 | window | done | 2 | none |
+| 0.3 | dac | done | 9 | none |
+| 0.3 | ctle | done | 5 | none |
+| 0.3 | rl | done | 3 | none |
+| 0.45 | lane | rows missed | 12 | read_errors_tt 8 bits, write_errors_tt 2 bits, read_errors 8 bits, write_errors 2 bits |
+| 0.45 | window | rows missed | 1 | decision_window_errors 2 bits |
+| 0.45 | dac | failed | 0 | dac_range_positive not measured, dac_range_negative not measured, dac_step not measured, dac_monotonic not measured, trim_range_positive not measured, trim_range_negative not measured, decision_time_code_0 not measured, decision_time_code_255 not measured, slicer_kickback not measured |
+| 0.45 | ctle | done | 5 | none |
+| 0.45 | rl | done | 3 | none |
 
 ## 4. Runs
 
-The runs are listed below with their CPU time, which is that of signoff sim and every process it waited for, so a run that failed may show less than it used. The total is 302.1 CPU minutes over 52 of 52 runs, and 1 run failed or left figures out.
+The runs are listed below with their CPU time, which is that of signoff sim and every process it waited for, so a run that failed may show less than it used. The total is 302.1 CPU minutes over 52 of 52 runs. 1 run failed or left figures out, and 2 runs printed their figures and missed a row.
 
-| Bench | Corner | cwire (F) | State | CPU (min) | Wall (min) | Problems |
-|---|---|---|---|---|---|---|
-| ctle | ff | 0.15e-15 | done | 0.4 | 0.6 |  |
-| ctle | ff | 0.3e-15 | done | 0.4 | 0.6 |  |
-| ctle | ss | 0.15e-15 | done | 0.4 | 0.6 |  |
-| ctle | ss | 0.225e-15 | done | 0.3 | 0.5 |  |
-| ctle | ss | 0.3e-15 | done | 0.4 | 0.5 |  |
-| ctle | ss | 0.45e-15 | done | 0.3 | 0.5 |  |
-| ctle | tt | 0.15e-15 | done | 0.3 | 0.5 |  |
-| ctle | tt | 0.3e-15 | done | 0.3 | 0.5 |  |
-| dac | ff | 0.15e-15 | done | 2.2 | 3.6 |  |
-| dac | ff | 0.3e-15 | done | 1.9 | 3.1 |  |
-| dac | ss | 0.15e-15 | done | 2.1 | 3.6 |  |
-| dac | ss | 0.225e-15 | done | 2.1 | 3.5 |  |
-| dac | ss | 0.3e-15 | done | 2.0 | 3.2 |  |
-| dac | ss | 0.45e-15 | failed | 1.9 | 3.1 | no figures: the command of bench dac exited with 1: dac: MeasureError: no release after the evaluate edge at 1.04349e-08 s; see build/wireload/0.45e-15/dac-ss/spec/dac/s...; signoff sim exited 1 with no row missed |
-| dac | tt | 0.15e-15 | done | 2.2 | 2.9 |  |
-| dac | tt | 0.3e-15 | done | 2.0 | 3.4 |  |
-| lane | ff | 0.15e-15 | done | 30.4 | 35.0 |  |
-| lane | ff | 0.3e-15 | done | 29.7 | 34.6 |  |
-| lane | ss | 0.15e-15 | done | 16.5 | 21.3 |  |
-| lane | ss | 0.225e-15 | done | 16.3 | 21.1 |  |
-| lane | ss | 0.3e-15 | done | 15.8 | 20.4 |  |
-| lane | ss | 0.45e-15 | done | 15.8 | 20.3 |  |
-| lane | tt | 0.15e-15 | done | 17.3 | 21.9 |  |
-| lane | tt | 0.3e-15 | done | 16.9 | 21.7 |  |
-| model | ff | 0.15e-15 | done | 1.3 | 2.1 |  |
-| model | ff | 0.3e-15 | done | 1.3 | 2.1 |  |
-| model | ss | 0.15e-15 | done | 1.3 | 2.2 |  |
-| model | ss | 0.3e-15 | done | 1.2 | 2.0 |  |
-| model | tt | 0.15e-15 | done | 1.3 | 1.3 |  |
-| model | tt | 0.3e-15 | done | 1.2 | 1.8 |  |
-| offset | ff | 0.15e-15 | done | 14.9 | 15.7 |  |
-| offset | ff | 0.3e-15 | done | 14.8 | 16.1 |  |
-| offset | ss | 0.15e-15 | done | 16.0 | 16.3 |  |
-| offset | ss | 0.3e-15 | done | 15.2 | 15.4 |  |
-| offset | tt | 0.15e-15 | done | 14.2 | 14.4 |  |
-| offset | tt | 0.3e-15 | done | 15.3 | 15.5 |  |
-| rl | ff | 0.15e-15 | done | 0.2 | 0.4 |  |
-| rl | ff | 0.3e-15 | done | 0.3 | 0.4 |  |
-| rl | ss | 0.15e-15 | done | 0.2 | 0.3 |  |
-| rl | ss | 0.225e-15 | done | 0.2 | 0.3 |  |
-| rl | ss | 0.3e-15 | done | 0.2 | 0.3 |  |
-| rl | ss | 0.45e-15 | done | 0.2 | 0.3 |  |
-| rl | tt | 0.15e-15 | done | 0.2 | 0.4 |  |
-| rl | tt | 0.3e-15 | done | 0.2 | 0.4 |  |
-| window | ff | 0.15e-15 | done | 5.0 | 5.1 |  |
-| window | ff | 0.3e-15 | done | 4.8 | 5.0 |  |
-| window | ss | 0.15e-15 | done | 2.4 | 2.6 |  |
-| window | ss | 0.225e-15 | done | 2.4 | 2.6 |  |
-| window | ss | 0.3e-15 | done | 2.4 | 2.6 |  |
-| window | ss | 0.45e-15 | done | 2.3 | 2.5 |  |
-| window | tt | 0.15e-15 | done | 2.4 | 2.5 |  |
-| window | tt | 0.3e-15 | done | 2.4 | 2.5 |  |
+| Bench | Corner | cwire (F) | State | Rows missed | CPU (min) | Wall (min) | Problems |
+|---|---|---|---|---|---|---|---|
+| ctle | ff | 0.15e-15 | done | 0 | 0.4 | 0.6 |  |
+| ctle | ff | 0.3e-15 | done | 0 | 0.4 | 0.6 |  |
+| ctle | ss | 0.15e-15 | done | 0 | 0.4 | 0.6 |  |
+| ctle | ss | 0.225e-15 | done | 0 | 0.3 | 0.5 |  |
+| ctle | ss | 0.3e-15 | done | 0 | 0.4 | 0.5 |  |
+| ctle | ss | 0.45e-15 | done | 0 | 0.3 | 0.5 |  |
+| ctle | tt | 0.15e-15 | done | 0 | 0.3 | 0.5 |  |
+| ctle | tt | 0.3e-15 | done | 0 | 0.3 | 0.5 |  |
+| dac | ff | 0.15e-15 | done | 0 | 2.2 | 3.6 |  |
+| dac | ff | 0.3e-15 | done | 0 | 1.9 | 3.1 |  |
+| dac | ss | 0.15e-15 | done | 0 | 2.1 | 3.6 |  |
+| dac | ss | 0.225e-15 | done | 0 | 2.1 | 3.5 |  |
+| dac | ss | 0.3e-15 | done | 0 | 2.0 | 3.2 |  |
+| dac | ss | 0.45e-15 | failed | 9 | 1.9 | 3.1 | no figures: the command of bench dac exited with 1: dac: MeasureError: no release after the evaluate edge at 1.04349e-08 s; see build/wireload/0.45e-15/dac-ss/spec/dac/s... |
+| dac | tt | 0.15e-15 | done | 0 | 2.2 | 2.9 |  |
+| dac | tt | 0.3e-15 | done | 0 | 2.0 | 3.4 |  |
+| lane | ff | 0.15e-15 | done | 0 | 30.4 | 35.0 |  |
+| lane | ff | 0.3e-15 | done | 0 | 29.7 | 34.6 |  |
+| lane | ss | 0.15e-15 | done | 0 | 16.5 | 21.3 |  |
+| lane | ss | 0.225e-15 | done | 0 | 16.3 | 21.1 |  |
+| lane | ss | 0.3e-15 | done | 0 | 15.8 | 20.4 |  |
+| lane | ss | 0.45e-15 | rows missed | 4 | 15.8 | 20.3 |  |
+| lane | tt | 0.15e-15 | done | 0 | 17.3 | 21.9 |  |
+| lane | tt | 0.3e-15 | done | 0 | 16.9 | 21.7 |  |
+| model | ff | 0.15e-15 | done | 0 | 1.3 | 2.1 |  |
+| model | ff | 0.3e-15 | done | 0 | 1.3 | 2.1 |  |
+| model | ss | 0.15e-15 | done | 0 | 1.3 | 2.2 |  |
+| model | ss | 0.3e-15 | done | 0 | 1.2 | 2.0 |  |
+| model | tt | 0.15e-15 | done | 0 | 1.3 | 1.3 |  |
+| model | tt | 0.3e-15 | done | 0 | 1.2 | 1.8 |  |
+| offset | ff | 0.15e-15 | done | 0 | 14.9 | 15.7 |  |
+| offset | ff | 0.3e-15 | done | 0 | 14.8 | 16.1 |  |
+| offset | ss | 0.15e-15 | done | 0 | 16.0 | 16.3 |  |
+| offset | ss | 0.3e-15 | done | 0 | 15.2 | 15.4 |  |
+| offset | tt | 0.15e-15 | done | 0 | 14.2 | 14.4 |  |
+| offset | tt | 0.3e-15 | done | 0 | 15.3 | 15.5 |  |
+| rl | ff | 0.15e-15 | done | 0 | 0.2 | 0.4 |  |
+| rl | ff | 0.3e-15 | done | 0 | 0.3 | 0.4 |  |
+| rl | ss | 0.15e-15 | done | 0 | 0.2 | 0.3 |  |
+| rl | ss | 0.225e-15 | done | 0 | 0.2 | 0.3 |  |
+| rl | ss | 0.3e-15 | done | 0 | 0.2 | 0.3 |  |
+| rl | ss | 0.45e-15 | done | 0 | 0.2 | 0.3 |  |
+| rl | tt | 0.15e-15 | done | 0 | 0.2 | 0.4 |  |
+| rl | tt | 0.3e-15 | done | 0 | 0.2 | 0.4 |  |
+| window | ff | 0.15e-15 | done | 0 | 5.0 | 5.1 |  |
+| window | ff | 0.3e-15 | done | 0 | 4.8 | 5.0 |  |
+| window | ss | 0.15e-15 | done | 0 | 2.4 | 2.6 |  |
+| window | ss | 0.225e-15 | done | 0 | 2.4 | 2.6 |  |
+| window | ss | 0.3e-15 | done | 0 | 2.4 | 2.6 |  |
+| window | ss | 0.45e-15 | rows missed | 1 | 2.3 | 2.5 |  |
+| window | tt | 0.15e-15 | done | 0 | 2.4 | 2.5 |  |
+| window | tt | 0.3e-15 | done | 0 | 2.4 | 2.5 |  |

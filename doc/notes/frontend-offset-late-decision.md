@@ -14,4 +14,4 @@ The bench reads every slicer 140 ps after its ck source starts to fall, which at
 
 ## 4. Fix
 
-A cycle in which any slicer reads between 0.2 and 0.8 vdd is read once more 40 ps later (RESOLVE_AFTER in benches/offset.py), when the set-reset latch has settled as the mux latch would see it, and only a slicer still undecided then stops the bench. Cycles that decide in time are read as before. The run above then gave a residual of 2.54 mV (raw 105.7 mV) in 937 CPU seconds (build/lead-offset-ss-w2).
+A cycle in which any slicer reads between 0.2 and 0.8 vdd is read once more 40 ps later (RESOLVE_AFTER in benches/offset.py), when the set-reset latch has settled as the mux latch would see it, and only a slicer still undecided then stops the bench. Cycles that decide in time are read as before. The run above then gave a residual of 2.54 mV (raw 105.7 mV) in 937 CPU seconds (build/offset-ss-w2).
