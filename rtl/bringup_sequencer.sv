@@ -37,6 +37,7 @@ module bringup_sequencer
     StateIdle,
     StateCalibrate,
     StateSearch,
+    StateApply,
     StateFinish,
     StateDone,
     StateFail
@@ -53,7 +54,7 @@ module bringup_sequencer
   logic expired;
 
   assign busy    = (state_q == StateCalibrate) || (state_q == StateSearch) ||
-                   (state_q == StateFinish);
+                   (state_q == StateApply) || (state_q == StateFinish);
   assign expired = busy && (clocks_q >= timeout_i);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -94,8 +95,13 @@ module bringup_sequencer
           end
           StateSearch: begin
             if (search_done_i) begin
-              state_q <= StateFinish;
+              state_q <= StateApply;
             end
+          end
+          // The applied codes are registered, so their saturation flags
+          // show the trained codes one clock after the sweep ends.
+          StateApply: begin
+            state_q <= StateFinish;
           end
           StateFinish: begin
             clip_q     <= saturated_i;

@@ -18,6 +18,10 @@ module clock_divider (
     end
   end
 
-  assign clk_word_o = toggle_q;
+  // The word clock leaves through a gate, so that the layout flow's generated
+  // clock sits on a gate output rather than on the register, where it stops
+  // the clock tree builder. toggle_q is already low in reset, so the gate
+  // moves no edge.
+  assign clk_word_o = toggle_q & rst_ni;
 
 endmodule

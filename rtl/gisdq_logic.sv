@@ -248,6 +248,8 @@ module gisdq_logic
   logic [Slicers-1:0][7:0] applied_code;
 
   trim_codes applied_codes (
+    .clk_i       (clk_rx_word),
+    .rst_ni      (rst_rx_word_n),
     .sweep_i     (sweep),
     .offset_i    (offset),
     .h1_i        (sweep ? {Slicers{trial_h1}} : h1),

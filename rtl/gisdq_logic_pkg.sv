@@ -63,10 +63,10 @@ package gisdq_logic_pkg;
     end
   endfunction
 
-  function automatic logic [4:0] count_ones(input logic [WordBits-1:0] bits);
-    count_ones = '0;
-    for (int unsigned j = 0; j < WordBits; j++) begin
-      count_ones = count_ones + 5'(bits[j]);
+  function automatic logic [3:0] count_byte_ones(input logic [7:0] bits);
+    count_byte_ones = '0;
+    for (int unsigned j = 0; j < 8; j++) begin
+      count_byte_ones = count_byte_ones + 4'(bits[j]);
     end
   endfunction
 

@@ -89,9 +89,21 @@ module offset_calibration
   assign pass_end = step_end && (step_q == 3'd7);
 
   // A majority of ones puts the threshold below the input, so the step bit
-  // stays set and the code rises.
-  assign keep_first  = (ones_q[0] + 8'(ones_first)) > Majority;
-  assign keep_second = (ones_q[1] + 8'(ones_second)) > Majority;
+  // stays set and the code rises. The test ones_q + ones > Majority is read
+  // from ones_q alone for each of the five possible counts of the word, so
+  // that no adder lies between the word and the search codes.
+  logic [4:0] beyond_first;
+  logic [4:0] beyond_second;
+
+  always_comb begin
+    for (int unsigned k = 0; k <= 4; k++) begin
+      beyond_first[k]  = ones_q[0] > Majority - 8'(k);
+      beyond_second[k] = ones_q[1] > Majority - 8'(k);
+    end
+  end
+
+  assign keep_first  = beyond_first[ones_first];
+  assign keep_second = beyond_second[ones_second];
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin

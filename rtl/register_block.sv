@@ -94,10 +94,19 @@ module register_block
     end
   end
 
-  // Saturating error count
-  logic [16:0] errors_sum;
+  // Saturating error count. The upper eleven bits are incremented beside
+  // the low five and chosen by the low carry, and the overflow is found
+  // from that carry and the all-ones test of the upper bits, so that no
+  // select waits for a sixteen-bit carry chain.
+  logic [5:0]  errors_low;
+  logic [10:0] errors_high;
+  logic        errors_overflow;
+  logic [15:0] errors_sum;
 
-  assign errors_sum = {1'b0, errors_q} + 17'(errors_i);
+  assign errors_low      = 6'(errors_q[4:0]) + 6'(errors_i);
+  assign errors_high     = errors_q[15:5] + 1'b1;
+  assign errors_overflow = errors_low[5] && (&errors_q[15:5]);
+  assign errors_sum      = {errors_low[5] ? errors_high : errors_q[15:5], errors_low[4:0]};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -105,7 +114,7 @@ module register_block
     end else if (write_errors || errors_clear_i) begin
       errors_q <= '0;
     end else if (errors_count_i) begin
-      errors_q <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
+      errors_q <= errors_overflow ? 16'hffff : errors_sum;
     end
   end
 
