@@ -55,6 +55,16 @@ BENCH_PARTS = ["benches/parts/channel.sp", "benches/parts/pad.sp", "benches/part
 KIT_FLOP = "DFFHQNx1_ASAP7_75t_R"
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 
+# The launch and capture flops are clocked from each clk2 through a chain of
+# kit buffers, the last driving all eight, as the routed logic's clock tree
+# would. The routed logic inserts 59 to 78 ps at its slow corner and 30 to 39
+# ps at its fast corner on both clk2 (build/flow/clock_latency.txt, make flow),
+# about 50 ps between them. Three buffers give 53 to 57 ps at tt, rising and
+# falling, on both trees (build/interface-lane-tt). The launch flops' D moves
+# with their clock by CLOCK_TREE_DELAY.
+CLOCK_TREE_BUFFERS = 3
+CLOCK_TREE_DELAY = 53e-12
+
 # Delay of the forwarded clock phases against the read data, set once so that
 # the T/H sampling edge sits at the centre of the typical eye at the CTLE
 # output, and kept at every corner as a forwarded clock would be.
@@ -68,8 +78,9 @@ SLICER_OUTPUTS = [f"xrx.xphase{k}.{node}" for k in range(4) for node in ("qp", "
 def lane_timing():
     """Times of the stimulus and of the measurement windows, in seconds."""
     # A launch flop's D changes midway between the two ck0 rising edges that
-    # can raise tx_clk2, so either divider parity leaves 125 ps each side.
-    first_change = CLOCK_DELAY + 160e-12 + 2 * CLOCK_PERIOD * 3
+    # can raise tx_clk2, one clock-tree delay later, so either divider parity
+    # leaves 125 ps each side at the flop.
+    first_change = CLOCK_DELAY + 160e-12 + 2 * CLOCK_PERIOD * 3 + CLOCK_TREE_DELAY
     return {
         "clock_delay": CLOCK_DELAY,
         "read_start": 100e-12,
@@ -99,6 +110,8 @@ def lane_mismatch(env):
     kit = [(f"xlaunch_{i}", KIT_FLOP) for i in range(8)]
     kit += [(f"xbuffer_{i}", KIT_BUFFER) for i in range(8)]
     kit += [(f"xcapture_{i}", KIT_FLOP) for i in range(8)]
+    kit += [(f"x{tree}_tree_{j}", KIT_BUFFER) for tree in ("launch", "capture")
+            for j in range(CLOCK_TREE_BUFFERS)]
     kit += [("xrstb", KIT_BUFFER)]
     for instance, cell in kit:
         lines += deck.mismatch_lines(env, instance, cell, MISMATCH_SEED, key_prefix=f"{instance}.")
@@ -149,18 +162,25 @@ def lane_deck(env, codes, timing, read_bits, write_bits, stop, bias, alters):
     lines.append("xwrite_channel tx_pad dram_in 0 channel")
     lines.append("xdram_input dram_in vddq_dram 0 dram_input")
 
+    # clock trees of the launch and capture flops
+    for tree, root in (("launch", "tx_clk2"), ("capture", "rx_clk2")):
+        for j in range(CLOCK_TREE_BUFFERS):
+            source = root if j == 0 else f"{tree}_tree_{j}"
+            output = f"{tree}_clock" if j == CLOCK_TREE_BUFFERS - 1 else f"{tree}_tree_{j + 1}"
+            lines.append(f"x{tree}_tree_{j} 0 vdd_bench {source} {output} {KIT_BUFFER}")
+
     # write launch flops
     words = len(write_bits) // 8
     for i in range(8):
         bits = [1 - write_bits[8 * w + i] for w in range(words)]
         pwl = pwl_bits(bits, timing["write_first_change"], WORD_PERIOD, vdd, 0.0)
         lines.append(f"vwrite_{i} wd_{i} 0 pwl({pwl})")
-        lines.append(f"xlaunch_{i} 0 vdd_bench tx_clk2 wd_{i} wq_{i} {KIT_FLOP}")
+        lines.append(f"xlaunch_{i} 0 vdd_bench launch_clock wd_{i} wq_{i} {KIT_FLOP}")
         lines.append(f"xbuffer_{i} 0 vdd_bench wq_{i} t{i} {KIT_BUFFER}")
 
     # read capture flops
     for i in range(8):
-        lines.append(f"xcapture_{i} 0 vdd_bench rx_clk2 q{i} qn_{i} {KIT_FLOP}")
+        lines.append(f"xcapture_{i} 0 vdd_bench capture_clock q{i} qn_{i} {KIT_FLOP}")
 
     # device under test
     ports = ["rx_pad", "tx_pad"] + deck.PHASES + ["rstb", "cal"]
@@ -172,7 +192,8 @@ def lane_deck(env, codes, timing, read_bits, write_bits, stop, bias, alters):
     lines.append(f".ic v(xdut.xrx.nbias)={bias['nbias']:.5f} v(xdut.xrx.vref)={bias['vref']:.5f}")
 
     probes = ["v(xdut.xrx.ctlep)", "v(xdut.xrx.ctlen)", "v(rx_clk2)", "v(tx_clk2)",
-              "v(dram_in)", "v(rx_pad)", "v(xdut.xrx.ck_0)"]
+              "v(launch_clock)", "v(capture_clock)", "v(dram_in)", "v(rx_pad)",
+              "v(xdut.xrx.ck_0)"]
     probes += [f"v(qn_{i})" for i in range(8)]
     probes += ["i(vdd_rx)", "i(vddq_rx)", "i(vterm)", "i(vdd_tx)", "i(vddq_tx)"]
     lines.append(".save " + " ".join(probes))
@@ -649,14 +670,14 @@ def measure(env, data, timing, read_bits, write_bits, stop):
     figures["read_eye_unconditioned_mv"] = read.unconditioned.height_mv
     figures["read_h1_mv"] = read.h1_mv
 
-    # launch flop set-up and hold against tx_clk2
-    launches = edges.rising_edges(time, data["v(tx_clk2)"], vdd / 2, RESET_RELEASE)
+    # launch flop set-up and hold against its own clock
+    launches = edges.rising_edges(time, data["v(launch_clock)"], vdd / 2, RESET_RELEASE)
     changes = timing["write_first_change"] + WORD_PERIOD * np.arange(len(write_bits) // 8)
     if launches.size == 0:
-        raise DeckError("tx_clk2 never rises after reset")
+        raise DeckError("launch_clock never rises after reset")
     nearest = np.min(np.abs(launches[:, None] - changes[None, :]))
     if nearest < 60e-12:
-        raise DeckError(f"write data changes {nearest * 1e12:.0f} ps from a tx_clk2 edge")
+        raise DeckError(f"write data changes {nearest * 1e12:.0f} ps from a launch_clock edge")
     figures["write_launch_margin_ps"] = nearest * 1e12
 
     # write stream at the DRAM input
