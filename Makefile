@@ -7,11 +7,41 @@ CORNER  ?= tt
 CONFIG  := signoff/gisdq.toml
 PYTHON  ?= python3
 
-.PHONY: lane channel ctle dac plots wireload build test check signoff corner-check
+.DEFAULT_GOAL := help
+
+.PHONY: help lane channel ctle dac plots wireload build test check signoff corner-check
 
 include model/model.mk
 include rtl/rtl.mk
 include ibis/ibis.mk
+include flow/flow.mk
+
+# ------------------------------------------------------------------------------
+# Target list
+# ------------------------------------------------------------------------------
+
+help:
+	@echo "gisdq make targets (CORNER is one of $(CORNERS), default tt)"
+	@echo ""
+	@echo "  build                 model, AMI library, logic bench, trainer and reset test"
+	@echo "  test                  unit tests of the measurement and generator code"
+	@echo "  signoff               signoff run of $(CONFIG), then the pending list"
+	@echo "  check                 build, test and signoff, as CI runs them"
+	@echo ""
+	@echo "  lane CORNER=...       transistor lane, PRBS7 read and write"
+	@echo "  ctle CORNER=...       CTLE gain and common mode"
+	@echo "  dac CORNER=...        slicer trim range, steps and decision time"
+	@echo "  channel               channel loss, pulse and Touchstone file"
+	@echo "  interface             logic boundary windows at ss and ff, flow I/O constraints"
+	@echo "  train CORNER=...      training trace of the logic on the model"
+	@echo "  model-test            unit tests of the C++ model"
+	@echo "  ibis                  ibis/gisdq.ibs from the ibis bench at every corner"
+	@echo "  ami-check CORNER=...  AMI library against the transistor lane"
+	@echo "  wireload              every corner bench at nominal and doubled wire load"
+	@echo "  budget CORNER=...     energy and margin budget block by block"
+	@echo "  flow                  logic through OpenROAD, slacks and layout plot"
+	@echo "  datasheet             doc/datasheet.md from the last signoff run"
+	@echo "  plots                 channel, eye, training and bathtub plots"
 
 # ------------------------------------------------------------------------------
 # Benches at one corner
@@ -30,10 +60,10 @@ channel:
 	cp build/channel/spec/channel/tt/gisdq_channel.s2p build/channel/gisdq_channel.s2p
 
 ctle: corner-check
-	signoff sim $(CONFIG) ctle --corner $(CORNER)
+	signoff sim $(CONFIG) ctle --corner $(CORNER) --out build/ctle-$(CORNER)
 
 dac: corner-check
-	signoff sim $(CONFIG) dac --corner $(CORNER)
+	signoff sim $(CONFIG) dac --corner $(CORNER) --out build/dac-$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Generated files
@@ -45,9 +75,50 @@ plots:
 	$(PYTHON) scripts/plot_training.py
 	$(PYTHON) scripts/plot_bathtub.py
 
-# Every corner bench at nominal and doubled cwire, about 6 CPU hours
+# Every corner bench at nominal and doubled cwire, 302 CPU minutes for 52 runs
 wireload:
 	$(PYTHON) scripts/wireload.py
+
+# Logic boundary windows at ss and ff (make -j2 runs both at once), then the
+# flow's I/O delays in flow/interface_timing.sdc
+INTERFACE_RUNS := interface-ss interface-ff
+
+.PHONY: interface $(INTERFACE_RUNS)
+
+interface: $(INTERFACE_RUNS)
+	$(PYTHON) scripts/write_interface_sdc.py
+
+$(INTERFACE_RUNS): interface-%:
+	signoff sim $(CONFIG) interface --corner $* --out build/interface-$*
+
+# Energy bench at every corner, or at CORNER when given, then the budget
+# table in build/budget. LANE_ROOT and RUNS_ROOT may name earlier runs (for
+# example build/wireload/0.15e-15); a lane, offset, dac or model run missing
+# there is made first, a lane costing about 20 CPU minutes.
+BUDGET_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),$(CORNERS))
+LANE_ROOT ?= build
+RUNS_ROOT ?= build/budget
+BUDGET_ROOTS = --corners "$(BUDGET_CORNERS)" --energy-root build/budget \
+  --lane-root $(LANE_ROOT) --runs-root $(RUNS_ROOT)
+
+.PHONY: budget
+budget: corner-check
+	@mkdir -p build/budget
+	$(PYTHON) scripts/budget.py $(BUDGET_ROOTS) --missing > build/budget/missing.txt
+	while read bench corner root; do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --out $$root/$$bench-$$corner || exit 1; \
+	done < build/budget/missing.txt
+	for corner in $(BUDGET_CORNERS); do \
+	  signoff sim $(CONFIG) energy --corner $$corner --out build/budget/energy-$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/budget.py $(BUDGET_ROOTS)
+
+# doc/datasheet.md from a whole sign-off run and build/budget/budget.csv
+RUN ?= build/signoff/gisdq
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) scripts/write_datasheet.py --run $(RUN)
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -57,7 +57,7 @@ KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 
 # The launch and capture flops are clocked from each clk2 through a chain of
 # kit buffers, the last driving all eight, as the routed logic's clock tree
-# would. The routed logic inserts 59 to 78 ps at its slow corner and 30 to 39
+# would. The routed logic inserts 58 to 82 ps at its slow corner and 30 to 40
 # ps at its fast corner on both clk2 (build/flow/clock_latency.txt, make flow),
 # about 50 ps between them. Three buffers give 53 to 57 ps at tt, rising and
 # falling, on both trees (build/interface-lane-tt). The launch flops' D moves

@@ -15,7 +15,8 @@ and a review of the plan for logic, model and corners added five more (T1 to
 T5). Each finding below states the failing case, its severity, the fix taken
 into the plan, and the test or run that covers it. A finding marked *waiting* has
 its fix in the plan but its covering run belongs to a part that is not built
-yet; each such run is listed in ``signoff/pending``.
+yet; each such run is listed in ``signoff/pending``. No finding is waiting
+now.
 
 2. Findings of the first review
 ===============================
@@ -72,9 +73,9 @@ The first review raised eleven findings, listed in the table below.
      - major
      - 5-bit rx_vref takes the Vref error; slicer trim of at least
        +-200 mV; clip bit.
-     - Bench ``dac``: trim range of 253-264 mV either side of code 128 at
+     - Bench ``dac``: trim range of 290-301 mV either side of code 128 at
        tt, ss and ff (rows trim_range_positive and trim_range_negative),
-       5 mV decided in 35-67 ps at codes 0 and 255 (schematic). Logic bench
+       5 mV decided in 32-62 ps at codes 0 and 255 (schematic). Logic bench
        cases r5_trim_range_high and r5_trim_range_low (+-100 mV offset,
        80 mV h1, +-16 mV Vref error on the ss transfer): no clip.
    * - R6
@@ -127,7 +128,7 @@ The first review raised eleven findings, listed in the table below.
      - 50 ohm at tt, corner spread stated, write eye at ss budgeted.
      - The model bench measures the SST pull-up and pull-down at every
        corner (49.8/50.3 ohm at tt, 63.7/62.7 at ss, 40.5/41.4 at ff); the
-       lane prints the write eye (31 mV, 0.41 UI at ss, schematic).
+       lane prints the write eye (28.8 mV, 0.40 UI at ss, schematic).
 
 3. Cases of the second reading
 ==============================
@@ -160,7 +161,15 @@ is named.
      - The lane launches t0..t7 and captures q0..q7 with kit flip-flops
        clocked by the slice's own clk2 outputs. The valid windows become the
        flow's I/O constraints.
-     - The lane at tt. *Waiting* for the flow's I/O constraints.
+     - The interface bench (``make interface``) measures the q0..q7 valid
+       window and the t0..t7 window that tx_mux84 needs on the schematic at
+       ss and ff and writes flow/interface_timing.sdc, which the flow's SDC
+       sources, so the flow bench's slacks (rows flow_setup_slack and
+       flow_hold_slack) hold the routed logic to them with its own clock
+       tree. The lane launches and captures behind a chain of three BUFx2
+       that matches the routed tree's insertion delay, with no read or
+       write error at tt and ss (build/interface-lane-tt,
+       build/interface-lane-ss) and at every corner in the signoff run.
    * - S3
      - One H1 code cannot serve eight slicers whose trim is nonlinear.
      - major
@@ -178,7 +187,7 @@ is named.
        125 ps after the slicer edge.
      - Built into rx_phase. The window run, whose transition samples sit
        inside +-h1, gives at least 183 ps of stable window with no decision
-       error. Bench ``dac`` decides 5 mV in at most 67 ps at codes 0 and 255
+       error. Bench ``dac`` decides 5 mV in at most 62 ps at codes 0 and 255
        at every corner (rows decision_time_code_0 and
        decision_time_code_255, schematic).
    * - S5
@@ -215,9 +224,10 @@ listed in the table below.
        minutes, aiming at 150; the dac bench measures bit weights, end codes
        and major-carry steps; the lane at 3 CPU seconds a bit or less.
      - The CPU minutes that .ci/run prints, and each bench's cpu_seconds.
-       The lane deck costs 4.2 CPU seconds a bit at tt and 8.6 at ff, the
-       dac bench 96-141 CPU seconds a corner (134-185 under its fault) and
-       the offset bench 795-898; each is listed in ``signoff/pending``.
+       The lane deck costs 3.5 CPU seconds a bit at tt, 3.4 at ss and 6.9
+       at ff, the dac bench 104-111 CPU seconds a corner (110-136 under its
+       fault) and the offset bench 734-814, in the CI run of the wire-load
+       revision; each is listed in ``signoff/pending``.
    * - T2
      - A coarse h1 step at -128 saturates every sn code and fails training,
        and a pinned offset search ends done with the offset uncorrected.
@@ -234,7 +244,7 @@ listed in the table below.
        held by a row of the project's own; the R5 case on the measured
        transfer of the corner.
      - Bench ``dac``, rows trim_range_positive and trim_range_negative
-       (253-264 mV at tt, ss and ff, schematic); logic bench cases
+       (290-301 mV at tt, ss and ff, schematic); logic bench cases
        r5_trim_range_high and r5_trim_range_low on the ss transfer.
    * - T4
      - Trip code minus applied code in the lane measures only H1 and the
@@ -250,5 +260,5 @@ listed in the table below.
      - moderate
      - Neutralising capacitance from each integration node to the opposite
        slicer input, hold capacitors kept at 5 fF.
-     - Bench ``dac``, row slicer_kickback: 1.98, 2.22 and 1.40 mV at tt, ss
+     - Bench ``dac``, row slicer_kickback: 1.66, 1.96 and 1.18 mV at tt, ss
        and ff (schematic).

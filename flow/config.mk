@@ -1,0 +1,71 @@
+# ==============================================================================
+# config.mk  design variables of the logic in the asap7 flow
+# ==============================================================================
+
+FLOW_DIR     := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
+
+export PLATFORM        = asap7
+export DESIGN_NAME     = gisdq_logic
+export DESIGN_NICKNAME = gisdq_logic
+
+# ------------------------------------------------------------------------------
+# Sources, read as LOGIC_SOURCES in rtl/rtl.mk
+# ------------------------------------------------------------------------------
+
+LOGIC_PACKAGE := $(PROJECT_ROOT)/rtl/gisdq_logic_pkg.sv
+
+export VERILOG_FILES      = $(LOGIC_PACKAGE) \
+                            $(filter-out $(LOGIC_PACKAGE),$(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv)))
+export SYNTH_HDL_FRONTEND = slang
+
+# ------------------------------------------------------------------------------
+# Constraints
+# ------------------------------------------------------------------------------
+
+# SDC_FILE is no longer set when the report hook runs, so the hooks and the
+# SDC itself find their files through names of their own.
+export SDC_FILE              = $(FLOW_DIR)/gisdq_logic.sdc
+export INTERFACE_SDC_FILE    = $(FLOW_DIR)/interface_timing.sdc
+export ABC_CLOCK_PERIOD_IN_PS = 500
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+# Synthesis maps at the slow corner. Placement, the tree and routing repair
+# slow and fast together.
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 5
+
+# ------------------------------------------------------------------------------
+# Floorplan and routing
+# ------------------------------------------------------------------------------
+
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+export MIN_ROUTING_LAYER = M2
+export MAX_ROUTING_LAYER = M7
+
+export OR_SEED = 1
+
+# Outputs are left without port buffers. clk_word_o carries the receive word
+# clock, and the tree builder skips a clock net that already has a buffer.
+export BUFFER_PORTS_ARGS = -inputs
+
+# ------------------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------------------
+
+# The flow's own metric reports after each step cost several CPU minutes and
+# are read by nothing here. final_timing.tcl writes what the bench reads.
+export SKIP_REPORT_METRICS   = 1
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_timing.tcl

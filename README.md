@@ -60,7 +60,7 @@ The logic bench runs 16 cases around the model with no failure, and the reset te
 
 The plots in `doc/plots/` are the channel loss (`scripts/plot_channel.py`), the read eye at tt (`scripts/plot_eye.py`), the training sweeps at tt and the model's bathtub at tt (`scripts/plot_training.py` and `scripts/plot_bathtub.py`, from a `make train CORNER=tt` run), the AMI eye beside the transistor eye at tt (`scripts/plot_ami_eye.py`) and the margins against wire load at ss (`scripts/wireload.py`).
 
-Items that are not met or not built yet (the OpenROAD flow, the Python budget, the datasheet, run-cost goals) are listed in `signoff/pending`.
+The datasheet, doc/datasheet.md, is written by `make datasheet` from a whole signoff run and gives every row with its kind (model, schematic or routed layout), its run and its bit count. Items that are not met (run-cost goals, the flow's CPU time and with it the CI run's) are listed in `signoff/pending`.
 
 ## 3. Calibration and training
 
@@ -116,7 +116,13 @@ The whole run took 302 CPU minutes over 52 runs: the block benches first (`scrip
 
 Four failures came up on the way and were mended in the circuit or the bench, each with a note: the trim range fell to 199.6 mV at tt and 190.9 mV at ss because the plate clocks were too slow (doc/notes/sampler-trim-wireload.md); the hold reset of rx_phase fired at the next hold edge at ss and shorted the sample (doc/notes/sampler-reset-wireload.md); the serialiser's slow merge rise cost one write error at ss (doc/notes/transmit-wireload.md); and the offset bench read a slicer still regenerating near its trip point (doc/notes/frontend-offset-late-decision.md). At ss with 0.45 fF, three times the nominal load, the slice fails: the lane makes 8 read and 2 write errors and the dac bench finds no reset release, because the slowest decision then ends too close to the end of the evaluation phase for the hold reset to fit. The wire-load margin of the slice at ss therefore lies between two and three times the estimate.
 
-## 7. Use
+## 7. Logic layout and budget
+
+The logic (rtl/, top gisdq_logic) goes through the kit's stock OpenROAD flow by flow/run_flow.sh, which sets the design's variables in flow/config.mk and calls the flow: slow and fast corners with a 5 % derate, 2 GHz serial clocks, 1 GHz word clocks and the stream ports' delays from the transistor windows of the interface bench at ss and ff (doc/interface.md). The run build/flow of `make flow` (routed layout, 9,042 cells, 56.7 um square) gave a worst setup slack of 21.0 ps and hold slack of 26.4 ps over both corners, and no detailed-route violation, in 86.3 CPU minutes (doc/flow.md, plot doc/plots/flow_layout.png). No LVS is claimed for the logic, because the flow's `make lvs` fails as installed.
+
+`make budget` adds energy and read margin block by block (doc/budget.md). On the nominal wire-load runs each path's block sum lies within 10 % of the lane's total (receiver +0.8 % at tt), and the CTLE with its bias and Vref takes 0.139 of the receiver's 0.176 pJ/bit at tt (schematic).
+
+## 8. Use
 
 The project needs `signoff`, the project's sign-off command, with ngspice 45 (OSDI), the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, g++ and Python 3 with numpy, scipy, matplotlib, scikit-rf and pyibis-ami. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. Items that are not met yet are listed in `signoff/pending`; CI prints that list.
 
@@ -136,6 +142,7 @@ which installs what it uses, builds the model and the logic, runs `make check` a
 
 | Target | What it does |
 |---|---|
+| `make` | lists the targets |
 | `make build` | builds the model library, the eye program, the AMI library ibis/gisdq_rx.so with ibis/gisdq_rx.ami, the Verilated logic bench and trainer, and the Icarus reset test |
 | `make train CORNER=tt` | trains the logic on the model at a corner and prints the training trace |
 | `make lane CORNER=tt` | the whole lane at a corner |
@@ -144,15 +151,19 @@ which installs what it uses, builds the model and the logic, runs `make check` a
 | `make ibis` | simulates the ibis bench at tt, ss and ff and writes ibis/gisdq.ibs |
 | `make ami-check CORNER=tt` | the AMI library through pyibis-ami beside the transistor eye of the lane run in build/lane-CORNER (runs the lane first if there is none) |
 | `make wireload` | every corner bench at nominal and doubled wire load, and doc/wireload.md with doc/plots/wireload_ss.png; 302 CPU minutes in its last run |
+| `make interface` | the interface bench at ss and ff, and flow/interface_timing.sdc from its windows |
+| `make budget CORNER=tt` | the energy bench and the energy and margin budget block by block (doc/budget.md); without CORNER, all three corners |
+| `make flow` | the logic through the stock OpenROAD flow into build/flow, and doc/plots/flow_layout.png |
+| `make datasheet` | doc/datasheet.md from the last whole signoff run (RUN=build/signoff/gisdq), the budget and the wire-load page |
 | `make plots` | the plots of `doc/plots/` |
 | `make test` | the unit tests |
 | `make check` | build, unit tests and `signoff run` |
 
-## 8. Run cost
+## 9. Run cost
 
 The lane deck holds about 2,250 BSIM-CMG instances, with the slicer at 103 devices and the hold-reset chain of each phase at three stages. In the CI run of commit 1751a43 (`.ci/run` on a clean clone, 8 cores) the deck cost 3.5 CPU seconds a simulated bit at tt and 3.4 at ss, at a step limit of 3 ps, against a goal of 3; at ff it needs a 1 ps step and cost 6.9 seconds a bit. The lane's other parts, the model characterisation, the trip-code search and the threshold search, add 200-205 CPU seconds a corner in that run and 227-235 in the next CI run. The steps taken are recorded in doc/notes/lane-solver-time.md and doc/notes/lane-fast-corner-step.md. In the same run the offset bench took 734-814 CPU seconds a corner for its 16 seeds, the dac bench 104-111 (110-136 under the trim fault), and the whole run, faults included, 119.0 CPU minutes in 34 minutes. Every command bench prints its CPU seconds, and `.ci/run` prints the CPU minutes of the whole run.
 
-## 9. Layout of the project
+## 10. Layout of the project
 
 The folders of the project are listed below.
 
@@ -160,12 +171,13 @@ The folders of the project are listed below.
 |---|---|
 | blocks/ | leaf subcircuits, one a file, and the levels rx_phase, rx_top, tx_top, gisdq |
 | benches/parts/ | channel, pad, DRAM driver and input, clock sources |
-| benches/ | signoff benches: lane, window, dac, offset, rl, ibis, model, logic, channel, ctle, pulse, and their shared deck helper |
+| benches/ | signoff benches: lane, window, dac, offset, rl, ibis, interface, energy, model, logic, flow, channel, ctle, pulse, and their shared deck helper |
 | rtl/ | the logic, one module a file, and its Verilator and Icarus benches in rtl/bench |
 | model/ | the C++ receiver model, its DPI glue, its eye program and the AMI library |
 | ibis/ | gisdq.ibs, the AMI parameter file and the three embedded parameter sets |
 | measure/ | measurements of the benches: PRBS alignment, eyes, energy, edges, trim, offset, trip searches, mismatch draws, model fit |
-| scripts/ | case and AMI parameter sets, the IBIS writer, the AMI check, the wire-load run and plots |
+| scripts/ | corner parameter sets, the IBIS writer, the AMI check, the wire-load run, the interface constraints, the budget, the datasheet writer and plots |
+| flow/ | the logic's settings, constraints and script for the stock OpenROAD flow |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review table, model description, design notes and plots |
+| doc/ | datasheet, design review table, model, budget, interface, flow and wire-load pages, design notes and plots |
 | tests/ | unit tests; cases in tests/cases, deliberate test bugs in tests/faults |
