@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, eye
 
 # One-sided Gaussian tail of 1e-12: 0.5 erfc(Q / sqrt 2) = 1e-12
 Q_1E12 = 7.034
@@ -268,22 +268,7 @@ def span_ui(phases_ui, opening_mv, centre_ui, level_mv):
     phases, opening = _profile(phases_ui, opening_mv)
     margin = opening / 2 - level_mv
     centre = int(np.argmin(np.abs(phases - centre_ui)))
-    if margin[centre] <= 0:
-        return 0.0
-    left = centre
-    while left > 0 and margin[left - 1] > 0:
-        left -= 1
-    right = centre
-    while right < phases.size - 1 and margin[right + 1] > 0:
-        right += 1
-    start = phases[left]
-    if left > 0:
-        start = np.interp(0.0, [margin[left - 1], margin[left]], [phases[left - 1], phases[left]])
-    stop = phases[right]
-    if right < phases.size - 1:
-        stop = np.interp(0.0, [margin[right + 1], margin[right]],
-                         [phases[right + 1], phases[right]])
-    return float(stop - start)
+    return eye.positive_span(phases, margin, centre)
 
 
 def magnitude(value, name):

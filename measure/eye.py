@@ -86,26 +86,32 @@ def _gap(samples, ones, zeros):
     return samples[ones].min(axis=0) - samples[zeros].max(axis=0)
 
 
+def positive_span(phases, margin, centre):
+    """Width of the run of positive `margin` about index `centre`, its ends
+    interpolated to the zero crossings; zero when the centre is not positive."""
+    if margin[centre] <= 0:
+        return 0.0
+    left = centre
+    while left > 0 and margin[left - 1] > 0:
+        left -= 1
+    right = centre
+    while right < phases.size - 1 and margin[right + 1] > 0:
+        right += 1
+    start = phases[left]
+    if left > 0:
+        start = np.interp(0.0, [margin[left - 1], margin[left]], [phases[left - 1], phases[left]])
+    stop = phases[right]
+    if right < phases.size - 1:
+        stop = np.interp(0.0, [margin[right + 1], margin[right]], [phases[right + 1], phases[right]])
+    return float(stop - start)
+
+
 def _eye(phases, opening):
     # centre and zero crossings either side of it
     centre = int(np.argmax(opening))
     height = float(opening[centre])
-    if height <= 0:
-        return Eye(height * 1e3, float(phases[centre]), 0.0, phases, opening * 1e3)
-
-    left = centre
-    while left > 0 and opening[left - 1] > 0:
-        left -= 1
-    right = centre
-    while right < phases.size - 1 and opening[right + 1] > 0:
-        right += 1
-    start = phases[left]
-    if left > 0:
-        start = np.interp(0.0, [opening[left - 1], opening[left]], [phases[left - 1], phases[left]])
-    stop = phases[right]
-    if right < phases.size - 1:
-        stop = np.interp(0.0, [opening[right + 1], opening[right]], [phases[right + 1], phases[right]])
-    return Eye(height * 1e3, float(phases[centre]), float(stop - start), phases, opening * 1e3)
+    width = positive_span(phases, opening, centre)
+    return Eye(height * 1e3, float(phases[centre]), width, phases, opening * 1e3)
 
 
 def read_eye(time, differential, bits, first_centre, ui, preamble_ui=0, points=64, minimum=4,
