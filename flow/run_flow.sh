@@ -34,7 +34,9 @@ esac
 # Flow
 # The flow writes a few files into the folder it starts in, so it starts in
 # the work folder.
-cores=${NUM_CORES:-$(nproc)}
+# nproc follows OMP_NUM_THREADS, which a bench runner may hold at 1, so the
+# count of online cores is taken unless FLOW_CORES names one.
+cores=${FLOW_CORES:-$(getconf _NPROCESSORS_ONLN)}
 cd "$work"
 /usr/bin/time -f "flow_cpu_seconds = %U %S" -o "$work/flow_time.txt" \
   make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" \
