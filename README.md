@@ -23,7 +23,7 @@ Every block of the data path is a hand-written transistor subcircuit in `blocks/
 
 ## 2. Results
 
-The table below gives the slice's figures at the three sign-off corners. Schematic figures come from transistor netlists with estimated wire loads (no layout), model figures from the C++ model with parameters simulated at the same corner. The figures are those of the nominal runs (cwire 0.15 fF) of `make wireload` on this revision, listed in doc/wireload.md (run folders build/wireload/0.15e-15/BENCH-CORNER), except the channel, which comes from `make channel`; the last CI run holds every row of the specification that is built. The lane carries one fixed mismatch draw (seed 1, 12 mV sigma on every device) and runs on the codes that the logic trained on the model; its bit counts prove bit order and eye shape, not a low error rate.
+The table below gives the slice's figures at the three sign-off corners. Schematic figures come from transistor netlists with estimated wire loads (no layout), model figures from the C++ model with parameters simulated at the same corner. The figures are those of the nominal runs (cwire 0.15 fF) of `make wireload`, listed in doc/wireload.md (run folders build/wireload/0.15e-15/BENCH-CORNER), made before the logic's flow work and the lane's flop clock chain, except the channel, which comes from `make channel`, and the AMI rows. The datasheet, doc/datasheet.md, gives every row as the last whole signoff run printed it. The lane carries one fixed mismatch draw (seed 1, 12 mV sigma on every device) and runs on the codes that the logic trained on the model; its bit counts prove bit order and eye shape, not a low error rate.
 
 | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
@@ -32,8 +32,8 @@ The table below gives the slice's figures at the three sign-off corners. Schemat
 | Read eye at the CTLE output, conditioned on the previous bit | 267.9 mV, 0.974 UI | 246.3 mV, 0.970 UI | 240.2 mV, 0.947 UI | 40 mV, 0.4 UI at ss | schematic, lane |
 | Model read eye, conditioned | 265.0 mV, 0.925 UI | 235.3 mV, 0.929 UI | 256.2 mV, 0.959 UI | | model, lane |
 | Model against transistors, height / width | 1.1 % / 5.0 % | 4.5 % / 4.2 % | 6.7 % / 1.3 % | at most 20 % | model and schematic, lane |
-| AMI read eye through pyibis-ami, conditioned | 273.7 mV, 0.978 UI | 245.5 mV, 0.988 UI | 261.6 mV, 0.964 UI | | model, lane |
-| AMI against transistors, height / width | 2.2 % / 0.4 % | 0.3 % / 1.9 % | 8.9 % / 1.8 % | at most 20 % | model and schematic, lane |
+| AMI read eye through pyibis-ami, at the decision | 273.4 mV, 0.910 UI | 244.4 mV, 0.894 UI | 258.9 mV, 0.925 UI | | model, scripts/ami_check.py on build/lane-CORNER |
+| AMI against transistors, height / width | 2.1 % / 6.6 % | 0.8 % / 7.8 % | 7.8 % / 2.3 % | at most 20 % | model and schematic, same runs |
 | Largest remaining slicer threshold after training (H1 = 0) | 2.2 mV | 1.7 mV | 2.8 mV | reported | schematic, lane |
 | Training, word clocks to done | 6,987 | 6,987 | 6,987 | at most 16,384 | model, model |
 | Horizontal margin at 1e-12, 2 mV and 0.01 UI rms assumed | 0.684 UI | 0.676 UI | 0.678 UI | 0.25 UI (stretch) | model estimate, model |

@@ -18,7 +18,7 @@ The design variables that differ from the platform's defaults are listed in the 
 | BUFFER_PORTS_ARGS | -inputs | a port buffer on clk_word_o makes the tree builder skip the receive word clock (doc/notes/flow-word-clock-port-buffer.md) |
 | SKIP_REPORT_METRICS | 1 | the flow's own metric reports are read by nothing and cost CPU minutes |
 | POST_FINAL_REPORT_TCL | flow/final_timing.tcl | routed slacks per corner, clocks, cell count and tree delays |
-| NUM_CORES | from the environment, else nproc | |
+| FLOW_CORES | from the environment, else the online cores (getconf), since nproc follows OMP_NUM_THREADS | |
 | OR_SEED | 1 | |
 
 ## 2. Constraints
