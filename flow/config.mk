@@ -47,6 +47,7 @@ export SETUP_SLACK_MARGIN = 5
 # Floorplan and routing
 # ------------------------------------------------------------------------------
 
+# Room for hold buffers and the clock trees; a sparser core did not route faster
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
@@ -55,6 +56,7 @@ export PLACE_DENSITY     = 0.60
 export MIN_ROUTING_LAYER = M2
 export MAX_ROUTING_LAYER = M7
 
+# Fixed, so that the fault reruns the same placement
 export OR_SEED = 1
 
 # Outputs are left without port buffers. clk_word_o carries the receive word

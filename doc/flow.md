@@ -13,13 +13,13 @@ The design variables that differ from the platform's defaults are listed in the 
 | CORNERS | slow fast | placement, clock tree and routing are timed at both library corners |
 | SLOW_LIB_FILES, FAST_LIB_FILES | WC and BC NLDM libraries | the asap7 slow and fast corners |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 20 ps, 5 ps | hold margin for the change from placement to routed parasitics |
-| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | |
+| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | room for hold buffers and the clock trees; at 25 % the router's first pass was no shorter (doc/notes/flow-run-cost.md) |
 | MIN_ROUTING_LAYER, MAX_ROUTING_LAYER | M2, M7 | platform defaults, stated |
 | BUFFER_PORTS_ARGS | -inputs | a port buffer on clk_word_o makes the tree builder skip the receive word clock (doc/notes/flow-word-clock-port-buffer.md) |
 | SKIP_REPORT_METRICS | 1 | the flow's own metric reports are read by nothing and cost CPU minutes |
 | POST_FINAL_REPORT_TCL | flow/final_timing.tcl | routed slacks per corner, clocks, cell count and tree delays |
-| FLOW_CORES | from the environment, else the online cores (getconf), since nproc follows OMP_NUM_THREADS | |
-| OR_SEED | 1 | |
+| FLOW_CORES | from the environment, else the online cores | nproc follows OMP_NUM_THREADS, which the bench runner holds at 1 |
+| OR_SEED | 1 | the same placement in every run, the fault's included |
 
 ## 2. Constraints
 
