@@ -23,7 +23,7 @@ Every block of the data path is a hand-written transistor subcircuit in `blocks/
 
 ## 2. Results
 
-The table below gives the slice's figures at the three sign-off corners. Schematic figures come from transistor netlists with estimated wire loads (no layout), model figures from the C++ model with parameters simulated at the same corner. The figures are those of the nominal runs (cwire 0.15 fF) of `make wireload`, listed in doc/wireload.md (run folders build/wireload/0.15e-15/BENCH-CORNER), made before the logic's flow work and the lane's flop clock chain, except the channel, which comes from `make channel`, and the AMI rows. The datasheet, doc/datasheet.md, gives every row as the last whole signoff run printed it. The lane carries one fixed mismatch draw (seed 1, 12 mV sigma on every device) and runs on the codes that the logic trained on the model; its bit counts prove bit order and eye shape, not a low error rate.
+The table below gives the slice's figures at the three sign-off corners. Schematic figures come from transistor netlists with estimated wire loads (no layout), model figures from the C++ model with parameters simulated at the same corner. The figures are those of the nominal runs (cwire 0.15 fF) of `make wireload`, listed in doc/wireload.md (run folders build/wireload/0.15e-15/BENCH-CORNER), made before the logic's flow work and the lane's flop clock chain, except the channel, which comes from `make channel`, and the AMI rows. The datasheet, doc/datasheet.md, gives every row as the CI run of commit 551f0d1 printed it (SIGNOFF PASS, spec 47 of 47, faults 4 of 4). The lane carries one fixed mismatch draw (seed 1, 12 mV sigma on every device) and runs on the codes that the logic trained on the model; its bit counts prove bit order and eye shape, not a low error rate.
 
 | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
@@ -161,7 +161,7 @@ which installs what it uses, builds the model and the logic, runs `make check` a
 
 ## 9. Run cost
 
-The lane deck holds about 2,250 BSIM-CMG instances, with the slicer at 103 devices and the hold-reset chain of each phase at three stages. In the CI run of commit 1751a43 (`.ci/run` on a clean clone, 8 cores) the deck cost 3.5 CPU seconds a simulated bit at tt and 3.4 at ss, at a step limit of 3 ps, against a goal of 3; at ff it needs a 1 ps step and cost 6.9 seconds a bit. The lane's other parts, the model characterisation, the trip-code search and the threshold search, add 200-205 CPU seconds a corner in that run and 227-235 in the next CI run. The steps taken are recorded in doc/notes/lane-solver-time.md and doc/notes/lane-fast-corner-step.md. In the same run the offset bench took 734-814 CPU seconds a corner for its 16 seeds, the dac bench 104-111 (110-136 under the trim fault), and the whole run, faults included, 119.0 CPU minutes in 34 minutes. Every command bench prints its CPU seconds, and `.ci/run` prints the CPU minutes of the whole run.
+The lane deck holds about 2,250 BSIM-CMG instances, with the slicer at 103 devices and the hold-reset chain of each phase at three stages. In the CI run of commit 1751a43 (`.ci/run` on a clean clone, 8 cores) the deck cost 3.5 CPU seconds a simulated bit at tt and 3.4 at ss, at a step limit of 3 ps, against a goal of 3; at ff it needs a 1 ps step and cost 6.9 seconds a bit. The lane's other parts, the model characterisation, the trip-code search and the threshold search, add 200-205 CPU seconds a corner in that run and 227-235 in the next CI run. The steps taken are recorded in doc/notes/lane-solver-time.md and doc/notes/lane-fast-corner-step.md. In the same run the offset bench took 734-814 CPU seconds a corner for its 16 seeds, the dac bench 104-111 (110-136 under the trim fault), and the whole run, faults included, 119.0 CPU minutes in 34 minutes. The logic's flow changed the picture. In the CI run of commit 551f0d1, which ended SIGNOFF PASS in 62 minutes on 8 cores, the flow bench took 101 CPU minutes and its fault, which reruns the flow up to a shortened detailed route, 75.4; with the flow's eight threads sharing the cores, the lane deck cost 4.2, 4.0 and 8.7 CPU seconds a bit. The whole run took 318.2 CPU minutes, well over the 180 that a 2-core machine allows in 2 hours, which stands in signoff/pending (ci_cpu, flow_cpu; doc/notes/flow-run-cost.md). Every command bench prints its CPU seconds, and `.ci/run` prints the CPU minutes of the whole run.
 
 ## 10. Layout of the project
 

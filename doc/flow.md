@@ -78,7 +78,9 @@ The insertion delays of the serial clock trees, from the clock port to the flops
 
 The flow takes 86.3 CPU minutes against the 10 planned for the flow bench, and detailed routing alone takes 68.0 (doc/notes/flow-run-cost.md). The bench's time-out in signoff/gisdq.toml is therefore 100 minutes, and the cost stands in signoff/pending (flow_cpu, and ci_cpu for the CI run). The figures of section 3 were read by the bench's readers from the reports of build/flow; the whole bench runs in the signoff run of CI.
 
-The fault flow_script_slip stops the detailed router after its first pass, as for a quick trial layout. In build/flow the router left 2,105 violations after its first pass, 236 after its second and none after its seventh, and a resumed trial with two passes (build/flow-fault) printed 236 route violations with the log and the violation report agreeing. The fault reruns everything before detailed routing, about 20 CPU minutes, and the first pass. A die too small for the cells was tried as a cheaper slip, but it stops global placement, and a bench that stops is no catch.
+The fault flow_script_slip stops the detailed router after its first optimisation pass (DETAILED_ROUTE_END_ITERATION = 1), as for a quick trial layout. In the CI run of commit 551f0d1 it left 236 violations, which the bench printed as route_violations with the log and the violation report agreeing, and it cost 75.4 CPU minutes, since it reruns everything before detailed routing. A die too small for the cells was tried as a cheaper slip, but it stops global placement, and a bench that stops is no catch.
+
+The flow bench in that CI run printed the figures of section 3 again (setup 21.0 ps, hold 26.39 ps, 0 violations, 9,042 cells) in 101 CPU minutes on eight threads, and the run ended SIGNOFF PASS in 318.2 CPU minutes, over the 180 allowed for CI.
 
 The run before the RTL fix of doc/notes/logic-word-clock-depth.md (build/flow-before-9ed7d9d) failed setup by 1953.9 ps on the score path of h1_search and took 90.7 CPU minutes.
 

@@ -10,4 +10,4 @@ The flow bench was planned at 10 CPU minutes, since its fault reruns it. The log
 
 Synthesis, floorplan and placement take about 4 CPU minutes, the clock tree 2 to 4, and global routing with its repair about 10. The router's first pass leaves about 2,000 violations, and it needs seven passes to clear them. Lower utilisation did not shorten the first pass, so the cost lies in pin access and the rules of the kit's cells rather than in congestion. The cost is kept in signoff/pending (flow_cpu), with the effect on the CI run (ci_cpu).
 
-The fault flow_script_slip stops the detailed router after its first pass, so it reruns everything before detailed routing. A die too small for the cells stopped global placement after 118 CPU seconds in a trial, but a fault must make the bench print a failing figure, not stop it, so the router cap stands.
+The fault flow_script_slip stops the detailed router after its first optimisation pass, so it reruns everything before detailed routing; in the CI run of commit 551f0d1 it cost 75.4 CPU minutes and the flow bench 101, and the whole run 318.2 CPU minutes. A die too small for the cells stopped global placement after 118 CPU seconds in a trial, but a fault must make the bench print a failing figure, not stop it, so the router cap stands.
