@@ -7,9 +7,19 @@ CORNER  ?= tt
 CONFIG  := signoff/gisdq.toml
 PYTHON  ?= python3
 
+# Python environment of the benches and scripts, made once from
+# requirements.txt with the machine's interpreter
+VENV          := build/venv
+VENV_STAMP    := $(VENV)/requirements.stamp
+SYSTEM_PYTHON ?= /usr/bin/python3
+
+# The venv comes first on PATH for every recipe, so that the python3 of the
+# commands signoff starts is the venv's.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .DEFAULT_GOAL := help
 
-.PHONY: help lane channel ctle dac plots wireload build test check signoff corner-check
+.PHONY: help venv lane channel ctle dac plots wireload build test check signoff corner-check
 
 include model/model.mk
 include rtl/rtl.mk
@@ -23,6 +33,7 @@ include flow/flow.mk
 help:
 	@echo "gisdq make targets (CORNER is one of $(CORNERS), default tt)"
 	@echo ""
+	@echo "  venv                  Python environment in build/venv from requirements.txt"
 	@echo "  build                 model, AMI library, logic bench, trainer and reset test"
 	@echo "  test                  unit tests of the measurement and generator code"
 	@echo "  signoff               signoff run of $(CONFIG), then the pending list"
@@ -44,6 +55,19 @@ help:
 	@echo "  plots                 channel, eye, training and bathtub plots"
 
 # ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+# An existing venv is kept, so that a rerun after a change of requirements.txt
+# only installs into it.
+$(VENV_STAMP): requirements.txt
+	test -x $(VENV)/bin/python || $(SYSTEM_PYTHON) -m venv $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+venv: $(VENV_STAMP)
+
+# ------------------------------------------------------------------------------
 # Benches at one corner
 # ------------------------------------------------------------------------------
 
@@ -51,32 +75,32 @@ corner-check:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-lane: corner-check
+lane: corner-check venv build
 	signoff sim $(CONFIG) lane --corner $(CORNER) --out build/lane-$(CORNER)
 
 # The post step writes the line's Touchstone file into its run folder.
-channel:
+channel: venv
 	signoff sim $(CONFIG) channel --corner tt --out build/channel
 	cp build/channel/spec/channel/tt/gisdq_channel.s2p build/channel/gisdq_channel.s2p
 
-ctle: corner-check
+ctle: corner-check venv
 	signoff sim $(CONFIG) ctle --corner $(CORNER) --out build/ctle-$(CORNER)
 
-dac: corner-check
+dac: corner-check venv
 	signoff sim $(CONFIG) dac --corner $(CORNER) --out build/dac-$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Generated files
 # ------------------------------------------------------------------------------
 
-plots:
+plots: venv
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py
 	$(PYTHON) scripts/plot_training.py
 	$(PYTHON) scripts/plot_bathtub.py
 
 # Every corner bench at nominal and doubled cwire, 302 CPU minutes for 52 runs
-wireload:
+wireload: venv build
 	$(PYTHON) scripts/wireload.py
 
 # Logic boundary windows at ss and ff (make -j2 runs both at once), then the
@@ -85,10 +109,10 @@ INTERFACE_RUNS := interface-ss interface-ff
 
 .PHONY: interface $(INTERFACE_RUNS)
 
-interface: $(INTERFACE_RUNS)
+interface: venv $(INTERFACE_RUNS)
 	$(PYTHON) scripts/write_interface_sdc.py
 
-$(INTERFACE_RUNS): interface-%:
+$(INTERFACE_RUNS): interface-%: venv
 	signoff sim $(CONFIG) interface --corner $* --out build/interface-$*
 
 # Energy bench at every corner, or at CORNER when given, then the budget
@@ -102,7 +126,7 @@ BUDGET_ROOTS = --corners "$(BUDGET_CORNERS)" --energy-root build/budget \
   --lane-root $(LANE_ROOT) --runs-root $(RUNS_ROOT)
 
 .PHONY: budget
-budget: corner-check
+budget: corner-check venv build
 	@mkdir -p build/budget
 	$(PYTHON) scripts/budget.py $(BUDGET_ROOTS) --missing > build/budget/missing.txt
 	while read bench corner root; do \
@@ -117,7 +141,7 @@ budget: corner-check
 RUN ?= build/signoff/gisdq
 
 .PHONY: datasheet
-datasheet:
+datasheet: venv
 	$(PYTHON) scripts/write_datasheet.py --run $(RUN)
 
 # ------------------------------------------------------------------------------
@@ -127,12 +151,12 @@ datasheet:
 # Built programs, made before signoff runs the benches that call them
 build: model-build logic-build
 
-test:
+test: venv build
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv build
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-check: build test signoff
+check: venv build test signoff

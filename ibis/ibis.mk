@@ -7,5 +7,5 @@ IBIS_JOBS ?= 3
 .PHONY: ibis
 
 # Simulates tt, ss and ff, IBIS_JOBS at once, and writes ibis/gisdq.ibs
-ibis:
+ibis: venv
 	$(PYTHON) scripts/write_ibis.py --jobs $(IBIS_JOBS)

@@ -39,7 +39,7 @@ model-test: $(MODEL_TEST)
 # Training on the model at one corner
 # ------------------------------------------------------------------------------
 
-train: corner-check model-build logic-build
+train: corner-check venv model-build logic-build
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/train-$(CORNER)
 	cat build/train-$(CORNER)/spec/model/$(CORNER)/training_trace.txt
 
@@ -100,6 +100,6 @@ AMI_LANE = build/lane-$(CORNER)/spec/lane/$(CORNER)
 # The lane runs first when its folder holds no finished run. Grep for
 # cpu_seconds, which the lane prints after its eye and AMI figures, so that a
 # run stopped partway is not taken as finished.
-ami-check: corner-check model-build logic-build
+ami-check: corner-check venv model-build logic-build
 	@grep -qs '^cpu_seconds = ' $(AMI_LANE)/command.log || $(MAKE) lane CORNER=$(CORNER)
 	$(PYTHON) scripts/ami_check.py $(AMI_LANE)
