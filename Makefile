@@ -51,7 +51,7 @@ help:
 	@echo "  wireload              every corner bench at nominal and doubled wire load"
 	@echo "  budget CORNER=...     energy and margin budget block by block"
 	@echo "  flow                  logic through OpenROAD, slacks and layout plot"
-	@echo "  datasheet             doc/datasheet.md from the last signoff run"
+	@echo "  datasheet             tables of doc/datasheet.md from the last signoff run"
 	@echo "  plots                 channel, eye, training and bathtub plots"
 
 # ------------------------------------------------------------------------------
@@ -137,7 +137,8 @@ budget: corner-check venv build
 	done
 	$(PYTHON) scripts/budget.py $(BUDGET_ROOTS)
 
-# doc/datasheet.md from a whole sign-off run and build/budget/budget.csv
+# Tables of doc/datasheet.md from a whole sign-off run, build/budget/budget.csv,
+# doc/wireload.md and signoff/pending; the prose around them is hand-written.
 RUN ?= build/signoff/gisdq
 
 .PHONY: datasheet
