@@ -68,6 +68,8 @@ export BUFFER_PORTS_ARGS = -inputs
 # ------------------------------------------------------------------------------
 
 # The flow's own metric reports after each step cost several CPU minutes and
-# are read by nothing here. final_timing.tcl writes what the bench reads.
+# are read by nothing here. synth_clocks.tcl and final_timing.tcl write what
+# the bench reads.
 export SKIP_REPORT_METRICS   = 1
+export POST_SYNTH_TCL        = $(FLOW_DIR)/synth_clocks.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_timing.tcl

@@ -2,7 +2,9 @@
 # ==============================================================================
 # run_flow.sh  logic through the stock asap7 flow
 # ==============================================================================
-# Usage: flow/run_flow.sh [WORK_FOLDER]   (default: $SIGNOFF_OUT)
+# Usage: flow/run_flow.sh [WORK_FOLDER [STAGE...]]   (default: $SIGNOFF_OUT, every stage)
+# Stages are the flow's make targets, run in the order given; each one's CPU
+# time goes to cpu_STAGE.txt in the work folder.
 
 set -euo pipefail
 
@@ -31,6 +33,16 @@ esac
 
 [ -f "$flow_dir/interface_timing.sdc" ] || fail "flow/interface_timing.sdc is missing"
 
+# Stages
+stages=("${@:2}")
+[ ${#stages[@]} -gt 0 ] || stages=(synth floorplan place cts route finish)
+for stage in "${stages[@]}"; do
+  case "$stage" in
+    synth|floorplan|place|cts|route|finish) ;;
+    *) fail "unknown stage $stage" ;;
+  esac
+done
+
 # Flow
 # The flow writes a few files into the folder it starts in, so it starts in
 # the work folder.
@@ -38,11 +50,18 @@ esac
 # count of online cores is taken unless FLOW_CORES names one.
 cores=${FLOW_CORES:-$(getconf _NPROCESSORS_ONLN)}
 cd "$work"
-/usr/bin/time -f "flow_cpu_seconds = %U %S" -o "$work/flow_time.txt" \
-  make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" \
-  NUM_CORES="$cores" finish
+for stage in "${stages[@]}"; do
+  rm -f "$work/cpu_$stage.txt"
+  /usr/bin/time -f "flow_cpu_seconds = %U %S" -o "$work/cpu_$stage.txt" \
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" \
+    NUM_CORES="$cores" "$stage"
+done
 
 # Tree delays for the interface timing
-reports="$work/reports/asap7/gisdq_logic/base"
-[ -f "$reports/clock_latency.rpt" ] || fail "the flow wrote no clock_latency.rpt"
-cp "$reports/clock_latency.rpt" "$work/clock_latency.txt"
+case " ${stages[*]} " in
+  *" finish "*)
+    reports="$work/reports/asap7/gisdq_logic/base"
+    [ -f "$reports/clock_latency.rpt" ] || fail "the flow wrote no clock_latency.rpt"
+    cp "$reports/clock_latency.rpt" "$work/clock_latency.txt"
+    ;;
+esac

@@ -7,10 +7,13 @@ final_timing.rpt is written by flow/final_timing.tcl after the routed
 design is extracted: `== setup CORNER` and `== hold CORNER` headings, each
 over OpenSTA's slack_only table, `== clocks` over report_clock_properties,
 and `== cells N`. clock_latency.rpt holds `== latency CLOCK CORNER` headings
-over report_clock_latency. Times are in ps, as in the asap7 Liberty files.
+over report_clock_latency. synth_clocks.rpt, written by flow/synth_clocks.tcl
+after synthesis, holds a `== clocks` heading in the same form. Times are in
+ps, as in the asap7 Liberty files.
 """
 
 import re
+import tomllib
 from pathlib import Path
 
 from measure import MeasureError
@@ -224,3 +227,43 @@ def cpu_seconds(text, source):
         if match:
             return float(match.group(1)) + float(match.group(2))
     raise FlowReportError(f"{source}: no flow_cpu_seconds line")
+
+
+# ------------------------------------------------------------------------------
+# Limits of the flow rows
+# ------------------------------------------------------------------------------
+
+def spec_limits(text, bench, source):
+    """Limits of the rows judged on a bench's figures: {figure: (row, min, max)}."""
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise FlowReportError(f"{source}: {error}") from None
+    limits = {}
+    for row in data.get("spec", []):
+        owner, _, figure = str(row.get("figure", "")).partition(".")
+        if owner != bench:
+            continue
+        low, high = row.get("min"), row.get("max")
+        if low is None and high is None:
+            raise FlowReportError(f"{source}: row {row.get('name')} has no limit")
+        if figure in limits:
+            raise FlowReportError(f"{source}: {bench}.{figure} is judged by two rows")
+        limits[figure] = (str(row.get("name")), low, high)
+    if not limits:
+        raise FlowReportError(f"{source}: no row judges a figure of {bench}")
+    return limits
+
+
+def failing_rows(values, limits):
+    """One line for each figure in values that is outside its row's limit."""
+    failures = []
+    for figure, value in values.items():
+        if figure not in limits:
+            continue
+        row, low, high = limits[figure]
+        if low is not None and value < low:
+            failures.append(f"{figure} = {value:.4g} is below {low} ({row})")
+        if high is not None and value > high:
+            failures.append(f"{figure} = {value:.4g} is above {high} ({row})")
+    return failures

@@ -222,3 +222,65 @@ def test_missing_report_fails(tmp_path):
     (tmp_path / "empty.rpt").write_text("\n")
     with pytest.raises(FlowReportError):
         flow_reports.read_report(tmp_path / "empty.rpt")
+
+
+# ------------------------------------------------------------------------------
+# Limits of the flow rows
+# ------------------------------------------------------------------------------
+
+LIMITS = """
+kind = "models"
+
+[[spec]]
+name   = "flow_violations"
+figure = "flow.route_violations"
+max    = 0
+
+[[spec]]
+name   = "flow_serial_clock"
+figure = "flow.serial_clock_ghz"
+min    = 2.0
+
+[[spec]]
+name   = "flow_derate"
+figure = "flow.derate_pct"
+min    = 5
+
+[[spec]]
+name   = "decision_window"
+figure = "window.window_min_ps"
+min    = 120
+"""
+
+
+def test_known_limits():
+    limits = flow_reports.spec_limits(LIMITS, "flow", "case")
+    assert limits == {"route_violations": ("flow_violations", None, 0),
+                      "serial_clock_ghz": ("flow_serial_clock", 2.0, None),
+                      "derate_pct": ("flow_derate", 5, None)}
+
+
+@pytest.mark.parametrize("text", [
+    LIMITS.replace('figure = "flow.', 'figure = "other.'),
+    LIMITS.replace("max    = 0", ""),
+    LIMITS.replace("flow.derate_pct", "flow.serial_clock_ghz"),
+    LIMITS.replace("min    = 2.0", "min    = 2.0.0"),
+])
+def test_missing_or_garbled_limits_fail(text):
+    with pytest.raises(FlowReportError):
+        flow_reports.spec_limits(text, "flow", "case")
+
+
+def test_failing_rows():
+    limits = flow_reports.spec_limits(LIMITS, "flow", "case")
+    passing = {"route_violations": 0, "serial_clock_ghz": 2.0, "derate_pct": 5.0,
+               "cell_count": 9042}
+    assert flow_reports.failing_rows(passing, limits) == []
+    # A clock period typed ten times too long, and one violation left
+    failing = {"serial_clock_ghz": 0.2, "route_violations": 1, "derate_pct": 5.0}
+    failures = flow_reports.failing_rows(failing, limits)
+    assert len(failures) == 2
+    assert "flow_serial_clock" in failures[0] and "0.2" in failures[0]
+    assert "flow_violations" in failures[1]
+    assert flow_reports.failing_rows({"derate_pct": 4.999}, limits) != []
+    assert flow_reports.failing_rows({"serial_clock_ghz": 20.0}, limits) == []
