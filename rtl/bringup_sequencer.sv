@@ -47,7 +47,7 @@ module bringup_sequencer
   logic [15:0]        clocks_q;
   logic               timeout_q;
   logic [Slicers-1:0] clip_q;
-  logic [Slicers-1:0] faulty_q;
+  logic [2:0]         failing_q;
   logic               finished_q;
 
   logic busy;
@@ -57,20 +57,44 @@ module bringup_sequencer
                    (state_q == StateApply) || (state_q == StateFinish);
   assign expired = busy && (clocks_q >= timeout_i);
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  // Lowest slicer of a set
+  function automatic logic [2:0] lowest_slicer(input logic [Slicers-1:0] slicers);
+    lowest_slicer = '0;
+    for (int i = Slicers - 1; i >= 0; i--) begin
+      if (slicers[i]) begin
+        lowest_slicer = 3'(i);
+      end
+    end
+  endfunction
+
+  // Training length, cleared by each start and held at its end value. The
+  // upper byte is incremented beside the lower one and chosen by its carry,
+  // so that no select waits for a sixteen-bit carry chain.
+  logic [8:0]  clocks_low;
+  logic [7:0]  clocks_high;
+  logic [15:0] clocks_next;
+
+  assign clocks_low  = 9'(clocks_q[7:0]) + 1'b1;
+  assign clocks_high = clocks_q[15:8] + 1'b1;
+  assign clocks_next = {clocks_low[8] ? clocks_high : clocks_q[15:8], clocks_low[7:0]};
+
+  always_ff @(posedge clk_i) begin
+    if (enable_i && !busy && start_i && !force_i) begin
+      clocks_q <= '0;
+    end else if (busy && clocks_q != '1) begin
+      clocks_q <= clocks_next;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       state_q    <= StateIdle;
-      clocks_q   <= '0;
       timeout_q  <= 1'b0;
       clip_q     <= '0;
-      faulty_q   <= '0;
+      failing_q  <= '0;
       finished_q <= 1'b0;
     end else begin
       finished_q <= 1'b0;
-      if (busy && clocks_q != '1) begin
-        clocks_q <= clocks_q + 1'b1;
-      end
-
       if (!enable_i) begin
         state_q <= StateIdle;
       end else if (expired) begin
@@ -85,7 +109,7 @@ module bringup_sequencer
               if (pinned_i != '0) begin
                 // An offset beyond the trim pins the search at an end code
                 clip_q     <= pinned_i;
-                faulty_q   <= pinned_i;
+                failing_q  <= lowest_slicer(pinned_i);
                 state_q    <= StateFail;
                 finished_q <= 1'b1;
               end else begin
@@ -104,8 +128,8 @@ module bringup_sequencer
             state_q <= StateFinish;
           end
           StateFinish: begin
-            clip_q     <= saturated_i;
-            faulty_q   <= saturated_i | ~clean_i;
+            clip_q    <= saturated_i;
+            failing_q <= lowest_slicer(saturated_i | ~clean_i);
             if ((saturated_i | ~clean_i) == '0) begin
               state_q <= StateDone;
             end else begin
@@ -116,23 +140,12 @@ module bringup_sequencer
           default: begin
             if (start_i && !force_i) begin
               state_q   <= StateCalibrate;
-              clocks_q  <= '0;
               timeout_q <= 1'b0;
               clip_q    <= '0;
-              faulty_q  <= '0;
+              failing_q <= '0;
             end
           end
         endcase
-      end
-    end
-  end
-
-  // Lowest slicer that clipped or kept errors
-  always_comb begin
-    failing_slicer_o = '0;
-    for (int i = Slicers - 1; i >= 0; i--) begin
-      if (faulty_q[i]) begin
-        failing_slicer_o = 3'(i);
       end
     end
   end
@@ -147,6 +160,7 @@ module bringup_sequencer
   assign done_o              = (state_q == StateDone);
   assign fail_o              = (state_q == StateFail);
   assign timeout_o           = timeout_q;
+  assign failing_slicer_o    = failing_q;
   assign clip_o              = clip_q;
   assign finished_o          = finished_q;
 

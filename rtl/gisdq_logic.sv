@@ -26,10 +26,14 @@ module gisdq_logic
   output logic [15:0]             register_read_data_o
 );
 
-  // Clocks and resets
+  // Clocks and resets. A serial reset clears its divider and its word
+  // domain's synchroniser asynchronously, and the serial registers behind
+  // the gearboxes synchronously, since their clock runs during reset.
+  /* verilator lint_off SYNCASYNCNET */
   logic rst_rx_serial_n;
-  logic rst_rx_word_n;
   logic rst_tx_serial_n;
+  /* verilator lint_on SYNCASYNCNET */
+  logic rst_rx_word_n;
   logic rst_tx_word_n;
   logic clk_rx_word;
   logic clk_tx_word;
@@ -80,7 +84,6 @@ module gisdq_logic
     .clk_serial_i  (clk_rx_serial_i),
     .rst_serial_ni (rst_rx_serial_n),
     .clk_word_i    (clk_rx_word),
-    .rst_word_ni   (rst_rx_word_n),
     .stream_i      (rx_stream_i),
     .word_o        (rx_word)
   );
@@ -124,6 +127,7 @@ module gisdq_logic
   logic                    finished;
 
   logic                    calibration_done;
+  logic [Slicers-1:0]      calibration_write;
   logic [Slicers-1:0][7:0] calibration_offset;
   logic                    search_done;
   logic [Slicers-1:0][7:0] search_h1;
@@ -141,7 +145,7 @@ module gisdq_logic
     .prbs_o           (prbs_enable),
     .force_o          (force_codes),
     .timeout_o        (timeout),
-    .offset_write_i   (calibration_done),
+    .offset_write_i   (calibration_write),
     .offset_i         (calibration_offset),
     .search_write_i   (search_done),
     .h1_i             (search_h1),
@@ -202,15 +206,17 @@ module gisdq_logic
   );
 
   offset_calibration calibration (
-    .clk_i    (clk_rx_word),
-    .rst_ni   (rst_rx_word_n),
-    .start_i  (calibration_start),
-    .abort_i  (abort),
-    .word_i   (rx_word),
-    .done_o   (calibration_done),
-    .code_o   (calibration_code),
-    .offset_o (calibration_offset),
-    .pinned_o (pinned)
+    .clk_i          (clk_rx_word),
+    .rst_ni         (rst_rx_word_n),
+    .start_i        (calibration_start),
+    .abort_i        (abort),
+    .word_i         (rx_word),
+    .offset_i       (offset),
+    .offset_write_o (calibration_write),
+    .offset_o       (calibration_offset),
+    .done_o         (calibration_done),
+    .code_o         (calibration_code),
+    .pinned_o       (pinned)
   );
 
   prbs_checker receive_checker (
@@ -236,12 +242,7 @@ module gisdq_logic
     .trial_vref_o         (trial_vref),
     .h1_o                 (search_h1),
     .vref_o               (search_vref),
-    .clean_o              (clean),
-    .step_end_o           (),
-    .step_sweep_o         (),
-    .step_code_o          (),
-    .step_errors_o        (),
-    .step_slicer_errors_o ()
+    .clean_o              (clean)
   );
 
   // Applied codes

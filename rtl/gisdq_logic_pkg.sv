@@ -22,6 +22,9 @@ package gisdq_logic_pkg;
   localparam logic [4:0]  VrefReset    = 5'd16;
   localparam logic [15:0] TimeoutReset = 16'd16384;
 
+  // Non-zero PRBS7 state loaded on reset and on enable
+  localparam logic [6:0]  PrbsSeed     = 7'h7f;
+
   // Control bits
   localparam int unsigned ControlEnable = 0;
   localparam int unsigned ControlStart  = 1;

@@ -17,13 +17,7 @@ module h1_search
   output logic [4:0]              trial_vref_o,
   output logic [Slicers-1:0][7:0] h1_o,
   output logic [4:0]              vref_o,
-  output logic [Slicers-1:0]      clean_o,
-  // Step record
-  output logic                    step_end_o,
-  output sweep_e                  step_sweep_o,
-  output logic [8:0]              step_code_o,
-  output logic [11:0]             step_errors_o,
-  output logic [Slicers-1:0][8:0] step_slicer_errors_o
+  output logic [Slicers-1:0]      clean_o
 );
 
   // Each step waits SettleWords for the codes to pass the slicers, the
@@ -38,13 +32,37 @@ module h1_search
   // Score of a slicer whose step is skipped: every one of its decisions wrong
   localparam logic [8:0]  AllErrors   = 9'(4 * CountWords);
 
-  logic                    busy_q;
-  logic                    done_q;
+  // Coarse h1 code of a coarse step, -128 + 8 * index
+  function automatic logic signed [8:0] coarse_code(input logic [4:0] index);
+    return {~index[4], ~index[4], index[3:0], 3'b000};
+  endfunction
+
+  // Fine h1 code, coarse_code(coarse) - 8 + middle limited to the signed
+  // range. With v = 8 * coarse + middle, from 0 to 264, the code is v - 136,
+  // or v + 120 in eight bits, so only the upper five bits take an adder.
+  function automatic logic [7:0] fine_code(input logic [4:0] coarse, input logic [4:0] middle);
+    logic [5:0] upper;
+    upper = 6'(coarse) + 6'(middle[4:3]);
+    if (upper >= 6'd33) begin
+      return 8'h7f;
+    end else if (upper == '0) begin
+      return 8'h80;
+    end
+    return {5'(upper + 6'd15), middle[2:0]};
+  endfunction
+
+  // Control
+  logic busy_q;
+  logic done_q;
+  logic pending_q;
+  logic choose_q;
+
+  // Sweep state, set by each start
   sweep_e                  sweep_q;
   logic [4:0]              index_q;
   logic [6:0]              timer_q;
   logic [Slicers-1:0][8:0] count_q;
-  logic signed [7:0]       coarse_h1_q;
+  logic [4:0]              coarse_index_q;
   logic [4:0]              vref_q;
 
   // Trial h1 code and its range flag, kept in registers of their own so that
@@ -67,46 +85,34 @@ module h1_search
   assign trial_h1_o   = out_of_range_q ? 8'd0 : trial_h1_q[7:0];
   assign trial_vref_o = (busy_q && sweep_q == SweepVref) ? index_q : vref_q;
 
-  // Record of the step that ended, held until the next one ends
-  logic       step_end;
-  logic       sweep_last;
-  sweep_e     record_sweep_q;
-  logic [4:0] record_index_q;
-  logic [8:0] record_code_q;
-  logic       record_last_q;
+  logic step_end;
+  logic sweep_last;
 
   assign step_end   = busy_q && (timer_q == 7'(StepWords - 1));
   assign sweep_last = step_end && (index_q == last_index);
 
-  // Score pipeline. On step_end count_q takes the step's last word, or
-  // AllErrors for a skipped slicer, and then holds each slicer's score until
-  // the next step starts counting. The eight scores are summed in three
-  // registered stages of pairs, because the flow maps every adder to a
-  // ripple-carry chain of about 60 ps a bit at the slow corner.
-  // score_stage_q[k] marks the clock k + 1 after step_end: scores, pairs,
-  // halves and the total are ready in turn.
-  logic [3:0]       score_stage_q;
-  logic [3:0][9:0]  pair_score_q;
-  logic [1:0][10:0] half_score_q;
-  logic [11:0]      total_score_q;
+  // Scores of the step that ended. On step_end count_q takes the step's last
+  // word, or AllErrors for a skipped slicer, and then holds each slicer's
+  // score until the next step starts counting. The fine trackers take the
+  // scores on the next clock. Over the next Slicers clocks count_q rotates
+  // once around the slicers, total_q adds the score at slicer 0 each clock,
+  // and the shared tracker takes the total on the clock after. This needs
+  // SettleWords >= Slicers, so that the rotation ends before counting.
+  sweep_e      record_sweep_q;
+  logic [4:0]  record_index_q;
+  logic        record_last_q;
+  logic [11:0] total_q;
+  logic        fine_sample;
+  logic        total_sample;
+  logic        search_end;
 
-  // Sweep control. The choice of a sweep is taken the clock after the total
-  // tracker has taken the sweep's last step, and the next sweep's first step
-  // holds its timer at 0 until then, so that its codes settle as long as any
-  // other step's.
-  logic choosing_q;
-  logic choose_q;
-  logic sweep_clear;
-  logic search_end;
-
-  assign sweep_clear = start_i || choose_q;
-  assign search_end  = score_stage_q[1] && record_last_q && (record_sweep_q == SweepFine);
+  assign fine_sample  = pending_q && (record_sweep_q == SweepFine);
+  assign total_sample = pending_q && (record_sweep_q != SweepFine) && (timer_q == 7'(Slicers));
+  assign search_end   = fine_sample && record_last_q;
 
   logic [4:0]              total_middle;
   logic [Slicers-1:0][4:0] fine_middle;
-  logic [Slicers-1:0][8:0] fine_lowest;
-  logic [Slicers-1:0][7:0] fine_h1;
-  logic [Slicers-1:0][7:0] h1_q;
+  logic [Slicers-1:0]      fine_clean;
 
   // Next trial code
   always_comb begin
@@ -121,181 +127,144 @@ module h1_search
         trial_h1 = trial_h1_q + 1'b1;
       end
       if (choose_q && sweep_q == SweepVref) begin
-        trial_h1 = -9'sd128 + 9'(CoarseStep * total_middle);
+        trial_h1 = coarse_code(total_middle);
       end
       if (choose_q && sweep_q == SweepFine) begin
-        trial_h1 = {coarse_h1_q[7], coarse_h1_q} - 9'sd8;
+        trial_h1 = coarse_code(coarse_index_q) - 9'sd8;
       end
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      busy_q         <= 1'b0;
-      done_q         <= 1'b0;
-      sweep_q        <= SweepCoarse;
-      index_q        <= '0;
-      timer_q        <= '0;
-      count_q        <= '0;
-      coarse_h1_q    <= '0;
-      vref_q         <= VrefReset;
-      h1_q           <= '0;
-      trial_h1_q     <= '0;
-      out_of_range_q <= 1'b0;
-      score_stage_q  <= '0;
-      choosing_q     <= 1'b0;
-      choose_q       <= 1'b0;
+  // The choice of a sweep is taken on the clock after the shared tracker has
+  // taken its last step. The next sweep's first step restarts its timer
+  // then, so that its codes settle as long as any other step's.
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni || abort_i) begin
+      busy_q    <= 1'b0;
+      done_q    <= 1'b0;
+      pending_q <= 1'b0;
+      choose_q  <= 1'b0;
     end else begin
-      done_q         <= search_end;
-      trial_h1_q     <= trial_h1;
-      out_of_range_q <= (trial_h1[8] != trial_h1[7]);
-      score_stage_q  <= {score_stage_q[2:0], step_end};
-      choose_q       <= score_stage_q[3] && record_last_q && (record_sweep_q != SweepFine);
-      // The fine trackers take the last step one clock after step_end, and
-      // the trained codes are registered one clock later, with done.
-      if (search_end) begin
-        h1_q <= fine_h1;
-      end
-      if (abort_i) begin
-        busy_q        <= 1'b0;
-        done_q        <= 1'b0;
-        score_stage_q <= '0;
-        choosing_q    <= 1'b0;
-        choose_q      <= 1'b0;
-      end else if (start_i) begin
-        busy_q      <= 1'b1;
-        sweep_q     <= SweepCoarse;
-        index_q     <= '0;
-        timer_q     <= '0;
-        count_q     <= '0;
-        coarse_h1_q <= '0;
-        vref_q      <= vref_start_i;
-        choosing_q  <= 1'b0;
-      end else if (busy_q) begin
-        timer_q <= (step_end || choosing_q) ? '0 : timer_q + 1'b1;
-
-        // Count after the codes have settled
-        for (int unsigned i = 0; i < Slicers; i++) begin
-          if (step_end && (saturated_i[i] || out_of_range_q)) begin
-            count_q[i] <= AllErrors;
-          end else if (timer_q == 7'(SettleWords)) begin
-            count_q[i] <= 9'(slicer_errors_i[i]);
-          end else if (timer_q > 7'(SettleWords)) begin
-            count_q[i] <= count_q[i] + 9'(slicer_errors_i[i]);
-          end
-        end
-
+      done_q   <= search_end;
+      choose_q <= total_sample && record_last_q;
+      if (start_i) begin
+        busy_q    <= 1'b1;
+        pending_q <= 1'b0;
+      end else begin
         if (step_end) begin
-          index_q <= sweep_last ? '0 : index_q + 1'b1;
+          pending_q <= 1'b1;
+        end else if (fine_sample || total_sample) begin
+          pending_q <= 1'b0;
         end
-
-        if (sweep_last) begin
-          unique case (sweep_q)
-            SweepCoarse: begin
-              sweep_q    <= SweepVref;
-              choosing_q <= 1'b1;
-            end
-            SweepVref: begin
-              sweep_q    <= SweepFine;
-              choosing_q <= 1'b1;
-            end
-            default: begin
-              busy_q <= 1'b0;
-            end
-          endcase
-        end
-
-        if (choose_q) begin
-          choosing_q <= 1'b0;
-        end
-        if (choose_q && sweep_q == SweepVref) begin
-          coarse_h1_q <= 8'(-9'sd128 + 9'(CoarseStep * total_middle));
-        end
-        if (choose_q && sweep_q == SweepFine) begin
-          vref_q <= total_middle;
+        if (sweep_last && sweep_q == SweepFine) begin
+          busy_q <= 1'b0;
         end
       end
     end
   end
 
-  // Step record and summed score
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      record_sweep_q <= SweepCoarse;
-      record_index_q <= '0;
-      record_code_q  <= '0;
-      record_last_q  <= 1'b0;
-      pair_score_q   <= '0;
-      half_score_q   <= '0;
-      total_score_q  <= '0;
-    end else begin
+  always_ff @(posedge clk_i) begin
+    trial_h1_q     <= trial_h1;
+    out_of_range_q <= (trial_h1[8] != trial_h1[7]);
+    if (start_i && !abort_i) begin
+      sweep_q <= SweepCoarse;
+      index_q <= '0;
+      timer_q <= '0;
+      count_q <= '0;
+      vref_q  <= vref_start_i;
+    end else if (busy_q && !abort_i) begin
+      timer_q <= (step_end || choose_q) ? '0 : timer_q + 1'b1;
+
+      // Count after the codes have settled
+      for (int unsigned i = 0; i < Slicers; i++) begin
+        if (step_end && (saturated_i[i] || out_of_range_q)) begin
+          count_q[i] <= AllErrors;
+        end else if (timer_q == 7'(SettleWords)) begin
+          count_q[i] <= 9'(slicer_errors_i[i]);
+        end else if (timer_q > 7'(SettleWords)) begin
+          count_q[i] <= count_q[i] + 9'(slicer_errors_i[i]);
+        end else if (pending_q) begin
+          count_q[i] <= count_q[(i + 1) % Slicers];
+        end
+      end
+
       if (step_end) begin
-        record_sweep_q <= sweep_q;
-        record_index_q <= index_q;
-        record_code_q  <= (sweep_q == SweepVref) ? 9'(index_q) : trial_h1_q;
-        record_last_q  <= sweep_last;
+        index_q <= sweep_last ? '0 : index_q + 1'b1;
       end
-      if (score_stage_q[0]) begin
-        for (int unsigned k = 0; k < Slicers / 2; k++) begin
-          pair_score_q[k] <= 10'(count_q[2*k]) + 10'(count_q[2*k+1]);
-        end
+      if (sweep_last && sweep_q == SweepCoarse) begin
+        sweep_q <= SweepVref;
       end
-      if (score_stage_q[1]) begin
-        for (int unsigned k = 0; k < Slicers / 4; k++) begin
-          half_score_q[k] <= 11'(pair_score_q[2*k]) + 11'(pair_score_q[2*k+1]);
-        end
+      if (sweep_last && sweep_q == SweepVref) begin
+        sweep_q <= SweepFine;
       end
-      if (score_stage_q[2]) begin
-        total_score_q <= 12'(half_score_q[0]) + 12'(half_score_q[1]);
+      if (choose_q && sweep_q == SweepVref) begin
+        coarse_index_q <= total_middle;
       end
+      if (choose_q && sweep_q == SweepFine) begin
+        vref_q <= total_middle;
+      end
+    end
+
+    if (step_end) begin
+      record_sweep_q <= sweep_q;
+      record_index_q <= index_q;
+      record_last_q  <= sweep_last;
+    end
+    if (step_end) begin
+      total_q <= '0;
+    end else if (pending_q && timer_q < 7'(Slicers)) begin
+      total_q <= total_q + 12'(count_q[0]);
     end
   end
 
-  // Plateau of the summed score in coarse h1 and Vref, of each slicer in fine h1
-  plateau_tracker #(
-    .ErrorBits (12),
-    .IndexBits (5)
-  ) total_plateau (
-    .clk_i,
-    .rst_ni,
-    .clear_i  (sweep_clear),
-    .sample_i (score_stage_q[3] && record_sweep_q != SweepFine),
-    .index_i  (record_index_q),
-    .errors_i (total_score_q),
-    .middle_o (total_middle),
-    .lowest_o ()
-  );
-
+  // Plateau of the summed score in coarse h1 and Vref, of each slicer in
+  // fine h1. The fine sweep follows the others, so slicer 0's tracker also
+  // takes the summed score.
   for (genvar i = 0; i < Slicers; i++) begin : gen_fine
-    plateau_tracker #(
-      .ErrorBits (9),
-      .IndexBits (5)
-    ) fine_plateau (
-      .clk_i,
-      .rst_ni,
-      .clear_i  (start_i),
-      .sample_i (score_stage_q[0] && record_sweep_q == SweepFine),
-      .index_i  (record_index_q),
-      .errors_i (count_q[i]),
-      .middle_o (fine_middle[i]),
-      .lowest_o (fine_lowest[i])
-    );
+    if (i == 0) begin : gen_shared
+      logic [11:0] lowest_shared;
 
-    logic signed [8:0] chosen;
+      plateau_tracker #(
+        .ErrorBits  (12),
+        .IndexBits  (5),
+        .LengthBits (6)
+      ) plateau (
+        .clk_i,
+        .clear_i  (start_i || choose_q),
+        .sample_i (fine_sample || total_sample),
+        .index_i  (record_index_q),
+        .errors_i ((record_sweep_q == SweepFine) ? 12'(count_q[i]) : total_q),
+        .middle_o (fine_middle[i]),
+        .lowest_o (lowest_shared)
+      );
 
-    assign chosen     = {coarse_h1_q[7], coarse_h1_q} - 9'sd8 + 9'(fine_middle[i]);
-    assign fine_h1[i] = (chosen > 9'sd127)  ? 8'h7f :
-                        (chosen < -9'sd128) ? 8'h80 : chosen[7:0];
-    assign clean_o[i] = (fine_lowest[i] == '0);
+      assign fine_clean[i] = (lowest_shared == '0);
+    end else begin : gen_own
+      logic [8:0] lowest;
+
+      plateau_tracker #(
+        .ErrorBits  (9),
+        .IndexBits  (5),
+        .LengthBits (5)
+      ) plateau (
+        .clk_i,
+        .clear_i  (start_i),
+        .sample_i (fine_sample),
+        .index_i  (record_index_q),
+        .errors_i (count_q[i]),
+        .middle_o (fine_middle[i]),
+        .lowest_o (lowest)
+      );
+
+      assign fine_clean[i] = (lowest == '0);
+    end
+
+    assign h1_o[i] = fine_code(coarse_index_q, fine_middle[i]);
   end
 
-  assign done_o               = done_q;
-  assign h1_o                 = h1_q;
-  assign vref_o               = vref_q;
-  assign step_end_o           = score_stage_q[3];
-  assign step_sweep_o         = record_sweep_q;
-  assign step_code_o          = record_code_q;
-  assign step_errors_o        = total_score_q;
-  assign step_slicer_errors_o = count_q;
+  assign total_middle = fine_middle[0];
+  assign clean_o      = fine_clean;
+  assign done_o       = done_q;
+  assign vref_o       = vref_q;
 
 endmodule

@@ -10,9 +10,12 @@ module offset_calibration
   input  logic                    start_i,
   input  logic                    abort_i,
   input  logic [15:0]             word_i,
+  // The OFFSETn registers hold the search codes while it runs
+  input  logic [Slicers-1:0][7:0] offset_i,
+  output logic [Slicers-1:0]      offset_write_o,
+  output logic [Slicers-1:0][7:0] offset_o,
   output logic                    done_o,
   output logic [Slicers-1:0][7:0] code_o,
-  output logic [Slicers-1:0][7:0] offset_o,
   output logic [Slicers-1:0]      pinned_o
 );
 
@@ -22,17 +25,23 @@ module offset_calibration
   // Half of the 128 decisions counted a step
   localparam logic [7:0]  Majority    = 8'd64;
 
-  logic                    busy_q;
-  logic                    done_q;
-  logic [1:0]              pass_q;
-  logic [2:0]              step_q;
-  logic [5:0]              timer_q;
-  logic [1:0][7:0]         search_q;
-  logic [1:0][7:0]         ones_q;
-  logic [Slicers-1:0][7:0] offset_q;
+  logic            busy_q;
+  logic            done_q;
+  logic [1:0]      pass_q;
+  logic [2:0]      step_q;
+  logic [5:0]      timer_q;
+  logic [1:0][7:0] ones_q;
 
-  // Slicers of the pass. Passes 0 and 1 take sp, 2 and 3 take sn; the pass
+  // Slicers of a pass. Passes 0 and 1 take sp, 2 and 3 take sn; the pass
   // takes phases 0 and 2, or 1 and 3, and forces the two phases before them.
+  function automatic logic [2:0] pass_slicer(input logic [1:0] pass, input logic second);
+    return {second, pass[0], pass[1]};
+  endfunction
+
+  function automatic logic searched_first_pass(input logic [2:0] slicer);
+    return slicer == pass_slicer(2'd0, 1'b0) || slicer == pass_slicer(2'd0, 1'b1);
+  endfunction
+
   logic       sn_pass;
   logic [1:0] phase_first;
   logic [1:0] phase_second;
@@ -44,23 +53,36 @@ module offset_calibration
   assign sn_pass       = pass_q[1];
   assign phase_first   = {1'b0, pass_q[0]};
   assign phase_second  = phase_first + 2'd2;
-  assign slicer_first  = {phase_first, sn_pass};
-  assign slicer_second = {phase_second, sn_pass};
+  assign slicer_first  = pass_slicer(pass_q, 1'b0);
+  assign slicer_second = pass_slicer(pass_q, 1'b1);
   // Code 0 makes the forced slicers decide 1, so the next phase selects sp;
   // code 255 makes them decide 0, so it selects sn.
   assign end_code      = sn_pass ? 8'd255 : 8'd0;
   assign step_bit      = 8'h80 >> step_q;
 
+  // Slicers under search in this pass and the next
+  logic [Slicers-1:0] searched;
+  logic [Slicers-1:0] upcoming;
+
+  always_comb begin
+    for (int unsigned i = 0; i < Slicers; i++) begin
+      searched[i] = (3'(i) == slicer_first) || (3'(i) == slicer_second);
+      upcoming[i] = (3'(i) == pass_slicer(pass_q + 2'd1, 1'b0)) ||
+                    (3'(i) == pass_slicer(pass_q + 2'd1, 1'b1));
+    end
+  end
+
   // Codes applied during the pass
   always_comb begin
     for (int unsigned i = 0; i < Slicers; i++) begin
-      code_o[i] = offset_q[i];
-      if (2'(i / 2) != phase_first && 2'(i / 2) != phase_second) begin
+      if (searched[i]) begin
+        code_o[i] = offset_i[i] | step_bit;
+      end else if (2'(i / 2) == phase_first || 2'(i / 2) == phase_second) begin
+        code_o[i] = offset_i[i];
+      end else begin
         code_o[i] = end_code;
       end
     end
-    code_o[slicer_first]  = search_q[0] | step_bit;
-    code_o[slicer_second] = search_q[1] | step_bit;
   end
 
   // Decisions of the two phases under calibration in this word
@@ -105,65 +127,76 @@ module offset_calibration
   assign keep_first  = beyond_first[ones_first];
   assign keep_second = beyond_second[ones_second];
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  // Search codes. A start sets every offset to its reset code and the two
+  // of the first pass to 0; each step end sets the step bit where it is
+  // kept, and each pass end clears the two offsets of the next pass.
+  always_comb begin
+    for (int unsigned i = 0; i < Slicers; i++) begin
+      offset_write_o[i] = 1'b0;
+      offset_o[i]       = offset_i[i] | step_bit;
+      // An abort leaves the codes where the search stopped
+      if (start_i && !abort_i) begin
+        offset_write_o[i] = 1'b1;
+        offset_o[i]       = searched_first_pass(3'(i)) ? 8'd0 : OffsetReset;
+      end else if (step_end && searched[i] && !abort_i) begin
+        offset_write_o[i] = (3'(i) == slicer_first) ? keep_first : keep_second;
+      end else if (pass_end && upcoming[i] && pass_q != 2'd3 && !abort_i) begin
+        offset_write_o[i] = 1'b1;
+        offset_o[i]       = '0;
+      end
+    end
+  end
+
+  // Control
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
-      busy_q   <= 1'b0;
-      done_q   <= 1'b0;
-      pass_q   <= '0;
-      step_q   <= '0;
-      timer_q  <= '0;
-      search_q <= '0;
-      ones_q   <= '0;
-      offset_q <= {Slicers{OffsetReset}};
+      busy_q <= 1'b0;
+      done_q <= 1'b0;
     end else begin
       done_q <= 1'b0;
       if (abort_i) begin
         busy_q <= 1'b0;
       end else if (start_i) begin
-        busy_q   <= 1'b1;
-        pass_q   <= '0;
-        step_q   <= '0;
-        timer_q  <= '0;
-        search_q <= '0;
-        ones_q   <= '0;
-        offset_q <= {Slicers{OffsetReset}};
-      end else if (busy_q) begin
-        timer_q <= step_end ? '0 : timer_q + 1'b1;
+        busy_q <= 1'b1;
+      end else if (pass_end && pass_q == 2'd3) begin
+        busy_q <= 1'b0;
+        done_q <= 1'b1;
+      end
+    end
+  end
 
-        // Count ones after the codes have settled
-        if (timer_q >= 6'(SettleWords)) begin
-          ones_q[0] <= ones_q[0] + 8'(ones_first);
-          ones_q[1] <= ones_q[1] + 8'(ones_second);
-        end
+  // Pass, step and counts, set by each start
+  always_ff @(posedge clk_i) begin
+    if (start_i && !abort_i) begin
+      pass_q  <= '0;
+      step_q  <= '0;
+      timer_q <= '0;
+      ones_q  <= '0;
+    end else if (busy_q && !abort_i) begin
+      timer_q <= step_end ? '0 : timer_q + 1'b1;
 
-        if (step_end) begin
-          ones_q      <= '0;
-          step_q      <= step_q + 1'b1;
-          search_q[0] <= keep_first ? (search_q[0] | step_bit) : search_q[0];
-          search_q[1] <= keep_second ? (search_q[1] | step_bit) : search_q[1];
-        end
+      // Count ones after the codes have settled
+      if (timer_q >= 6'(SettleWords)) begin
+        ones_q[0] <= ones_q[0] + 8'(ones_first);
+        ones_q[1] <= ones_q[1] + 8'(ones_second);
+      end
 
-        if (pass_end) begin
-          offset_q[slicer_first]  <= keep_first ? (search_q[0] | step_bit) : search_q[0];
-          offset_q[slicer_second] <= keep_second ? (search_q[1] | step_bit) : search_q[1];
-          search_q                <= '0;
-          pass_q                  <= pass_q + 1'b1;
-          if (pass_q == 2'd3) begin
-            busy_q <= 1'b0;
-            done_q <= 1'b1;
-          end
-        end
+      if (step_end) begin
+        ones_q <= '0;
+        step_q <= step_q + 1'b1;
+      end
+      if (pass_end) begin
+        pass_q <= pass_q + 1'b1;
       end
     end
   end
 
   always_comb begin
     for (int unsigned i = 0; i < Slicers; i++) begin
-      pinned_o[i] = (offset_q[i] == 8'd0) || (offset_q[i] == 8'd255);
+      pinned_o[i] = (offset_i[i] == 8'd0) || (offset_i[i] == 8'd255);
     end
   end
 
-  assign done_o   = done_q;
-  assign offset_o = offset_q;
+  assign done_o = done_q;
 
 endmodule

@@ -5,12 +5,12 @@
 module prbs_checker
   import gisdq_logic_pkg::*;
 (
-  input  logic                  clk_i,
-  input  logic                  rst_ni,
-  input  logic                  enable_i,
-  input  logic [15:0]           word_i,
-  output logic                  locked_o,
-  output logic [4:0]            errors_o,
+  input  logic                    clk_i,
+  input  logic                    rst_ni,
+  input  logic                    enable_i,
+  input  logic [15:0]             word_i,
+  output logic                    locked_o,
+  output logic [4:0]              errors_o,
   output logic [Slicers-1:0][2:0] slicer_errors_o
 );
 
@@ -25,78 +25,80 @@ module prbs_checker
     CheckLocked
   } check_e;
 
-  check_e      state_q;
-  logic [6:0]  reference_q;
-  logic [15:0] expected_q;
-  logic [2:0]  trial_words_q;
-  logic [6:0]  trial_errors_q;
+  check_e          state_q;
+  logic [6:0]      reference_q;
+  logic [2:0]      trial_words_q;
+  logic [6:0]      trial_errors_q;
   logic [1:0][3:0] mismatches_q;
-  logic        previous_bit_q;
+  logic            counting_q;
+  logic            locked_q;
+  logic            previous_bit_q;
 
   logic [6:0]  reference;
   logic [15:0] mismatch;
   logic [6:0]  trial_errors;
 
-  // The expected word is kept in a register beside the reference, so that
-  // the PRBS7 feedback terms stay out of the paths that count errors.
   always_comb begin
     reference = reference_q;
-    if (enable_i) begin
-      unique case (state_q)
-        CheckSeed:               reference = prbs_seed(word_i);
-        CheckTrial, CheckLocked: reference = prbs_advance(reference_q);
-        default:                 reference = reference_q;
-      endcase
-    end
+    unique case (state_q)
+      CheckSeed:               reference = prbs_seed(word_i);
+      CheckTrial, CheckLocked: reference = prbs_advance(reference_q);
+      default:                 reference = reference_q;
+    endcase
   end
 
-  assign mismatch     = expected_q ^ word_i;
+  assign mismatch     = prbs_word(reference_q) ^ word_i;
   assign trial_errors = trial_errors_q + 7'(mismatches_q[0]) + 7'(mismatches_q[1]);
+
+  // Reference state. The seed is loaded in reset and while disabled, and a
+  // received word replaces it in the seed state.
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni || !enable_i) begin
+      reference_q <= PrbsSeed;
+    end else begin
+      reference_q <= reference;
+    end
+  end
 
   // Lock search. mismatches_q counts each half of the previous word, so a
   // trial takes TrialWords + 1 clocks and adds the counts of its words on
   // the last TrialWords of them.
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      state_q        <= CheckSeed;
-      reference_q    <= '0;
-      expected_q     <= prbs_word('0);
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni || !enable_i) begin
+      state_q <= CheckSeed;
+    end else begin
+      unique case (state_q)
+        // PRBS7 never holds seven zeros, and a zero seed would accept a
+        // receiver stuck at 0, so such a seed is never tried.
+        CheckSeed: begin
+          if (reference != '0) begin
+            state_q <= CheckTrial;
+          end
+        end
+        CheckTrial: begin
+          if (trial_words_q == 3'(TrialWords)) begin
+            if (trial_errors <= 7'(AcceptErrors)) begin
+              state_q <= CheckLocked;
+            end else begin
+              state_q <= CheckSeed;
+            end
+          end
+        end
+        CheckLocked: ;
+        default: state_q <= CheckSeed;
+      endcase
+    end
+  end
+
+  // Trial counts, cleared in the seed state
+  always_ff @(posedge clk_i) begin
+    if (state_q != CheckTrial) begin
       trial_words_q  <= '0;
       trial_errors_q <= '0;
-      mismatches_q   <= '0;
     end else begin
-      reference_q  <= reference;
-      expected_q   <= prbs_word(reference);
-      mismatches_q <= {count_byte_ones(mismatch[15:8]), count_byte_ones(mismatch[7:0])};
-      if (!enable_i) begin
-        state_q <= CheckSeed;
-      end else begin
-        unique case (state_q)
-          // PRBS7 never holds seven zeros, and a zero seed would accept a
-          // receiver stuck at 0, so such a seed is never tried.
-          CheckSeed: begin
-            trial_words_q  <= '0;
-            trial_errors_q <= '0;
-            if (reference != '0) begin
-              state_q <= CheckTrial;
-            end
-          end
-          CheckTrial: begin
-            trial_words_q <= trial_words_q + 1'b1;
-            if (trial_words_q != '0) begin
-              trial_errors_q <= trial_errors;
-            end
-            if (trial_words_q == 3'(TrialWords)) begin
-              if (trial_errors <= 7'(AcceptErrors)) begin
-                state_q <= CheckLocked;
-              end else begin
-                state_q <= CheckSeed;
-              end
-            end
-          end
-          CheckLocked: ;
-          default: state_q <= CheckSeed;
-        endcase
+      trial_words_q <= trial_words_q + 1'b1;
+      if (trial_words_q != '0) begin
+        trial_errors_q <= trial_errors;
       end
     end
   end
@@ -122,24 +124,19 @@ module prbs_checker
     end
   end
 
-  // The word's error count is added from its two halves one clock later
-  logic [1:0][3:0]         error_halves_q;
+  // The word's error count is added from the two half-word mismatch counts
+  // one clock later: all sixteen bits before lock, none while disabled.
   logic [4:0]              errors_q;
   logic [Slicers-1:0][2:0] slicer_errors_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      previous_bit_q  <= 1'b0;
-      error_halves_q  <= '0;
-      errors_q        <= '0;
-      slicer_errors_q <= '0;
-    end else begin
-      previous_bit_q  <= word_i[WordBits-1];
-      error_halves_q  <= enable_i ? {count_byte_ones(error_bits[15:8]),
-                                     count_byte_ones(error_bits[7:0])} : '0;
-      errors_q        <= 5'(error_halves_q[0]) + 5'(error_halves_q[1]);
-      slicer_errors_q <= enable_i ? slicer_errors : '0;
-    end
+  always_ff @(posedge clk_i) begin
+    previous_bit_q  <= word_i[WordBits-1];
+    mismatches_q    <= {count_byte_ones(mismatch[15:8]), count_byte_ones(mismatch[7:0])};
+    counting_q      <= enable_i;
+    locked_q        <= (state_q == CheckLocked);
+    errors_q        <= !counting_q ? '0 :
+                       locked_q    ? 5'(mismatches_q[0]) + 5'(mismatches_q[1]) : 5'(WordBits);
+    slicer_errors_q <= enable_i ? slicer_errors : '0;
   end
 
   assign locked_o        = (state_q == CheckLocked);

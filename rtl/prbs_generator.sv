@@ -11,14 +11,14 @@ module prbs_generator
   output logic [15:0] word_o
 );
 
-  localparam logic [6:0] Seed = 7'h7f;
-
   logic [6:0] state_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      state_q <= Seed;
-    end else if (enable_i) begin
+  // The seed is loaded in reset and while disabled, so every enable starts
+  // the sequence from a non-zero state.
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni || !enable_i) begin
+      state_q <= PrbsSeed;
+    end else begin
       state_q <= prbs_advance(state_q);
     end
   end

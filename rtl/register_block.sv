@@ -18,8 +18,8 @@ module register_block
   output logic                    prbs_o,
   output logic                    force_o,
   output logic [15:0]             timeout_o,
-  // Trained codes
-  input  logic                    offset_write_i,
+  // Trained codes. Calibration writes each offset as its search runs.
+  input  logic [Slicers-1:0]      offset_write_i,
   input  logic [Slicers-1:0][7:0] offset_i,
   input  logic                    search_write_i,
   input  logic [Slicers-1:0][7:0] h1_i,
@@ -55,7 +55,7 @@ module register_block
   assign write_control = write_i && (address_i == AddressControl);
   assign write_errors  = write_i && (address_i == AddressErrors);
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       control_q <= '0;
       start_q   <= 1'b0;
@@ -80,7 +80,7 @@ module register_block
       end
 
       for (int unsigned i = 0; i < Slicers; i++) begin
-        if (offset_write_i) begin
+        if (offset_write_i[i]) begin
           offset_q[i] <= offset_i[i];
         end else if (write_i && address_i == AddressOffset + 5'(i)) begin
           offset_q[i] <= write_data_i[7:0];
@@ -108,10 +108,8 @@ module register_block
   assign errors_overflow = errors_low[5] && (&errors_q[15:5]);
   assign errors_sum      = {errors_low[5] ? errors_high : errors_q[15:5], errors_low[4:0]};
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      errors_q <= '0;
-    end else if (write_errors || errors_clear_i) begin
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni || write_errors || errors_clear_i) begin
       errors_q <= '0;
     end else if (errors_count_i) begin
       errors_q <= errors_overflow ? 16'hffff : errors_sum;

@@ -6,7 +6,6 @@ module rx_gearbox (
   input  logic        clk_serial_i,
   input  logic        rst_serial_ni,
   input  logic        clk_word_i,
-  input  logic        rst_word_ni,
   input  logic [7:0]  stream_i,
   output logic [15:0] word_o
 );
@@ -21,29 +20,26 @@ module rx_gearbox (
   // falls, so it is steady when the word clock rises.
   logic phase_q;
 
-  always_ff @(posedge clk_serial_i or negedge rst_serial_ni) begin
+  always_ff @(posedge clk_serial_i) begin
     if (!rst_serial_ni) begin
-      phase_q     <= 1'b0;
-      capture_q   <= '0;
-      earlier_q   <= '0;
-      assembled_q <= '0;
+      phase_q <= 1'b0;
     end else begin
-      phase_q   <= ~phase_q;
-      capture_q <= stream_i;
-      if (!phase_q) begin
-        earlier_q <= capture_q;
-      end else begin
-        assembled_q <= {capture_q, earlier_q};
-      end
+      phase_q <= ~phase_q;
     end
   end
 
-  always_ff @(posedge clk_word_i or negedge rst_word_ni) begin
-    if (!rst_word_ni) begin
-      word_q <= '0;
+  // Stream pipeline, filled from the streams while the word clock is held
+  always_ff @(posedge clk_serial_i) begin
+    capture_q <= stream_i;
+    if (!phase_q) begin
+      earlier_q <= capture_q;
     end else begin
-      word_q <= assembled_q;
+      assembled_q <= {capture_q, earlier_q};
     end
+  end
+
+  always_ff @(posedge clk_word_i) begin
+    word_q <= assembled_q;
   end
 
   assign word_o = word_q;

@@ -36,7 +36,7 @@ module trim_codes
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       sweep_q <= 1'b0;
       sum_q   <= {Slicers{10'(OffsetReset)}};

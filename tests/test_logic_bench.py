@@ -4,6 +4,7 @@
 
 import importlib.util
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -94,3 +95,47 @@ def test_bench_exits_1_without_its_programs(tmp_path):
     assert done.returncode == 1
     assert "missing" in done.stderr
     assert done.stdout == ""
+
+
+# The Icarus reset test must find an unknown output where one is planted: a
+# copy of rtl/ loses the reset of one register that drives an output.
+RESET_REMOVALS = {
+    "errors": ("register_block.sv",
+               "    if (!rst_ni || write_errors || errors_clear_i) begin",
+               "    if (write_errors || errors_clear_i) begin"),
+    "stream": ("tx_gearbox.sv",
+               "    if (!rst_read_ni) begin\n      later_q  <= '0;\n      stream_q <= '0;\n    end else if",
+               "    if"),
+    "sequencer": ("bringup_sequencer.sv",
+                  "    if (!rst_ni) begin\n      state_q    <= StateIdle;",
+                  "    if (1'b0) begin\n      state_q    <= StateIdle;"),
+}
+
+
+def reset_test_unknowns(rtl):
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    assert iverilog and vvp, "Icarus (iverilog, vvp) is not on PATH"
+    package = rtl / "gisdq_logic_pkg.sv"
+    sources = [package] + sorted(p for p in rtl.glob("*.sv") if p != package)
+    program = rtl / "reset_test.vvp"
+    subprocess.run([iverilog, "-g2012", "-o", program, *sources, rtl / "bench" / "reset_test.sv"],
+                   check=True, capture_output=True)
+    done = subprocess.run([vvp, "-n", program], check=True, capture_output=True, text=True)
+    return logic.parse_figures(done.stdout, "reset_test")["unknown_outputs"]
+
+
+def test_reset_test_passes_the_logic(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    assert reset_test_unknowns(tmp_path / "rtl") == 0
+
+
+@pytest.mark.parametrize("name", sorted(RESET_REMOVALS))
+def test_reset_test_finds_a_missing_reset(tmp_path, name):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    file, old, new = RESET_REMOVALS[name]
+    text = (rtl / file).read_text()
+    assert text.count(old) == 1, f"{file} no longer holds the reset that this test removes"
+    (rtl / file).write_text(text.replace(old, new))
+    assert reset_test_unknowns(rtl) > 0

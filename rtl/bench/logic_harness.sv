@@ -60,13 +60,34 @@ module logic_harness
     .register_read_data_o
   );
 
-  assign step_end_o           = dut.search.step_end_o;
-  assign step_sweep_o         = dut.search.step_sweep_o;
-  assign step_code_o          = dut.search.step_code_o;
-  assign step_errors_o        = dut.search.step_errors_o;
-  assign step_slicer_errors_o = dut.search.step_slicer_errors_o;
+  // Record of each sweep step, taken on the clock after its end, while the
+  // slicer scores hold
+  logic       step_ended_q;
+  logic [1:0] step_sweep_q;
+  logic [8:0] step_code_q;
+
+  always_ff @(posedge clk_word_o) begin
+    step_ended_q <= dut.search.step_end;
+    if (dut.search.step_end) begin
+      step_sweep_q <= dut.search.sweep_q;
+      step_code_q  <= (dut.search.sweep_q == SweepVref) ? 9'(dut.search.index_q) :
+                                                          dut.search.trial_h1_q;
+    end
+  end
+
+  always_comb begin
+    step_errors_o = '0;
+    for (int unsigned i = 0; i < Slicers; i++) begin
+      step_errors_o = step_errors_o + 12'(dut.search.count_q[i]);
+    end
+  end
+
+  assign step_end_o           = step_ended_q;
+  assign step_sweep_o         = step_sweep_q;
+  assign step_code_o          = step_code_q;
+  assign step_slicer_errors_o = dut.search.count_q;
   assign training_clocks_o    = dut.sequencer.clocks_q;
-  assign tx_write_pointer_o   = dut.transmit_gearbox.write_pointer_q;
+  assign tx_write_pointer_o   = dut.transmit_gearbox.write_pointer;
   assign tx_read_pointer_o    = dut.transmit_gearbox.read_pointer_q;
   assign tx_read_running_o    = dut.transmit_gearbox.read_running_q;
 

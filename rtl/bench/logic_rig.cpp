@@ -262,4 +262,34 @@ int prbs_breaks(const std::vector<int>& bits, int count) {
   return breaks;
 }
 
+int prbs7_mismatches(const std::vector<int>& bits, int search, int count) {
+  // One period of PRBS7 from the all-ones state, newest bit in bit 0
+  std::vector<int> sequence;
+  int state = 0x7f;
+  for (int n = 0; n < 127; ++n) {
+    const int next = ((state >> 6) ^ (state >> 5)) & 1;
+    sequence.push_back(next);
+    state = ((state << 1) | next) & 0x7f;
+  }
+  for (int offset = 0; offset < search; ++offset) {
+    if (static_cast<std::size_t>(offset + count) > bits.size()) {
+      return -1;
+    }
+    for (int phase = 0; phase < 127; ++phase) {
+      int agree = 0;
+      while (agree < 127 && bits[offset + agree] == sequence[(phase + agree) % 127]) {
+        ++agree;
+      }
+      if (agree == 127) {
+        int mismatches = 0;
+        for (int n = 0; n < count; ++n) {
+          mismatches += bits[offset + n] != sequence[(phase + n) % 127];
+        }
+        return mismatches;
+      }
+    }
+  }
+  return -1;
+}
+
 }  // namespace gisdq_bench

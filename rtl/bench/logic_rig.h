@@ -134,6 +134,11 @@ std::vector<int> group_bits(const std::vector<std::uint8_t>& groups);
 // the stream holds fewer bits than that.
 int prbs_breaks(const std::vector<int>& bits, int count);
 
+// Aligns the PRBS7 sequence x^7 + x^6 + 1 to a stream within its first
+// `search` bits and returns the bits that differ from it among `count` bits
+// from there, or -1 when no alignment is found or the stream is too short.
+int prbs7_mismatches(const std::vector<int>& bits, int search, int count);
+
 std::string sweep_name(int sweep);
 
 }  // namespace gisdq_bench
