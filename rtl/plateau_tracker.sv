@@ -48,7 +48,8 @@ module plateau_tracker #(
         best_length_q <= 1;
       end else if (errors_i == lowest_q) begin
         run_length_q <= run_length;
-        if (run_length > best_length_q) begin
+        // The extended run is longer than the best one
+        if (run_length_q >= best_length_q) begin
           best_middle_q <= run_middle;
           best_length_q <= run_length;
         end

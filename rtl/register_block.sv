@@ -7,7 +7,7 @@ module register_block
 (
   input  logic                    clk_i,
   input  logic                    rst_ni,
-  // Register bus, one access a word clock
+  // Register bus, one access a word clock, read data a word clock later
   input  logic [4:0]              address_i,
   input  logic                    write_i,
   input  logic [15:0]             write_data_i,
@@ -116,23 +116,36 @@ module register_block
     end
   end
 
-  // Read back
+  // Read back, registered, so that read data leave the logic from flops a
+  // word clock after their address
+  logic [15:0] read_data;
+  logic [15:0] read_data_q;
+
   always_comb begin
-    read_data_o = '0;
+    read_data = '0;
     unique casez (address_i)
-      AddressControl: read_data_o[3:0] = control_q;
-      AddressStatus:  read_data_o[7:0] = {locked_i, failing_slicer_i, timeout_i, fail_i,
-                                          done_i, busy_i};
-      AddressClip:    read_data_o[7:0] = clip_i;
-      AddressVref:    read_data_o[4:0] = vref_q;
-      AddressTimeout: read_data_o      = timeout_q;
-      AddressErrors:  read_data_o      = errors_q;
-      5'b01???:       read_data_o[7:0] = offset_q[address_i[2:0]];
-      5'b10???:       read_data_o[7:0] = h1_q[address_i[2:0]];
-      default:        read_data_o      = '0;
+      AddressControl: read_data[3:0] = control_q;
+      AddressStatus:  read_data[7:0] = {locked_i, failing_slicer_i, timeout_i, fail_i,
+                                        done_i, busy_i};
+      AddressClip:    read_data[7:0] = clip_i;
+      AddressVref:    read_data[4:0] = vref_q;
+      AddressTimeout: read_data      = timeout_q;
+      AddressErrors:  read_data      = errors_q;
+      5'b01???:       read_data[7:0] = offset_q[address_i[2:0]];
+      5'b10???:       read_data[7:0] = h1_q[address_i[2:0]];
+      default:        read_data      = '0;
     endcase
   end
 
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
+      read_data_q <= '0;
+    end else begin
+      read_data_q <= read_data;
+    end
+  end
+
+  assign read_data_o = read_data_q;
   assign enable_o  = control_q[ControlEnable];
   assign start_o   = start_q;
   assign prbs_o    = control_q[ControlPrbs];

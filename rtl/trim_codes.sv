@@ -18,11 +18,14 @@ module trim_codes
   // at 0 or 255 counts as saturated. During a sweep a saturated slicer keeps
   // its offset code; otherwise the code is held at the end it reached.
   // The sum is registered and saturated behind the register, so that the
-  // ten-bit adder has the word clock to itself; codes and flags therefore
-  // follow their inputs one word clock later.
+  // ten-bit adder has the word clock to itself, and the codes are registered
+  // again, so that they leave the logic from flops. Flags therefore follow
+  // their inputs one word clock later, and codes two.
   logic                    sweep_q;
   logic [Slicers-1:0][9:0] sum;
   logic [Slicers-1:0][9:0] sum_q;
+  logic [Slicers-1:0][7:0] code;
+  logic [Slicers-1:0][7:0] code_q;
 
   for (genvar i = 0; i < Slicers; i++) begin : gen_sum
     logic [9:0] h1;
@@ -55,9 +58,19 @@ module trim_codes
     assign above = !sum_q[i][9] && (sum_q[i][8] || (&sum_q[i][7:0]));
 
     assign saturated_o[i] = below || above;
-    assign code_o[i]      = !(below || above) ? sum_q[i][7:0] :
+    assign code[i]        = !(below || above) ? sum_q[i][7:0] :
                             sweep_q           ? offset_i[i] :
                             below             ? 8'd0 : 8'd255;
   end
+
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
+      code_q <= {Slicers{OffsetReset}};
+    end else begin
+      code_q <= code;
+    end
+  end
+
+  assign code_o = code_q;
 
 endmodule

@@ -97,7 +97,10 @@ module tx_gearbox (
   // Serial side. read_word_q changes only where the read clock rises, and is
   // taken on the serial edges where it falls. The stream stage is held in
   // the read domain's reset, so it starts on a read word that is known.
+  // That reset reaches it through read_ready_q, one serial flop, because the
+  // read clock's tree leaves the reset only part of a serial period.
   logic       phase_q;
+  logic       read_ready_q;
   logic [7:0] later_q;
   logic [7:0] stream_q;
 
@@ -110,7 +113,11 @@ module tx_gearbox (
   end
 
   always_ff @(posedge clk_serial_i) begin
-    if (!rst_read_ni) begin
+    read_ready_q <= rst_read_ni;
+  end
+
+  always_ff @(posedge clk_serial_i) begin
+    if (!read_ready_q) begin
       later_q  <= '0;
       stream_q <= '0;
     end else if (phase_q) begin

@@ -104,7 +104,7 @@ RESET_REMOVALS = {
                "    if (!rst_ni || write_errors || errors_clear_i) begin",
                "    if (write_errors || errors_clear_i) begin"),
     "stream": ("tx_gearbox.sv",
-               "    if (!rst_read_ni) begin\n      later_q  <= '0;\n      stream_q <= '0;\n    end else if",
+               "    if (!read_ready_q) begin\n      later_q  <= '0;\n      stream_q <= '0;\n    end else if",
                "    if"),
     "sequencer": ("bringup_sequencer.sv",
                   "    if (!rst_ni) begin\n      state_q    <= StateIdle;",

@@ -171,11 +171,13 @@ void LogicRig::write_register(int address, int value) {
   top_->eval();
 }
 
+// Read data are registered, so they are taken a word clock after the address
 int LogicRig::read_register(int address) {
   wait_word_fall();
   top_->register_address_i = address;
   top_->register_write_i = 0;
   top_->eval();
+  wait_word_fall();
   return top_->register_read_data_o;
 }
 
