@@ -56,8 +56,13 @@ export PLACE_DENSITY     = 0.60
 export MIN_ROUTING_LAYER = M2
 export MAX_ROUTING_LAYER = M7
 
-# Fixed, so that the fault reruns the same placement
+# Fixed, so that every run routes the same placement
 export OR_SEED = 1
+
+# Global routing computes the pins' access points and keeps them with the
+# design, and the detailed router takes them from there instead of computing
+# them again. These are the stock router arguments with -no_pin_access.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # Outputs are left without port buffers. clk_word_o carries the receive word
 # clock, and the tree builder skips a clock net that already has a buffer.

@@ -46,9 +46,10 @@ done
 # Flow
 # The flow writes a few files into the folder it starts in, so it starts in
 # the work folder.
-# nproc follows OMP_NUM_THREADS, which a bench runner may hold at 1, so the
-# count of online cores is taken unless FLOW_CORES names one.
-cores=${FLOW_CORES:-$(getconf _NPROCESSORS_ONLN)}
+# Four threads unless FLOW_CORES names a count. The detailed router's CPU
+# time grows with its thread count: its first pass over the logic of commit
+# 9ed7d9d took 14.7 CPU minutes on three threads against 19 to 20 on eight.
+cores=${FLOW_CORES:-4}
 cd "$work"
 for stage in "${stages[@]}"; do
   rm -f "$work/cpu_$stage.txt"
