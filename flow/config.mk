@@ -53,8 +53,16 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
+# One free site on each side of every cell. Pin access then studies each
+# cell apart from its neighbours, in about a fifth of the time, and the
+# router's later passes ran shorter (doc/notes/flow-run-cost.md).
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# fastroute.tcl keeps half of M2 free in global routing
 export MIN_ROUTING_LAYER = M2
 export MAX_ROUTING_LAYER = M7
+export FASTROUTE_TCL     = $(FLOW_DIR)/fastroute.tcl
 
 # Fixed, so that every run routes the same placement
 export OR_SEED = 1
