@@ -284,3 +284,21 @@ def test_failing_rows():
     assert "flow_violations" in failures[1]
     assert flow_reports.failing_rows({"derate_pct": 4.999}, limits) != []
     assert flow_reports.failing_rows({"serial_clock_ghz": 20.0}, limits) == []
+
+
+def test_synth_clock_report():
+    # synth_clocks.rpt as flow/synth_clocks.tcl writes it, with the receive
+    # serial period typed ten times too long
+    text = ("== clocks\n"
+            "Clock                   Period          Waveform\n"
+            "----------------------------------------------------\n"
+            "rx_clk2                5000.00        0.00   2500.00\n"
+            "tx_clk2                 500.00        0.00    250.00\n"
+            "rx_word_clk           10000.00        0.00   5000.00 (generated)\n"
+            "tx_word_clk            1000.00        0.00    500.00 (generated)\n")
+    clocks = flow_reports.parse_clocks(flow_reports.split_sections(text, "case")["clocks"], "case")
+    serial = ("rx_clk2", "tx_clk2")
+    word = ("rx_word_clk", "tx_word_clk")
+    assert flow_reports.slowest_clock_ghz(clocks, serial, "case") == pytest.approx(0.2)
+    assert flow_reports.slowest_clock_ghz(clocks, word, "case") == pytest.approx(0.1)
+    assert flow_reports.slowest_clock_ghz(clocks, serial[::-1], "case") == pytest.approx(0.2)
