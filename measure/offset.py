@@ -12,78 +12,180 @@ from measure.window import crossings
 CODE_BITS = 8
 
 
-class CodeSearch:
-    """Binary search of one slicer's trim code from the MSB, in the order of
-    the logic's offset calibration.
+class CodeBracket:
+    """Trim code search of one slicer that ends at the code the logic's
+    MSB-first binary search reaches, started from a predicted bracket.
 
-    A decision of 1 says the input lies above the threshold, so the bit under
-    test is kept and the threshold rises with the code."""
+    A decision of 1 says the input lies above the threshold. With decisions
+    monotonic in the code, the MSB-first search ends at the highest code
+    decided 1, or at 0 when every code it tries decides 0, so a search that
+    has seen code c decided 1 and code c + 1 decided 0 has its result. low is
+    the highest code decided 1 and high the lowest decided 0; until a
+    decision confirms one of them it is the predicted end. An end that the
+    bisection closes on unconfirmed is tried before the search ends, and a
+    decision beyond it moves it out by the bracket's span, doubled each time."""
 
-    def __init__(self, bits=CODE_BITS):
+    def __init__(self, low, high, bits=CODE_BITS):
         if bits < 1:
             raise MeasureError(f"a code search needs at least one bit, got {bits}")
-        self.bits = bits
-        self.code = 0
-        self.bit = bits - 1
+        self.top = (1 << bits) - 1
+        self.low_guess = min(max(int(low), 0), self.top)
+        self.high_guess = min(max(int(high), self.low_guess + 1), self.top + 1)
+        self.span = max(2, self.high_guess - self.low_guess)
+        self.decided = {}
+
+    @property
+    def low(self):
+        return max([code for code, decision in self.decided.items() if decision]
+                   + [self.low_guess])
+
+    @property
+    def high(self):
+        return min([code for code, decision in self.decided.items() if not decision]
+                   + [self.high_guess])
+
+    def _low_known(self):
+        # code 0 is the result when every code tried decides 0, untried
+        return self.low == 0 or self.decided.get(self.low) is True
+
+    def _high_known(self):
+        return self.high == self.top + 1 or self.decided.get(self.high) is False
 
     @property
     def done(self):
-        return self.bit < 0
+        return self.high - self.low == 1 and self._low_known() and self._high_known()
 
-    def trial(self):
-        if self.done:
-            raise MeasureError("code search already finished")
-        return self.code | (1 << self.bit)
-
-    def update(self, decision):
-        trial = self.trial()
-        if decision:
-            self.code = trial
-        self.bit -= 1
+    @property
+    def code(self):
+        if not self.done:
+            raise MeasureError("code search not finished")
+        return self.low
 
     @property
     def pinned(self):
         """True when the search ended at an end code, so the offset may lie beyond the trim."""
-        return self.done and self.code in (0, (1 << self.bits) - 1)
+        return self.done and self.low in (0, self.top)
+
+    def trial(self):
+        if self.done:
+            raise MeasureError("code search already finished")
+        if self.high - self.low >= 2:
+            return (self.low + self.high) // 2
+        return self.low if not self._low_known() else self.high
+
+    def observe(self, code, decision):
+        """Takes the decision at `code`, inside the bracket or not."""
+        code = int(code)
+        if not 0 <= code <= self.top:
+            raise MeasureError(f"code {code} outside 0..{self.top}")
+        if decision and self.decided.get(self.high) is False and code >= self.high:
+            raise MeasureError(f"code {code} decided 1 above code {self.high} decided 0")
+        if not decision and self.decided.get(self.low) is True and code <= self.low:
+            raise MeasureError(f"code {code} decided 0 below code {self.low} decided 1")
+        self.decided[code] = bool(decision)
+        if decision and code >= self.high_guess:
+            self.high_guess = min(self.top + 1, code + self.span)
+            self.span *= 2
+        if not decision and code <= self.low_guess:
+            self.low_guess = max(0, code - self.span)
+            self.span *= 2
+
+    def update(self, decision):
+        self.observe(self.trial(), decision)
 
 
 class LevelSearch:
-    """Bisection of a stimulus level for the point where one slicer trips.
+    """Search for the output level at which one slicer trips, started from a
+    predicted bracket of output levels.
 
-    A decision of 1 says the slicer input lies above its threshold, so the
-    bracket's upper end comes down to that level. Decisions taken at levels
-    inside the bracket are kept with a tag (the clock cycle), so that the
-    output each level gave, read from the waveforms after the run, can be
-    handed to trip()."""
+    Each step is taken at the output level that the stimulus actually
+    reached, so a level that misses its target or has not fully settled
+    narrows the bracket less but does not bias it. A decision of 1 says the
+    slicer input lies above its threshold. Until a decision confirms an end
+    of the bracket, that end is the prediction; the search tries it once the
+    bracket has closed on it, and a decision beyond it moves it out by the
+    bracket's span, doubled each time. The decisions are kept with a tag (the
+    clock cycle), so that the output each step gave, read from the waveforms
+    after the run, can be handed to trip()."""
 
     def __init__(self, low, high, width):
         if not (math.isfinite(low) and math.isfinite(high) and high > low):
             raise MeasureError(f"level range {low}..{high} is empty")
         if not width > 0:
             raise MeasureError(f"a level search needs a positive final width, got {width}")
-        self.low = low
-        self.high = high
+        self.low_guess = low
+        self.high_guess = high
         self.width = width
+        self.span = high - low
         self.records = []
+        self.below = None
+        self.above = None
+
+    @property
+    def low_known(self):
+        return self.below is not None and self.below >= self.low_guess
+
+    @property
+    def high_known(self):
+        return self.above is not None and self.above <= self.high_guess
+
+    @property
+    def low(self):
+        return self.below if self.low_known else self.low_guess
+
+    @property
+    def high(self):
+        return self.above if self.high_known else self.high_guess
 
     @property
     def done(self):
         # a relative slack keeps a range of width * 2**n from taking a step more
-        return self.high - self.low <= self.width * (1 + 1e-9)
+        return (self.below is not None and self.above is not None
+                and self.above - self.below <= self.width * (1 + 1e-9))
 
     def trial(self):
+        if self.done:
+            raise MeasureError("level search already finished")
+        if self.high - self.low <= 2 * self.width:
+            if not self.low_known:
+                return self.low
+            if not self.high_known:
+                return self.high
         return 0.5 * (self.low + self.high)
 
+    def steps(self):
+        """Steps left at most if every end holds: bisection and the tries of
+        unconfirmed ends."""
+        if self.done:
+            return 0
+        gap = max(self.high - self.low, self.width)
+        count = max(0, math.ceil(math.log2(gap / self.width) - 1e-9))
+        return count + (not self.low_known) + (not self.high_known)
+
     def observe(self, level, decision, tag):
-        """Narrows the bracket by one decision at `level`; a level outside the
-        bracket carries nothing new and is not kept."""
-        if not self.low < level < self.high:
-            return
+        """Narrows the bracket by one decision taken at output `level`. A
+        level at or beyond an end that a decision has confirmed carries
+        nothing new and is not kept: a slicer decides a level within a
+        fraction of a millivolt of its trip differently from cycle to cycle
+        with its partner's decision and the pad's history, and such a level
+        is one that the search itself would not have chosen."""
+        if not math.isfinite(level):
+            raise MeasureError(f"level {level} is not a number")
+        if (self.above is not None and level >= self.above) or \
+                (self.below is not None and level <= self.below):
+            return False
         self.records.append((tag, bool(decision)))
         if decision:
-            self.high = level
+            self.above = level
+            if not self.low_known and level <= self.low_guess:
+                self.low_guess = level - self.span
+                self.span *= 2
         else:
-            self.low = level
+            self.below = level
+            if not self.high_known and level >= self.high_guess:
+                self.high_guess = level + self.span
+                self.span *= 2
+        return True
 
     def trip(self, outputs):
         """(trip output, bracket width) from {tag: output}: the midpoint
@@ -111,41 +213,62 @@ class LevelSearch:
         return 0.5 * (lowest_above + highest_below), lowest_above - highest_below
 
 
-class PairSearch:
-    """Trip searches of slicers that share one stimulus level, such as the
-    sp and sn slicers behind one T/H. The searches are closed one after the
-    other, so that the level moves by halving steps with a single jump
-    between slicers, and every slicer's decision narrows its own bracket
-    wherever the level lies inside it."""
+def shared_level(searches):
+    """Level for slicers that share one stimulus: among the open searches'
+    own trials and the middle of their common range, the one that leaves the
+    fewest steps in all if every decision goes the worse way."""
+    open_searches = [search for search in searches if not search.done]
+    if not open_searches:
+        raise MeasureError("no open search to choose a level for")
+    candidates = [search.trial() for search in open_searches]
+    low = max(search.low for search in open_searches)
+    high = min(search.high for search in open_searches)
+    # the middle of the common range only while it leaves room to bisect, so
+    # that a search closing on an unconfirmed end still tries that end
+    if len(open_searches) > 1 and high - low > 2 * max(search.width for search in open_searches):
+        candidates.append(0.5 * (low + high))
 
-    def __init__(self, low, high, width, count=2):
-        self.searches = [LevelSearch(low, high, width) for _ in range(count)]
-        self.level = None
+    def worst_case(level):
+        total = 0
+        for search in open_searches:
+            if not search.low < level < search.high and search.trial() != level:
+                total += search.steps()
+                continue
+            outcomes = []
+            for decision in (False, True):
+                trial = LevelSearch(search.low_guess, search.high_guess, search.width)
+                trial.below, trial.above, trial.span = search.below, search.above, search.span
+                trial.observe(level, decision, None)
+                outcomes.append(trial.steps())
+            total += max(outcomes)
+        return total
 
-    @property
-    def done(self):
-        return all(search.done for search in self.searches)
+    return min(candidates, key=worst_case)
 
-    def trial(self):
-        if self.done:
-            raise MeasureError("pair search already finished")
-        first_open = next(search for search in self.searches if not search.done)
-        self.level = first_open.trial()
-        return self.level
 
-    def update(self, decisions, tag):
-        if self.level is None:
-            raise MeasureError("pair search updated before a level was applied")
-        if len(decisions) != len(self.searches):
-            raise MeasureError(f"{len(decisions)} decisions for {len(self.searches)} slicers")
-        for search, decision in zip(self.searches, decisions):
-            search.observe(self.level, decision, tag)
-        self.level = None
+def line_fit(x, y):
+    """(intercept, slope, rms of the misfit) of a least-squares line."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size != y.size or x.size < 3:
+        raise MeasureError(f"a line fit needs at least three pairs, got {x.size} and {y.size}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a line fit met a value that is not a number")
+    if np.ptp(x) == 0:
+        raise MeasureError("a line fit needs more than one abscissa")
+    slope, intercept = np.polyfit(x, y, 1)
+    misfit = y - (intercept + slope * x)
+    return float(intercept), float(slope), float(np.sqrt(np.mean(misfit**2)))
 
-    @staticmethod
-    def most_steps(low, high, width, count=2):
-        """Steps that a pair search can take at most."""
-        return count * max(1, math.ceil(math.log2((high - low) / width)))
+
+def mean_and_sigma(values):
+    """Mean and sample standard deviation of a set of offsets."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size < 2:
+        raise MeasureError(f"a mean and sigma need at least two values, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value of the set is not a number")
+    return float(values.mean()), float(values.std(ddof=1))
 
 
 def hold_values(time, clock, signal, threshold, delay, period, lead, lag_limit):

@@ -10,32 +10,47 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.offset import (CodeSearch, LevelSearch, PairSearch, hold_values, parse_values,
-                            worst)
+from measure.offset import (CodeBracket, LevelSearch, hold_values, line_fit, mean_and_sigma,
+                            parse_values, shared_level, worst)
 
 STEP_MV = 2.0
 
 
-def calibrate(offset_mv, step_mv=STEP_MV):
-    """Code search on a slicer whose threshold is offset + (code - 128) * step,
-    with its input at zero as under cal."""
-    search = CodeSearch()
+def msb_first(offset_mv, step_mv=STEP_MV):
+    """Code that the logic's MSB-first search reaches on a slicer whose
+    threshold is offset + (code - 128) * step, with its input at zero."""
+    code = 0
+    for bit in range(7, -1, -1):
+        trial = code | (1 << bit)
+        if 0.0 > offset_mv + (trial - 128) * step_mv:
+            code = trial
+    return code
+
+
+def calibrate(offset_mv, low, high, step_mv=STEP_MV):
+    """Bracketed code search on the same slicer; returns it and its steps."""
+    search = CodeBracket(low, high)
+    steps = 0
     while not search.done:
-        threshold = offset_mv + (search.trial() - 128) * step_mv
-        search.update(0.0 > threshold)
-    return search
+        search.update(0.0 > offset_mv + (search.trial() - 128) * step_mv)
+        steps += 1
+        assert steps < 40
+    return search, steps
 
 
-def bisect(threshold, low, high, width, gain=1.0, shift=0.0):
-    """Level search on a slicer behind a linear stage, output = gain * level + shift."""
+def bisect(threshold, low, high, width, settle=1.0, start=0.0):
+    """Level search on a slicer behind a stage that covers `settle` of each
+    step from its last output toward the level asked for."""
     search = LevelSearch(low, high, width)
     outputs = {}
     step = 0
+    output = start
     while not search.done:
-        level = search.trial()
-        outputs[step] = gain * level + shift
-        search.observe(level, outputs[step] > threshold, step)
+        output += settle * (search.trial() - output)
+        outputs[step] = output
+        search.observe(output, output > threshold, step)
         step += 1
+        assert step < 60
     return search, outputs
 
 
@@ -43,39 +58,69 @@ def bisect(threshold, low, high, width, gain=1.0, shift=0.0):
 # Code search
 # ------------------------------------------------------------------------------
 
-def test_code_search_cancels_a_positive_offset():
-    search = calibrate(30.0)
-    assert search.code in (112, 113)
-    assert abs(30.0 + (search.code - 128) * STEP_MV) <= STEP_MV
+@pytest.mark.parametrize("offset_mv", [30.0, -41.0, 0.5, -0.5, 90.0])
+def test_code_search_ends_where_the_logic_ends(offset_mv):
+    predicted = 128 - round(offset_mv / STEP_MV)
+    search, _ = calibrate(offset_mv, predicted - 4, predicted + 4)
+    assert search.code == msb_first(offset_mv)
+    assert abs(offset_mv + (search.code - 128) * STEP_MV) <= STEP_MV
     assert not search.pinned
 
 
-def test_code_search_cancels_a_negative_offset():
-    search = calibrate(-41.0)
-    assert search.code in (148, 149)
-    assert abs(-41.0 + (search.code - 128) * STEP_MV) <= STEP_MV
+def test_code_search_cancels_a_positive_offset():
+    search, _ = calibrate(30.0, 100, 124)
+    assert search.code in (112, 113)
+    assert msb_first(30.0) == search.code
 
 
-def test_code_search_tries_the_msb_first():
-    search = CodeSearch()
-    assert search.trial() == 128
-    search.update(True)
-    assert search.trial() == 192
-    search.update(False)
-    assert search.trial() == 160
+def test_good_bracket_takes_fewer_steps_than_the_logic():
+    _, steps = calibrate(-41.0, 142, 154)
+    assert steps <= 5
+
+
+@pytest.mark.parametrize("low, high", [(60, 70), (180, 190), (0, 3), (250, 256)])
+def test_code_search_widens_a_bracket_that_misses(low, high):
+    search, _ = calibrate(-41.0, low, high)
+    assert search.code == msb_first(-41.0) == 148
 
 
 def test_code_search_pins_beyond_the_trim():
-    assert calibrate(300.0).code == 0
-    assert calibrate(300.0).pinned
-    assert calibrate(-300.0).code == 255
-    assert calibrate(-300.0).pinned
+    for offset_mv, code in ((300.0, 0), (-300.0, 255)):
+        search, _ = calibrate(offset_mv, 120, 136)
+        assert search.code == code == msb_first(offset_mv)
+        assert search.pinned
+
+
+def test_code_search_takes_a_decision_outside_its_bracket():
+    search = CodeBracket(100, 110)
+    search.observe(128, False)
+    assert (search.low, search.high) == (100, 110)
+    search.observe(90, True)
+    assert search.low == 100
+    search.observe(105, True)
+    assert search.low == 105
+
+
+def test_code_search_rejects_decisions_against_the_code():
+    search = CodeBracket(100, 110)
+    search.observe(104, True)
+    with pytest.raises(MeasureError):
+        search.observe(102, False)
+    search = CodeBracket(100, 110)
+    search.observe(104, False)
+    with pytest.raises(MeasureError):
+        search.observe(106, True)
 
 
 def test_finished_code_search_refuses_more_steps():
-    search = calibrate(5.0)
+    search, _ = calibrate(5.0, 120, 130)
     with pytest.raises(MeasureError):
         search.trial()
+
+
+def test_unfinished_code_search_has_no_code():
+    with pytest.raises(MeasureError):
+        CodeBracket(100, 110).code
 
 
 # ------------------------------------------------------------------------------
@@ -90,13 +135,13 @@ def test_level_search_finds_the_trip_output():
     assert abs(trip - 3.2) <= bracket / 2
 
 
-def test_level_search_reports_the_output_not_the_level():
-    # A stage with gain 0.9 and 31.8 mV of its own offset: the trip is where
-    # the output crosses the threshold, whatever level that takes.
-    search, outputs = bisect(25.0, -50.0, 50.0, 0.05, gain=0.9, shift=31.8)
+def test_level_search_takes_the_level_reached():
+    # A stage that covers 90 % of each step from zero: no output lands where
+    # it was asked, but the bracket closes on the trip from the outputs.
+    search, outputs = bisect(25.0, 20.0, 30.0, 0.05, settle=0.9)
     trip, bracket = search.trip(outputs)
     assert abs(trip - 25.0) <= bracket / 2
-    assert bracket < 0.05
+    assert bracket <= 0.05
 
 
 def test_level_search_of_a_negative_trip():
@@ -105,19 +150,47 @@ def test_level_search_of_a_negative_trip():
     assert abs(trip + 7.5) <= bracket / 2
 
 
-def test_level_outside_the_bracket_is_not_kept():
+@pytest.mark.parametrize("threshold", [40.0, -40.0, 2.95, -2.95])
+def test_level_search_widens_a_bracket_that_misses(threshold):
+    search, outputs = bisect(threshold, -3.0, 3.0, 0.25)
+    trip, bracket = search.trip(outputs)
+    assert abs(trip - threshold) <= bracket / 2
+    assert bracket <= 0.25
+
+
+def test_level_search_confirms_an_end_it_closes_on():
+    # every step decides 1 down to the low end; the end itself is then tried
+    search, outputs = bisect(-2.99, -3.0, 3.0, 0.5)
+    assert min(outputs.values()) == -3.0
+    assert search.low_known
+
+
+def test_level_search_counts_its_steps():
+    search = LevelSearch(-4.0, 4.0, 0.5)
+    assert search.steps() == 4 + 2
+    search.observe(-3.9, False, 0)
+    search.observe(3.9, True, 1)
+    assert search.steps() == 4
+
+
+def test_level_beyond_a_confirmed_end_is_not_kept():
     search = LevelSearch(-16.0, 16.0, 1.0)
-    search.observe(0.0, True, 0)
-    search.observe(5.0, False, 1)
-    assert (search.low, search.high) == (-16.0, 0.0)
-    assert len(search.records) == 1
+    assert search.observe(0.0, True, 0)
+    assert not search.observe(5.0, False, 1)
+    assert not search.observe(0.0, False, 2)
+    assert search.observe(-30.0, True, 3)
+    assert (search.low, search.high, search.above) == (-30.0 - 32.0, -30.0, -30.0)
+    assert [tag for tag, _ in search.records] == [0, 3]
 
 
-def test_trip_outside_the_range_fails():
-    for threshold in (20.0, -20.0):
-        search, outputs = bisect(threshold, -16.0, 16.0, 0.5)
-        with pytest.raises(MeasureError, match="outside"):
-            search.trip(outputs)
+def test_trip_outside_the_levels_fails():
+    search = LevelSearch(-16.0, 16.0, 0.5)
+    outputs = {}
+    for step, level in enumerate((0.0, -8.0, -12.0)):
+        outputs[step] = level
+        search.observe(level, True, step)
+    with pytest.raises(MeasureError, match="outside"):
+        search.trip(outputs)
 
 
 def test_trip_needs_every_output():
@@ -147,41 +220,78 @@ def test_empty_level_range_fails():
 
 
 # ------------------------------------------------------------------------------
-# Pair search
+# Shared level
 # ------------------------------------------------------------------------------
 
-def pair_run(thresholds, low=-64.0, high=64.0, width=0.5):
-    pair = PairSearch(low, high, width, count=len(thresholds))
+def shared_run(thresholds, low, high, width=0.35):
+    searches = [LevelSearch(low, high, width) for _ in thresholds]
     outputs = {}
     step = 0
-    while not pair.done:
-        level = pair.trial()
+    while not all(search.done for search in searches):
+        level = shared_level(searches)
         outputs[step] = level
-        pair.update([level > threshold for threshold in thresholds], step)
+        for search, threshold in zip(searches, thresholds):
+            if not search.done:
+                search.observe(level, level > threshold, step)
         step += 1
-    return pair, outputs, step
+        assert step < 60
+    return searches, outputs, step
 
 
 @pytest.mark.parametrize("thresholds", [(12.3, -20.7), (-20.7, 12.3)])
-def test_pair_search_finds_both_trips_in_either_order(thresholds):
-    pair, outputs, steps = pair_run(thresholds)
-    for search, threshold in zip(pair.searches, thresholds):
+def test_shared_level_finds_both_trips_in_either_order(thresholds):
+    searches, outputs, _ = shared_run(thresholds, -64.0, 64.0, 0.5)
+    for search, threshold in zip(searches, thresholds):
         trip, bracket = search.trip(outputs)
         assert abs(trip - threshold) <= bracket / 2
         assert bracket <= 0.5
-    assert steps <= PairSearch.most_steps(-64.0, 64.0, 0.5)
 
 
-def test_pair_search_shares_steps_of_close_trips():
-    _, _, steps = pair_run((3.1, 3.3))
-    assert steps < PairSearch.most_steps(-64.0, 64.0, 0.5)
+def test_shared_level_serves_close_trips_together():
+    _, _, together = shared_run((-1.1, -1.3), -3.6, 0.3)
+    _, _, apart = shared_run((-0.6, -3.0), -3.6, 0.3)
+    assert together < apart <= 8
 
 
-def test_pair_search_needs_one_decision_a_slicer():
-    pair = PairSearch(-1.0, 1.0, 0.1)
-    pair.trial()
+def test_shared_level_needs_an_open_search():
+    search, _ = bisect(1.0, -4.0, 4.0, 0.5)
     with pytest.raises(MeasureError):
-        pair.update([True], 0)
+        shared_level([search])
+
+
+# ------------------------------------------------------------------------------
+# Line fit, mean and sigma
+# ------------------------------------------------------------------------------
+
+def test_line_fit_recovers_a_known_line():
+    x = np.arange(-20.0, 21.0, 4.0)
+    intercept, slope, misfit = line_fit(x, 5.2 + 2.8 * x)
+    assert (intercept, slope) == pytest.approx((5.2, 2.8))
+    assert misfit == pytest.approx(0.0, abs=1e-9)
+    _, _, misfit = line_fit(x, 5.2 + 2.8 * x + np.where(np.arange(x.size) % 2, 1.0, -1.0))
+    assert 0.9 < misfit < 1.0
+
+
+@pytest.mark.parametrize("x, y", [([1.0, 2.0], [1.0, 2.0]), ([1.0, 1.0, 1.0], [1.0, 2.0, 3.0]),
+                                  ([1.0, 2.0, 3.0], [1.0, math.nan, 3.0]),
+                                  ([1.0, 2.0, 3.0], [1.0, 2.0])])
+def test_line_fit_rejects_a_bad_set(x, y):
+    with pytest.raises(MeasureError):
+        line_fit(x, y)
+
+
+def test_mean_and_sigma_of_a_known_set():
+    mean, sigma = mean_and_sigma([30.0, 40.0, 20.0, 50.0, 10.0])
+    assert mean == pytest.approx(30.0)
+    assert sigma == pytest.approx(math.sqrt(250.0))
+    assert mean_and_sigma([-5.0, 5.0]) == pytest.approx((0.0, math.sqrt(50.0)))
+
+
+def test_mean_and_sigma_reject_too_few_or_nan():
+    with pytest.raises(MeasureError):
+        mean_and_sigma([4.0])
+    with pytest.raises(MeasureError):
+        mean_and_sigma([4.0, math.nan, 1.0])
 
 
 # ------------------------------------------------------------------------------
@@ -310,3 +420,217 @@ def test_cycle_undecided_twice_fails():
     offset, bench = offset_bench(session)
     with pytest.raises(offset.OffsetError, match="slicer sn of seed 1 output at 0.330 V"):
         bench.cycle()
+
+
+# ------------------------------------------------------------------------------
+# Start points and pad map
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset_mv", [0.0, 45.0, -60.0, 120.0])
+def test_code_bracket_holds_the_code_of_any_step_in_range(offset_mv):
+    offset, _ = offset_bench(ReadSession())
+    low, high = offset.code_bracket(offset_mv * 1e-3)
+    for step in (offset.STEP_LOW, offset.STEP_HIGH):
+        for spread in (-offset.THRESHOLD_SPREAD, offset.THRESHOLD_SPREAD):
+            code = msb_first(offset_mv + spread * 1e3, step * 1e3)
+            assert low < code < high
+
+
+def test_code_bracket_follows_the_sign_of_the_offset():
+    offset, _ = offset_bench(ReadSession())
+    above = offset.code_bracket(0.05)
+    below = offset.code_bracket(-0.05)
+    assert above[1] < 128 < below[0]
+
+
+def linear_transfer(gain):
+    pads = np.array([-0.24, -0.08, 0.0, 0.08, 0.24])
+    return pads, gain * pads
+
+
+def test_pad_range_holds_the_output_range_within_the_gain_spread():
+    offset, _ = offset_bench(ReadSession())
+    low, high = offset.pad_range(-3.8e-3, 1.3e-3, 0.5, 2.0, linear_transfer(0.89), -0.03)
+    for gain in (0.89 / (1 + offset.GAIN_SPREAD), 0.89, 0.89 / (1 - offset.GAIN_SPREAD)):
+        assert low <= 0.5 - 2.0 * 3.8e-3 / gain + 1e-12
+        assert 0.5 + 2.0 * 1.3e-3 / gain <= high + 1e-12
+    assert low == pytest.approx(0.5 - 2.0 * 3.8e-3 / 0.89 * (1 + offset.GAIN_SPREAD))
+
+
+def test_pad_range_follows_a_compressing_transfer():
+    offset, _ = offset_bench(ReadSession())
+    pads = np.array([-0.16, 0.0, 0.08, 0.16])
+    transfer = (pads, np.array([-0.13, 0.0, 0.07, 0.12]))
+    low, high = offset.pad_range(0.095, 0.105, 0.5, 2.0, transfer, 0.0)
+    # 0.095 V lies at a pad step of 0.12 V and 0.105 V at 0.136 V
+    assert low == pytest.approx(0.5 + 2.0 * 0.12 * (1 - offset.GAIN_SPREAD))
+    assert high == pytest.approx(0.5 + 2.0 * 0.136 * (1 + offset.GAIN_SPREAD))
+    # a copy 0.065 V low at Vref reaches 0.035 V at 0.08 V on the same curve
+    low, high = offset.pad_range(0.1, 0.1, 0.5, 2.0, transfer, -0.065)
+    assert low == pytest.approx(0.5 + 2.0 * 0.12 * (1 - offset.GAIN_SPREAD))
+
+
+def test_pad_range_is_cut_at_the_end_of_the_transfer():
+    offset, _ = offset_bench(ReadSession())
+    low, high = offset.pad_range(0.1, 0.3, 0.5, 2.0, linear_transfer(0.89), 0.0)
+    assert high == pytest.approx(0.5 + 2.0 * 0.24 * (1 + offset.GAIN_SPREAD))
+
+
+def test_pad_range_beyond_the_transfer_fails():
+    offset, _ = offset_bench(ReadSession())
+    with pytest.raises(offset.OffsetError):
+        offset.pad_range(0.25, 0.3, 0.5, 2.0, linear_transfer(0.89), 0.0)
+    with pytest.raises(offset.OffsetError):
+        offset.pad_range(-0.01, 0.01, 0.5, 2.0, linear_transfer(0.89), 0.3)
+
+
+# ------------------------------------------------------------------------------
+# Search loop on a model deck
+# ------------------------------------------------------------------------------
+
+class ModelDeck:
+    """Stands in for the offset deck: each copy's CTLE output moves to its
+    shorted level plus gain times the pad step, `settle` of the way a cycle, and
+    each slicer trips where the output crosses raw + (code - 128) * step.
+    Decisions follow the output at the hold, as on the deck."""
+
+    VDD = 0.7
+    EDGE = 24.8e-12
+    CENTRE = 0.5
+    SCALE = 2.0
+
+    def __init__(self, offset, shorted, raw, step=2.8e-3, gain=0.85, settle=1.0):
+        self.offset, self.shorted, self.raw = offset, shorted, raw
+        self.step, self.gain, self.settle = step, gain, settle
+        self.copies = len(shorted)
+        self.time = 0.0
+        self.pad = {s: 0.0 for s in range(self.copies)}
+        self.output = list(shorted)
+        self.outputs = {}
+        self.cycle = 0
+        self.codes = {key: 128 for key in raw}
+        self.cal = {s: True for s in range(self.copies)}
+        self.decided = {}
+
+    def send(self, *commands):
+        for command in commands:
+            words = command.split()
+            if words[0] == "alter":
+                name, value = words[1], float(words[-1])
+                if name.startswith("vpad"):
+                    self.pad[int(name[4:])] = value - self.CENTRE
+                elif name.startswith("vcal"):
+                    self.cal[int(name[4:])] = value > self.VDD / 2
+                else:
+                    slicer, rest = name[1:3], name[3:]
+                    s, bit = (int(part) for part in rest.split("_"))
+                    code = self.codes[(s, slicer)] & ~(1 << bit)
+                    self.codes[(s, slicer)] = code | ((value > self.VDD / 2) << bit)
+
+    def advance(self, stop):
+        cycle = math.floor((stop - self.offset.CLOCK_DELAY) / self.offset.CLOCK_PERIOD)
+        hold = (self.offset.CLOCK_DELAY + cycle * self.offset.CLOCK_PERIOD + self.EDGE
+                - self.offset.HOLD_LEAD)
+        if self.time < hold <= stop:
+            for s in range(self.copies):
+                step = 0.0 if self.cal[s] else self.gain * self.pad[s] / self.SCALE
+                self.output[s] += self.settle * (self.shorted[s] + step - self.output[s])
+            self.outputs[cycle] = list(self.output)
+            for s in range(self.copies):
+                for slicer in ("sp", "sn"):
+                    key = (s, slicer)
+                    trip = self.shorted[s] + self.raw[key] + (self.codes[key] - 128) * self.step
+                    self.decided[key] = self.output[s] > trip
+        self.time = stop
+
+    def values(self, tag, expressions):
+        found = []
+        for expression in expressions:
+            if expression == "holdedge":
+                found.append(self.offset.CLOCK_DELAY + self.EDGE)
+            elif expression == "time[last]":
+                found.append(self.time)
+            elif expression.startswith("v(ctlep"):
+                found.append(self.output[int(expression[7:expression.index(")")])])
+            else:
+                slicer, s = expression[3:5], int(expression[5:expression.index(")")])
+                found.append(self.VDD * self.decided[(s, slicer)])
+        return found
+
+
+def model_run(raw_mv, shorted_mv, starts_mv, settle=1.0):
+    offset, _ = offset_bench(ReadSession())
+    raw = {key: value * 1e-3 for key, value in raw_mv.items()}
+    deck = ModelDeck(offset, [value * 1e-3 for value in shorted_mv], raw, settle=settle)
+    copies = [offset.Copy(s, ModelDeck.CENTRE, ModelDeck.SCALE, linear_transfer(0.87))
+              for s in range(len(shorted_mv))]
+    bench = offset.Bench(deck, {"SIGNOFF_VDD": "0.7"}, deck.codes)
+    starts = {key: value * 1e-3 for key, value in starts_mv.items()}
+    fit = offset.search_loop(bench, copies, starts)
+    return offset, deck, copies, bench, fit
+
+
+def test_search_loop_finds_codes_and_trips_of_the_model():
+    raw_mv = {(0, "sp"): 50.1, (0, "sn"): 19.2, (1, "sp"): -49.2, (1, "sn"): -10.8,
+              (2, "sp"): 96.4, (2, "sn"): 126.9}
+    shorted_mv = [-21.4, 30.4, -86.7]
+    # start points off by a few millivolts and a shared part not known
+    starts_mv = {key: value + shorted_mv[key[0]] - 5.2 + (2.5 if key[1] == "sp" else -1.5)
+                 for key, value in raw_mv.items()}
+    offset, deck, copies, bench, fit = model_run(raw_mv, shorted_mv, starts_mv)
+    assert bench.cycles < 24
+    assert fit["step"] == pytest.approx(2.8e-3, rel=0.1)
+    for copy in copies:
+        outputs = {cycle: values[copy.s] for cycle, values in deck.outputs.items()}
+        shorted = shorted_mv[copy.s] * 1e-3
+        for slicer in ("sp", "sn"):
+            key = (copy.s, slicer)
+            code = copy.codes[slicer].code
+            assert code == msb_first(raw_mv[key], 2.8)
+            (_, residual), (_, raw) = copy.trips[slicer]
+            trip, bracket = residual.trip(outputs)
+            expected = (raw_mv[key] + (code - 128) * 2.8) * 1e-3
+            assert abs(trip - shorted - expected) <= bracket / 2 + 1e-9
+            assert bracket <= offset.RESIDUAL_WIDTH * deck.gain * (1 + 1e-9)
+            trip, bracket = raw.trip(outputs)
+            assert abs(trip - shorted - raw_mv[key] * 1e-3) <= bracket / 2 + 1e-9
+            assert bracket <= offset.RAW_WIDTH * deck.gain * (1 + 1e-9)
+
+
+def test_search_loop_survives_start_points_far_off():
+    raw_mv = {(0, "sp"): 60.0, (0, "sn"): -35.0, (1, "sp"): 5.0, (1, "sn"): 12.0,
+              (2, "sp"): -20.0, (2, "sn"): 80.0}
+    shorted_mv = [10.0, -40.0, 0.0]
+    starts_mv = {key: -value for key, value in raw_mv.items()}
+    _, deck, copies, _, fit = model_run(raw_mv, shorted_mv, starts_mv, settle=0.97)
+    assert fit["step"] is None
+    for copy in copies:
+        outputs = {cycle: values[copy.s] for cycle, values in deck.outputs.items()}
+        for slicer in ("sp", "sn"):
+            key = (copy.s, slicer)
+            assert copy.codes[slicer].code == msb_first(raw_mv[key], 2.8)
+            trip, bracket = copy.trips[slicer][1][1].trip(outputs)
+            assert abs(trip - shorted_mv[copy.s] * 1e-3 - raw_mv[key] * 1e-3) <= bracket / 2
+
+
+def test_shared_level_tries_an_end_that_a_trip_lies_beyond():
+    searches, outputs, steps = shared_run((0.9, -1.0), -3.6, 0.3)
+    trip, bracket = searches[0].trip(outputs)
+    assert abs(trip - 0.9) <= bracket / 2
+    assert steps < 20
+
+
+def test_transfer_ends_at_its_peak():
+    offset, _ = offset_bench(ReadSession())
+    pads = np.array([-0.16, -0.08, 0.0, 0.08, 0.16, 0.24])
+    outputs = np.array([-0.15, -0.07, 0.0, 0.06, 0.08, 0.07])
+    kept_pads, kept_outputs = offset.rising_part(pads, outputs, 3)
+    assert list(kept_pads) == [-0.16, -0.08, 0.0, 0.08, 0.16]
+    assert kept_outputs[-1] == 0.08
+
+
+def test_transfer_that_falls_at_vref_fails():
+    offset, _ = offset_bench(ReadSession())
+    pads = np.array([-0.08, 0.0, 0.08])
+    with pytest.raises(offset.OffsetError, match="seed 5"):
+        offset.rising_part(pads, np.array([0.01, 0.0, 0.02]), 5)
