@@ -31,10 +31,11 @@ LEVELS = ["blocks/rx_phase.sp", "blocks/rx_top.sp", "blocks/tx_top.sp", "blocks/
 # A 3 ps step limit moved the lane's read eye by 0.3 % and its write eye by
 # 1.5 % against 1 ps at half the Newton iterations, and left the trip codes
 # as they were at 2 ps. At 5 ps the trip deck met singular matrices in the
-# slicer trim and stalled. On the fast models the lane stopped with a
-# timestep too small at the ck0 input at 2 and 3 ps, so decks that hold the
-# clock buffers with the demux and kit flip-flops keep 1 ps there
-# (doc/notes/lane-fast-corner-step.md).
+# slicer trim and stalled. On the fast models a 2 or 3 ps step across a
+# clock edge of the kit flip-flops, which no breakpoint shortens, failed and
+# no shorter retry converged, so decks that hold the clock buffers with the
+# demux and kit flip-flops keep 1 ps there; the node that ngspice names is
+# only the first of the deck (doc/notes/lane-fast-corner-step.md).
 MAX_STEP = 3e-12
 MAX_STEP_FAST = 1e-12
 

@@ -51,3 +51,23 @@ of other runs, so the counts of time points and iterations are the figures
 to compare. At the 24 ms an iteration that the first slice measured on a
 lightly loaded machine, 125 iterations would come to 3.0 s a bit; the lane
 was not run on an idle machine.
+
+Sixth, the lane was cut from 184 to 178 UI, which leaves 136 read bits
+compared at every corner and 131 write bits at tt and ff, 130 at ss, and
+the trip search decides from the second clock cycle on
+(doc/notes/lane-search-cost.md). The table below gives the lane deck's
+counts at each corner (build/lane-work/final-C, signoff sim lane, schematic,
+mismatch at seed 1, the ff deck at 1 ps as in
+doc/notes/lane-fast-corner-step.md).
+
+| Corner | Time points | Iterations | Iterations a bit | Deck CPU s | CPU s a bit |
+|---|---|---|---|---|---|
+| tt | 5,469 | 22,081 | 124 | 611 | 3.43 |
+| ss | 5,412 | 20,562 | 116 | 540 | 3.03 |
+| ff | 12,858 | 44,794 | 252 | 1,160 | 6.52 |
+
+Against the 184 UI runs (tt 5,651 and 22,824 in build/sheet-clone/build/lane-tt,
+ff 13,285 and 46,300 in build/lane-work/lane-ff-base) the counts fell with the
+length, 3.3 %. The CPU seconds came from a machine with four to six other
+ngspice runs, where an iteration took 26 to 28 ms against 24 ms on a lightly
+loaded machine.
