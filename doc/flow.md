@@ -112,7 +112,7 @@ The CPU time of each stage of the run is listed below in minutes.
 
 The detailed router left 1,406 violations after its first pass (11.0 CPU minutes), 130 after the second (12.6), 71 after the third (4.2) and none after the last ones (3.2 together).
 
-The fault flow_script_slip, applied to a worktree of commit c40e315 (the same RTL and settings), stopped after synthesis in build/flow-fault-final with serial_clock_ghz = 0.2 and word_clock_ghz = 0.1, in 0.64 CPU minutes of flow.
+The fault flow_script_slip, applied to a worktree of commit c40e315 (the same RTL and settings), stopped after synthesis in build/flow-fault2/build/flow-fault-final with serial_clock_ghz = 0.2 and word_clock_ghz = 0.1, in 0.64 CPU minutes of flow.
 
 ## 5. Open items
 

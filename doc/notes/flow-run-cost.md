@@ -14,6 +14,7 @@ The runs below came after that. Each ran flow/run_flow.sh one stage at a time in
 | build/flow-var/build/var1 | b90b23d | as n1, global-routing adjustment 0.5 on M2 | 3 |
 | build/flow-var/build/padvar | b90b23d | padding and the M2 adjustment together | 3 |
 | build/flow-final | 8672a65 | as padvar, the committed settings | 4 |
+| build/flow-m2/build/m2 | 8672a65 | as flow-final, adjustment 0.7 on M2 | 3 |
 
 ## 2. Results
 
@@ -66,6 +67,8 @@ The fault flow_script_slip had stopped the router after its first passes and cos
 
 ## 5. Final run
 
-The bench on the committed settings, build/flow-final (`FLOW_CORES=4 signoff sim signoff/gisdq.toml flow --corner tt` on the RTL of 8672a65, 1,026 flops, 6,655 cells), met every flow row and took 38.73 CPU minutes: synth 0.55, floorplan 0.59, place 1.84, cts 0.87, global routing 1.69, detailed routing 31.66, finish 1.30. The router's passes left 1,406 (11.0 CPU minutes), 130 (12.6), 71 (4.2), 2 (0.7) and 0 (2.5) violations. The whole signoff command took 38.8 CPU minutes in 13.8 minutes of wall time. The fault, on a worktree of commit c40e315 with the patch applied, stopped after synthesis in 0.64 CPU minutes of flow (build/flow-fault-final), 0.68 for the whole command.
+The bench on the committed settings, build/flow-final (`FLOW_CORES=4 signoff sim signoff/gisdq.toml flow --corner tt` on the RTL of 8672a65, 1,026 flops, 6,655 cells), met every flow row and took 38.73 CPU minutes: synth 0.55, floorplan 0.59, place 1.84, cts 0.87, global routing 1.69, detailed routing 31.66, finish 1.30. The router's passes left 1,406 (11.0 CPU minutes), 130 (12.6), 71 (4.2), 2 (0.7) and 0 (2.5) violations. The whole signoff command took 38.8 CPU minutes in 13.8 minutes of wall time. The fault, on a worktree of commit c40e315 with the patch applied, stopped after synthesis in 0.64 CPU minutes of flow (build/flow-fault2/build/flow-fault-final), 0.68 for the whole command.
+
+A stronger M2 adjustment of 0.7 (build/flow-m2/build/m2, three threads, same RTL) moved another 5,000 units of demand off M2, most of it onto M4, and left 1,242 violations after the first pass against 1,406, but the two first passes cost 11.9 and 13.8 CPU minutes, more on three threads than those of flow-final on four. The router took 30.3 CPU minutes and the flow 38.27, no clear saving, so the committed adjustment stays at 0.5.
 
 The goal of 30 CPU minutes is missed by 8.7. The two first passes of the router, 23.6 CPU minutes, are more than the rest of the flow together.
