@@ -230,12 +230,9 @@ FRONT_END_WIRES_DROPPED = {"r0", "r1", "r2", "r3", "clk2_b"}
 
 SEARCH_CLOCK_DELAY = 0.0
 # The CTLE output of the search decks settles within 0.2 ns from its DC bias,
-# and the first trip steps are the coarsest, so the trip search decides from
-# the second clock cycle on. The threshold search keeps two cycles for Vref,
-# whose drift after the start moves its levels, and started a cycle earlier it
-# left a 4.8 mV bracket at ss (doc/notes/lane-search-cost.md).
-TRIP_START = 0.25e-9
-THRESHOLD_START = 0.5e-9
+# and the first steps of either search are its coarsest, so both decide from
+# the second clock cycle on (doc/notes/lane-search-cost.md).
+SEARCH_START = 0.25e-9
 CLOCK_BUFFER_DELAY = 13e-12   # clk_buf at tt; measured edges may differ by EDGE_SLACK
 EDGE_SLACK = 8e-12
 DECISION_READ = 185e-12       # after the hold edge, while the phase tracks
@@ -297,7 +294,7 @@ def hold_edge(phase, cycle, buffer_delay=CLOCK_BUFFER_DELAY):
     return SEARCH_CLOCK_DELAY + buffer_delay + 137.5e-12 + phase * UI + cycle * CLOCK_PERIOD
 
 
-def first_search_cycle(start):
+def first_search_cycle(start=SEARCH_START):
     cycle = 0
     while hold_edge(0, cycle) - UI < start:
         cycle += 1
@@ -384,7 +381,7 @@ def trip_search(env, folder, alters_for, parameters):
     """Trip code of each slicer with cal = 1, as the model's lumped offsets."""
     vdd = float(env["SIGNOFF_VDD"])
     bias, cpu_bias = deck.bias_point(env, folder, VREF_CALIBRATION, alters_for("bias"))
-    first = first_search_cycle(TRIP_START)
+    first = first_search_cycle()
     control, stop = trip_control(vdd, first)
     text = search_deck(env, folder, "trip", [128] * SLICERS, VREF_CALIBRATION, bias,
                        alters_for("front"), control, stop, None)
@@ -507,7 +504,7 @@ def threshold_search(env, folder, codes, alters_for):
     source_term = vddq * SEARCH_SOURCE_RESISTANCE / termination
     source_zero = bias["vref"] * source_gain - source_term
 
-    first = first_search_cycle(THRESHOLD_START)
+    first = first_search_cycle()
     control, stop = threshold_control(vdd, first, source_term, source_gain)
     text = search_deck(env, folder, "threshold", codes["offset"], codes["vref"], bias,
                        alters_for("front"), control, stop, source_zero)

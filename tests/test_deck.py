@@ -135,7 +135,7 @@ def test_first_search_cycle_is_the_first_whose_sample_starts_after_the_start():
 
 
 def test_trip_control_reads_each_phase_before_it_decides_again():
-    lines, stop = lane.trip_control(0.7, lane.first_search_cycle(lane.TRIP_START))
+    lines, stop = lane.trip_control(0.7, lane.first_search_cycle())
     stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when")]
     assert stops == sorted(stops)
     assert len(stops) == 8 * 4
@@ -144,7 +144,7 @@ def test_trip_control_reads_each_phase_before_it_decides_again():
 
 
 def test_threshold_control_reads_every_decision_once_in_time_order():
-    lines, stop = lane.threshold_control(0.7, lane.first_search_cycle(lane.THRESHOLD_START), 0.7, 2.0)
+    lines, stop = lane.threshold_control(0.7, lane.first_search_cycle(), 0.7, 2.0)
     stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when")]
     assert stops == sorted(stops)
     assert stop > stops[-1]
@@ -157,8 +157,7 @@ def test_threshold_control_reads_every_decision_once_in_time_order():
         index = next(n for n, line in enumerate(lines) if line.startswith(label))
         stops = [line for line in lines[:index] if line.startswith("stop when")]
         when = float(stops[-1].split(">")[1])
-        assert when < lane.hold_edge(k, lane.first_search_cycle(lane.THRESHOLD_START)
-                                            + lane.THRESHOLD_STEPS)
+        assert when < lane.hold_edge(k, lane.first_search_cycle() + lane.THRESHOLD_STEPS)
 
 
 # pipe session

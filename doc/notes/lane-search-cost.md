@@ -21,8 +21,15 @@ The trim transfer and the pulse response are most of the characterisation. The t
 
 ## 3. Change
 
-The trip search now takes its first decision in the second clock cycle (TRIP_START 0.25 ns); its first steps are its coarsest, 128 codes and 64 codes. At tt the trip deck went from 1,333 to 1,229 time points and from 5,172 to 4,756 iterations, and at ff from 1,335 to 1,231 and from 5,421 to 4,991. The trip codes are the same at both corners: 100, 117, 117, 112, 120, 130, 111, 111 at tt and 99, 117, 117, 111, 120, 130, 111, 111 at ff.
+Both searches now take their first decision in the second clock cycle (SEARCH_START 0.25 ns); their first steps are their coarsest, 128 codes and a 50 mV bracket. The table below gives the counts of the two decks before and after (build/lane-work/final-C).
 
-The threshold search was run from the second cycle as well (build/lane-work/final-C). It saved 104 time points and about 420 iterations at each corner, and its widest bracket stayed at 1.4 mV at tt and 2.6 mV at ff, but at ss the sp slicer of phase 0 ended with a 4.8 mV bracket: its last three samples fell at -23.9, -19.1 and -27.4 mV at the CTLE output, scattered by their neighbours' levels as doc/notes/lane-threshold-search.md describes, and did not close it further. The threshold search therefore keeps its first decision in the third cycle (THRESHOLD_START 0.5 ns), where Vref has drifted less.
+| Deck | Corner | Time points | Iterations |
+|---|---|---|---|
+| trip | tt | 1,333 to 1,229 | 5,172 to 4,756 |
+| trip | ff | 1,335 to 1,231 | 5,421 to 4,991 |
+| threshold | tt | 1,521 to 1,417 | 5,889 to 5,475 |
+| threshold | ff | 1,523 to 1,419 | 6,156 to 5,726 |
+
+The trip codes are the same: 100, 117, 117, 112, 120, 130, 111, 111 at tt and 99, 117, 117, 111, 120, 130, 111, 111 at ff. The widest threshold bracket is 1.4 mV at tt and 2.6 mV at ff, as before. At ss it is 4.8 mV with either start (build/lane-work/final-ss and final2-ss, the latter with the first decision in the third cycle): the sp slicer of phase 0 had its last three samples at -23.9, -19.1 and -27.4 mV at the CTLE output, scattered by their neighbours' levels as doc/notes/lane-threshold-search.md describes, and its bracket closed no further.
 
 The characterisation was left as it is, since its file belongs to the model bench. Its trim transfer, 30 decisions of 0.2 ns each, and its 8.1 ns pulse response are where a cut would pay.

@@ -54,7 +54,7 @@ was not run on an idle machine.
 
 Sixth, the lane was cut from 184 to 178 UI, which leaves 136 read bits
 compared at every corner and 131 write bits at tt and ff, 130 at ss, and
-the trip search decides from the second clock cycle on
+both searches decide from the second clock cycle on
 (doc/notes/lane-search-cost.md). The table below gives the lane deck's
 counts at each corner (build/lane-work/final-C, signoff sim lane, schematic,
 mismatch at seed 1, the ff deck at 1 ps as in
@@ -70,4 +70,7 @@ Against the 184 UI runs (tt 5,651 and 22,824 in build/sheet-clone/build/lane-tt,
 ff 13,285 and 46,300 in build/lane-work/lane-ff-base) the counts fell with the
 length, 3.3 %. The CPU seconds came from a machine with four to six other
 ngspice runs, where an iteration took 26 to 28 ms against 24 ms on a lightly
-loaded machine.
+loaded machine. The whole lane, with the characterisation, the searches and
+the training, took 801, 695 and 1,360 CPU s at tt, ss and ff, 47.6 CPU
+minutes together against the 40 planned; a rerun of the same decks under
+heavier load (build/lane-work/final2-C) took 859, 825 and 1,522 s.
