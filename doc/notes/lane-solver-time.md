@@ -72,5 +72,5 @@ length, 3.3 %. The CPU seconds came from a machine with four to six other
 ngspice runs, where an iteration took 26 to 28 ms against 24 ms on a lightly
 loaded machine. The whole lane, with the characterisation, the searches and
 the training, took 801, 695 and 1,360 CPU s at tt, ss and ff, 47.6 CPU
-minutes together against the 40 planned; a rerun of the same decks under
+minutes together against the 40 planned; a rerun of the same lane decks under
 heavier load (build/lane-work/final2-C) took 859, 825 and 1,522 s.
