@@ -56,11 +56,13 @@ The table below gives the slice's figures at the three sign-off corners. Schemat
 
 The offset and lane figures differ from earlier revisions partly because mismatch is drawn by device instance path, and the block netlists' devices were renamed by function: the same seed is a new draw (doc/notes/frontend-offset-raw-span.md).
 
+The raw offset of the offset bench's 32 slicers has a mean of +33.8, +26.2 and +38.6 mV and a sigma of 36.5, 32.8 and 39.2 mV at tt, ss and ff (schematic, sixteen seeds, printed by the bench as raw_mean_mv and raw_sigma_mv). Most of the mean belongs to the sixteen draws, not to the circuit: their CTLE tail pairs average 15.2 mV of mismatch, and over 400 seeds the CTLE's shorted level has a mean of -1.5 mV with a standard error of 1.7 mV (DC operating points at tt). The circuit's own part is the slicer trim's +5 to +7 mV at code 128, which calibration trims out at the cost of about 4.5 mV of trim range on one side. With the taps of the long-reach channel at the plan's estimate, the trim at ss with doubled wire loads falls short of what that mode needs, which is listed in signoff/pending (doc/notes/frontend-offset-systematic.md).
+
 The logic bench runs 16 cases around the model with no failure, and the reset test in Icarus leaves no unknown output (bench `logic`). The read eye is conditioned on the previous bit, so its width runs from the previous bit's transition, which the speculating slicers resolve, to the next one. The write eye has no equalisation against the 9 dB channel. The crossed corners (resistors and capacitors spread apart from the devices, and 0 and 105 °C at every process corner) are in doc/notes/crossed-corners.md; return loss and CTLE output resistance are held there by rows of their own.
 
 The plots in `doc/plots/` are the channel loss (`scripts/plot_channel.py`), the read eye at tt (`scripts/plot_eye.py`), the training sweeps at tt and the model's bathtub at tt (`scripts/plot_training.py` and `scripts/plot_bathtub.py`, from a `make train CORNER=tt` run), the AMI eye beside the transistor eye at tt (`scripts/plot_ami_eye.py`) and the margins against wire load at ss (`scripts/wireload.py`).
 
-The datasheet, doc/datasheet.md, is written by `make datasheet` from a whole signoff run and gives every row with its kind (model, schematic or routed layout), its run and its bit count. Items that are not met (run-cost goals, the flow's CPU time and with it the CI run's) are listed in `signoff/pending`.
+The datasheet, doc/datasheet.md, is written by hand; `make datasheet` fills its tables from a whole signoff run and gives every row with its kind (model, schematic or routed layout), its run and its bit count. Items that are not met (run-cost goals and the trim coverage of the long-reach mode) are listed in `signoff/pending`.
 
 ## 3. Calibration and training
 
@@ -72,7 +74,7 @@ The forwarded clock's delay against the read data is set once, at the centre of 
 
 ## 4. Registers
 
-The register block sits on the receive word clock, with 16-bit data and a 5-bit word address. Its registers are listed below.
+The register block sits on the receive word clock, with 16-bit data and a 5-bit word address. Read data leave the logic from flops one word clock after their address. Its registers are listed below.
 
 | Address | Register | Bits | Meaning |
 |---|---|---|---|
@@ -118,7 +120,9 @@ Four failures came up on the way and were mended in the circuit or the bench, ea
 
 ## 7. Logic layout and budget
 
-The logic (rtl/, top gisdq_logic) goes through the kit's stock OpenROAD flow by flow/run_flow.sh, which sets the design's variables in flow/config.mk and calls the flow: slow and fast corners with a 5 % derate, 2 GHz serial clocks, 1 GHz word clocks and the stream ports' delays from the transistor windows of the interface bench at ss and ff (doc/interface.md). The run build/flow of `make flow` (routed layout, 9,042 cells, 56.7 um square) gave a worst setup slack of 21.0 ps and hold slack of 26.4 ps over both corners, and no detailed-route violation, in 86.3 CPU minutes (doc/flow.md, plot doc/plots/flow_layout.png). No LVS is claimed for the logic, because the flow's `make lvs` fails as installed.
+The logic (rtl/, top gisdq_logic) resets asynchronously only in its four reset synchronisers and two clock dividers. Control state and every register behind an output (the t0..t7 stage, ERRORS, the trim codes, the read data) reset synchronously, and datapath registers that a start or valid flag overwrites have no reset. The PRBS7 generator and checker load a non-zero seed in reset and while disabled, and each divided domain has its own reset synchroniser released two of its edges after its divider starts. The logic holds 1,026 flip-flops, against 1,280 with asynchronous resets everywhere (doc/notes/logic-reset-style.md). The logic bench runs 16 cases with no failure, its transmit cases require t0..t7 to match PRBS7 bit for bit, the Icarus reset test finds no unknown output after reset, and training takes 7,009 word clocks at tt, ss and ff on the model.
+
+The logic goes through the kit's stock OpenROAD flow by flow/run_flow.sh, which sets the design's variables in flow/config.mk and calls the flow's stages one at a time: slow and fast corners with a 5 % derate, 2 GHz serial clocks, 1 GHz word clocks and the stream ports' delays from the transistor windows of the interface bench at ss and ff (doc/interface.md). The flow bench reads each figure as soon as a stage makes it final and stops at the first that fails its row, so the planted clock-period slip is caught from the clocks that synthesis reports, in under a CPU minute. The run build/flow-final on the RTL of commit 8672a65 (routed layout, 6,655 cells, 52.5 um square) gave a worst setup slack of 36.9 ps and hold slack of 28.5 ps over both corners, and no detailed-route violation, in 38.7 CPU minutes on four threads (doc/flow.md, plot doc/plots/flow_layout.png). No LVS is claimed for the logic, because the flow's `make lvs` fails as installed.
 
 `make budget` adds energy and read margin block by block (doc/budget.md). On the nominal wire-load runs each path's block sum lies within 10 % of the lane's total (receiver +0.8 % at tt), and the CTLE with its bias and Vref takes 0.139 of the receiver's 0.176 pJ/bit at tt (schematic).
 
@@ -138,11 +142,12 @@ and the tests, unit tests and the whole sign-off, pass with
 bash .ci/run
 ```
 
-which installs what it uses, builds the model and the logic, runs `make check` and prints the CPU minutes of the whole run. The other targets are listed below; those that take a corner accept tt, ss or ff and reject any other with the list of corners.
+Each command works alone. `make lane CORNER=tt` makes the Python environment in build/venv from requirements.txt with /usr/bin/python3 (once; build/venv/requirements.stamp marks it), builds the model, the AMI library and the logic, and runs the lane with the venv first on PATH; every bench target makes what it needs in the same way. In a fresh clone with an empty HOME it took 841 s and 840 CPU seconds, 730 of them in the lane (schematic, before the lane was cut to 178 UI). `bash .ci/run` installs the system packages, checks the tools, makes the same venv, runs `make check` and prints the CPU minutes of the whole run. The other targets are listed below; those that take a corner accept tt, ss or ff and reject any other with the list of corners.
 
 | Target | What it does |
 |---|---|
 | `make` | lists the targets |
+| `make venv` | the Python environment in build/venv |
 | `make build` | builds the model library, the eye program, the AMI library ibis/gisdq_rx.so with ibis/gisdq_rx.ami, the Verilated logic bench and trainer, and the Icarus reset test |
 | `make train CORNER=tt` | trains the logic on the model at a corner and prints the training trace |
 | `make lane CORNER=tt` | the whole lane at a corner |
@@ -154,7 +159,7 @@ which installs what it uses, builds the model and the logic, runs `make check` a
 | `make interface` | the interface bench at ss and ff, and flow/interface_timing.sdc from its windows |
 | `make budget CORNER=tt` | the energy bench and the energy and margin budget block by block (doc/budget.md); without CORNER, all three corners |
 | `make flow` | the logic through the stock OpenROAD flow into build/flow, and doc/plots/flow_layout.png |
-| `make datasheet` | doc/datasheet.md from the last whole signoff run (RUN=build/signoff/gisdq), the budget and the wire-load page |
+| `make datasheet` | fills the tables of doc/datasheet.md between their markers from the last whole signoff run (RUN=build/signoff/gisdq), build/budget/budget.csv, doc/wireload.md and signoff/pending; the prose is written by hand |
 | `make plots` | the plots of `doc/plots/` |
 | `make test` | the unit tests |
 | `make check` | build, unit tests and `signoff run` |

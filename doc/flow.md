@@ -58,7 +58,7 @@ flow/run_flow.sh takes the work folder and the stages to run, the flow's make ta
 
 No stage after synthesis changes the constraints: each one loads the SDC that the stage before it wrote. The readers are in measure/flow_reports.py and tested in tests/test_flow_reports.py.
 
-The fault flow_script_slip (tests/faults/flow_script_slip.patch) types the receive serial clock's period as 5000 ps in place of 500 in flow/gisdq_logic.sdc. A slower clock tightens no timing check, so no slack shows it. The bench reads serial_clock_ghz = 0.2 and word_clock_ghz = 0.1 after synthesis and stops, and the row flow_serial_clock fails.
+The fault flow_clock_period (tests/faults/flow_clock_period.patch) types the receive serial clock's period as 5000 ps in place of 500 in flow/gisdq_logic.sdc. A slower clock tightens no timing check, so no slack shows it. The bench reads serial_clock_ghz = 0.2 and word_clock_ghz = 0.1 after synthesis and stops, and the row flow_serial_clock fails.
 
 ## 4. Results
 
@@ -112,7 +112,7 @@ The CPU time of each stage of the run is listed below in minutes.
 
 The detailed router left 1,406 violations after its first pass (11.0 CPU minutes), 130 after the second (12.6), 71 after the third (4.2) and none after the last ones (3.2 together).
 
-The fault flow_script_slip, applied to a worktree of commit c40e315 (the same RTL and settings), stopped after synthesis in build/flow-fault2/build/flow-fault-final with serial_clock_ghz = 0.2 and word_clock_ghz = 0.1, in 0.64 CPU minutes of flow.
+The fault flow_clock_period, applied to a worktree of commit c40e315 (the same RTL and settings), stopped after synthesis in build/flow-fault2/build/flow-fault-final with serial_clock_ghz = 0.2 and word_clock_ghz = 0.1, in 0.64 CPU minutes of flow.
 
 ## 5. Open items
 

@@ -63,7 +63,7 @@ The first pass of each single change, stopped after that pass, is compared in th
 
 ## 4. Fault
 
-The fault flow_script_slip had stopped the router after its first passes and cost 75.4 CPU minutes in CI, since it reruns everything before detailed routing. It now types the receive serial clock's period as 5000 ps. The bench reads the clocks after synthesis, finds serial_clock_ghz at 0.2, prints it and stops: 0.62 CPU minutes of flow in build/flow-fault/build/fault1 on the RTL of 9ed7d9d.
+The fault that the flow bench carried before, flow_script_slip, stopped the router after its first passes and cost 75.4 CPU minutes in CI, since it reruns everything before detailed routing. Its successor, flow_clock_period, types the receive serial clock's period as 5000 ps. The bench reads the clocks after synthesis, finds serial_clock_ghz at 0.2, prints it and stops: 0.62 CPU minutes of flow in build/flow-fault/build/fault1 on the RTL of 9ed7d9d.
 
 ## 5. Final run
 
