@@ -11,12 +11,13 @@ gisdq design review
 
 The plan was reviewed before any circuit was designed, by reading and
 arithmetic only. A second reading of the plan added five cases (S1 to S5),
-and a review of the plan for logic, model and corners added five more (T1 to
-T5). Each finding below states the failing case, its severity, the fix taken
-into the plan, and the test or run that covers it. A finding marked *waiting* has
-its fix in the plan but its covering run belongs to a part that is not built
-yet; each such run is listed in ``signoff/pending``. No finding is waiting
-now.
+a review of the plan for logic, model and corners added five more (T1 to
+T5), and a review of the second tap, the long-reach channel, the reset style
+and the budgets added six (U1 to U6). Each finding below states the failing
+case, its severity, the fix taken into the plan, and the test or run that
+covers it. A finding marked *waiting* has its fix in the plan but its
+covering run belongs to a part that is not built yet; each such part is
+listed in ``signoff/pending``. U1, U4, U5 and U6 wait for the two-tap slice.
 
 2. Findings of the first review
 ===============================
@@ -224,10 +225,10 @@ listed in the table below.
        minutes, aiming at 150; the dac bench measures bit weights, end codes
        and major-carry steps; the lane at 3 CPU seconds a bit or less.
      - The CPU minutes that .ci/run prints, and each bench's cpu_seconds.
-       The lane deck costs 3.5 CPU seconds a bit at tt, 3.4 at ss and 6.9
-       at ff, the dac bench 104-111 CPU seconds a corner (110-136 under its
-       fault) and the offset bench 734-814, in the CI run of the wire-load
-       revision; each is listed in ``signoff/pending``.
+       In the CI run of b7e2655 the lane deck cost 3.6 CPU seconds a bit
+       at tt, 3.4 at ss and 7.2 at ff, the dac bench 101-120 CPU seconds a
+       corner (117-124 under its fault) and the offset bench 508-584; the
+       parts over budget are listed in ``signoff/pending``.
    * - T2
      - A coarse h1 step at -128 saturates every sn code and fails training,
        and a pinned offset search ends done with the offset uncorrected.
@@ -262,3 +263,84 @@ listed in the table below.
        slicer input, hold capacitors kept at 5 fF.
      - Bench ``dac``, row slicer_kickback: 1.66, 1.96 and 1.18 mV at tt, ss
        and ff (schematic).
+
+5. Findings of the review of the second tap and the budgets
+===========================================================
+
+The plan's second unrolled tap, long-reach channel, reset style of the logic
+and run budgets were reviewed after the specification was met in CI. The six
+findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Phases 0 and 2 (and 1 and 3) are each other's d(k-2), so a pass on
+       one slicer of a phase cannot force the pre-select of the other; in an
+       event model 33-36 % of slicers ended above 8 mV.
+     - serious
+     - rx_tap2_select gets a force input that the logic drives while
+       cal = 1; eight passes, 2,304 word clocks.
+     - *waiting*: a logic bench case with same-sign and mixed-sign offsets
+       on all sixteen slicers, every OFFSETn within one code of the model's
+       ideal code; the residual-offset row in the lane's threshold search.
+   * - U2
+     - The budgets lay below the measured rates, and the two-tap deck is
+       1.37 times the one-tap deck, so the run would take 227-239 CPU
+       minutes.
+     - serious
+     - Budgets from measured rates; the whole run within 150 CPU minutes
+       with a packed 2-core wall time of 120 minutes or less; long-reach
+       lanes in CI only as far as that allows.
+     - For today's content, the CPU minutes that .ci/run prints and each
+       bench's CPU seconds, tabled in the README's run-cost section: 152.3
+       CPU minutes in the CI run of b7e2655, over the cap by 2.3, with the
+       parts over budget listed in ``signoff/pending``. *waiting* for the
+       two-tap decks, which are priced before the default mode changes.
+   * - U3
+     - Registers without a reset leave t0..t7 and ERRORS unknown after
+       reset, a zero PRBS7 seed streams a constant in Verilator, and a
+       divider held in reset gives its domain's synchronous resets no edge.
+     - major
+     - Synchronous reset on every register behind an output, a non-zero
+       PRBS7 seed on reset and enable, a reset synchroniser for each
+       divided domain released two of its edges after its divider starts.
+     - The Icarus reset test reads every register address after reset, so
+       ERRORS and the trim codes are sampled before any start, and finds no
+       unknown output; unit tests build it on copies of rtl/ with the reset
+       of ERRORS, the stream stage or the sequencer state removed, and each
+       copy reports unknowns. The logic bench's transmit cases
+       (r4_elastic_buffer, s5_late_read_clock) require t0..t7 to match
+       PRBS7 bit for bit.
+   * - U4
+     - With three partner slicers deciding alike on the shared hold node
+       the kickback reaches 3.0-5.4 mV against 3 mV.
+     - major
+     - d(k-2) gates the slicer clocks, so only the two pre-selected
+       slicers evaluate.
+     - *waiting*: the dac bench's kickback figure with the partner deciding
+       alike, at every corner.
+   * - U5
+     - 100 mV offset, 80 mV h1 and 25 mV h2 need 205 mV of trim against a
+       200 mV floor.
+     - moderate
+     - The project's trim floor rises to 210 mV; the R5 logic case adds
+       h2 = 25 mV.
+     - *waiting*: the project's trim-range rows at 210 mV on the dac bench
+       at every corner, and the R5 case with h2. The coverage of today's
+       trim with the measured raw offset is in
+       doc/notes/frontend-offset-systematic.md.
+   * - U6
+     - With sixteen slicers a clip on slicers 8-15 sets no CLIP bit, and
+       there are no H2 registers.
+     - moderate
+     - CLIP of 16 bits, OFFSET0..15, H1_0..15, H2_0..15, STATUS naming a
+       slicer up to 15.
+     - *waiting*: a logic bench case where calibration fails on a slicer
+       above 7, ending with the fail status and its index.

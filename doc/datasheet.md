@@ -70,7 +70,7 @@ The logic top is the module gisdq_logic in rtl/gisdq_logic.sv. Its ports are lis
 
 ## 3. Registers
 
-The register block runs on the receive word clock, with a 5-bit word address and 16-bit data. Its registers are listed below, with the addresses and reset values of rtl/gisdq_logic_pkg.sv. Unlisted addresses read 0.
+The register block runs on the receive word clock, with a 5-bit word address and 16-bit data. Read data leave the logic from flops one word clock after their address. Its registers are listed below, with the addresses and reset values of rtl/gisdq_logic_pkg.sv. Unlisted addresses read 0.
 
 | Address | Register | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
@@ -95,12 +95,12 @@ The sign-off corners of signoff/gisdq.limits.toml tie process, supply, temperatu
 
 ## 5. Results
 
-The tables of this section come from one whole sign-off run, given below with its verdict.
+The tables of this section come from one whole sign-off run, the CI run of commit b7e2655 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 152.3 CPU minutes), whose folder was copied to build/signoff/gisdq for `make datasheet`. Its verdict is given below.
 
-<!-- table run: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table run: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Run | Verdict | Rows met or reported | Faults caught |
 |---|---|---|---|
-| build/signoff/gisdq, CI run of 551f0d1 | SIGNOFF PASS | 54 of 54 | 4 of 4 |
+| build/signoff/gisdq | SIGNOFF PASS | 54 of 54 | 4 of 4 |
 <!-- end table run -->
 
 Each row of the configuration is given with its limit and its value at each corner where it is held; an empty cell is a corner where it is not. The kind says where a figure comes from:
@@ -121,30 +121,30 @@ A short transient run proves no low error rate. Each error count is given with t
 
 The read and write PRBS7 streams of the transistor lane are compared with the bits sent, as listed below.
 
-<!-- table bits: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table bits: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
-| `read_errors_tt` | Read PRBS7 bit errors, trained codes | at most 0 bits | 0 in 144 |  |  | schematic | spec/lane | met |
-| `read_bits_tt` | Read PRBS7 bits compared | at least 127 bits | 144 |  |  | schematic | spec/lane | met |
-| `write_errors_tt` | Write PRBS7 bit errors | at most 0 bits | 0 in 137 |  |  | schematic | spec/lane | met |
-| `write_bits_tt` | Write PRBS7 bits compared | at least 127 bits | 137 |  |  | schematic | spec/lane | met |
-| `read_errors` | Read PRBS7 bit errors, trained codes | at most 0 bits | 0 in 144 | 0 in 144 | 0 in 144 | schematic | spec/lane | met |
-| `read_bits` | Read PRBS7 bits compared | at least 127 bits | 144 | 144 | 144 | schematic | spec/lane | met |
-| `write_errors` | Write PRBS7 bit errors | at most 0 bits | 0 in 137 | 0 in 136 | 0 in 137 | schematic | spec/lane | met |
-| `write_bits` | Write PRBS7 bits compared | at least 127 bits | 137 | 136 | 137 | schematic | spec/lane | met |
+| `read_errors_tt` | Read PRBS7 bit errors, trained codes | at most 0 bits | 0 in 136 |  |  | schematic | spec/lane | met |
+| `read_bits_tt` | Read PRBS7 bits compared | at least 127 bits | 136 |  |  | schematic | spec/lane | met |
+| `write_errors_tt` | Write PRBS7 bit errors | at most 0 bits | 0 in 131 |  |  | schematic | spec/lane | met |
+| `write_bits_tt` | Write PRBS7 bits compared | at least 127 bits | 131 |  |  | schematic | spec/lane | met |
+| `read_errors` | Read PRBS7 bit errors, trained codes | at most 0 bits | 0 in 136 | 0 in 136 | 0 in 136 | schematic | spec/lane | met |
+| `read_bits` | Read PRBS7 bits compared | at least 127 bits | 136 | 136 | 136 | schematic | spec/lane | met |
+| `write_errors` | Write PRBS7 bit errors | at most 0 bits | 0 in 131 | 0 in 130 | 0 in 131 | schematic | spec/lane | met |
+| `write_bits` | Write PRBS7 bits compared | at least 127 bits | 131 | 130 | 131 | schematic | spec/lane | met |
 <!-- end table bits -->
 
 ### 5.2 Read path
 
 The read eye, the slicer trim and offset, and the decision window are listed below.
 
-<!-- table read: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table read: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
 | `read_eye_height` | Read eye height at the CTLE output, conditioned on the previous bit | at least 40 mV |  | 246.3 |  | schematic | spec/lane | met |
 | `read_eye_width` | Read eye width at the CTLE output, conditioned on the previous bit | at least 0.4 UI |  | 0.97 |  | schematic | spec/lane | met |
-| `residual_offset` | Slicer offset after trim referred to the CTLE output, worst over fixed seeds | at most 8 mV | 2.995 | 2.911 | 2.751 | schematic | spec/offset | met |
-| `raw_offset` | Slicer offset before trim referred to the CTLE output, worst over fixed seeds | reported, mV | 126.9 | 109.2 | 135.6 | schematic | spec/offset | reported |
+| `residual_offset` | Slicer offset after trim referred to the CTLE output, worst over fixed seeds | at most 8 mV | 2.808 | 2.672 | 2.677 | schematic | spec/offset | met |
+| `raw_offset` | Slicer offset before trim referred to the CTLE output, worst over fixed seeds | reported, mV | 125.7 | 109 | 136.3 | schematic | spec/offset | reported |
 | `dac_range_positive` | Threshold DAC range above zero at the CTLE output | at least 100 mV | 298.3 | 290.5 | 292.1 | schematic | spec/dac | met |
 | `dac_range_negative` | Threshold DAC range below zero at the CTLE output, as a magnitude | at least 100 mV | 300.6 | 292 | 294.1 | schematic | spec/dac | met |
 | `trim_range_positive` | Slicer trim range above code 128 at the CTLE output | at least 200 mV | 298.3 | 290.5 | 292.1 | schematic | spec/dac | met |
@@ -164,7 +164,7 @@ The read eye is conditioned on the previous bit, so its width runs from the prev
 
 The input return loss and the CTLE operating point are listed below, with the rows held at crossed corners (resistors and capacitors spread apart from the devices, and 0 and 105 °C at every process corner; doc/notes/crossed-corners.md).
 
-<!-- table input: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table input: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
 | `return_loss` | Input return loss up to 8 GHz | at least 10 dB | 11.83 | 10.47 | 12.6 | schematic | spec/rl | met |
@@ -181,34 +181,34 @@ The input return loss and the CTLE operating point are listed below, with the ro
 
 The write eye at the DRAM input is listed below without a limit, because the write errors of section 5.1 judge the write path. The write path has no equalisation against the 9 dB channel.
 
-<!-- table write: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table write: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
-| `write_eye_height` | Write eye height at the DRAM input, reported | reported, mV | 55.43 | 29.43 | 72.13 | schematic | spec/lane | reported |
-| `write_eye_width` | Write eye width at the DRAM input, reported | reported, UI | 0.5115 | 0.4027 | 0.5331 | schematic | spec/lane | reported |
+| `write_eye_height` | Write eye height at the DRAM input, reported | reported, mV | 56.39 | 28.5 | 73.08 | schematic | spec/lane | reported |
+| `write_eye_width` | Write eye width at the DRAM input, reported | reported, UI | 0.5167 | 0.3956 | 0.5374 | schematic | spec/lane | reported |
 <!-- end table write -->
 
 ### 5.5 Energy
 
 The energies of the lane per bit are listed below, with the termination reported apart.
 
-<!-- table energy: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table energy: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
-| `rx_energy` | Receiver energy with local clock buffers, termination apart | at most 0.45 pJ/bit | 0.1743 |  |  | schematic | spec/lane | met |
-| `rx_energy_stretch` | Receiver energy, stretch goal | at most 0.3 pJ/bit (stretch) | 0.1743 |  |  | schematic | spec/lane | stretch met |
-| `termination_energy` | Termination energy, reported apart | reported, pJ/bit | 0.1622 |  |  | schematic | spec/lane | reported |
-| `tx_energy` | Transmitter energy from RTL outputs to the pad, reported | reported, pJ/bit | 0.02103 |  |  | schematic | spec/lane | reported |
+| `rx_energy` | Receiver energy with local clock buffers, termination apart | at most 0.45 pJ/bit | 0.1742 |  |  | schematic | spec/lane | met |
+| `rx_energy_stretch` | Receiver energy, stretch goal | at most 0.3 pJ/bit (stretch) | 0.1742 |  |  | schematic | spec/lane | stretch met |
+| `termination_energy` | Termination energy, reported apart | reported, pJ/bit | 0.1629 |  |  | schematic | spec/lane | reported |
+| `tx_energy` | Transmitter energy from RTL outputs to the pad, reported | reported, pJ/bit | 0.02095 |  |  | schematic | spec/lane | reported |
 <!-- end table energy -->
 
 ### 5.6 Model and training
 
 The training time, the model's agreement with the transistors and the model's margin at 1e-12 are listed below.
 
-<!-- table model: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table model: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
-| `training_time` | Offset calibration and h1 training by the logic on the model | at most 16,384 word clocks | 7,000 | 7,000 | 7,000 | model | spec/model | met |
+| `training_time` | Offset calibration and h1 training by the logic on the model | at most 16,384 word clocks | 7,009 | 7,009 | 7,009 | model | spec/model | met |
 | `model_eye_height` | Model against transistors on read eye height | at most 20 % | 1.848 | 4.938 | 6.654 | model against schematic | spec/lane | met |
 | `model_eye_width` | Model against transistors on read eye width | at most 20 % | 0.1961 | 0.7017 | 1.28 | model against schematic | spec/lane | met |
 | `ami_eye_height` | IBIS-AMI model through pyibis-ami against transistors on read eye height | at most 20 % | 1.891 | 0.7972 | 7.789 | model against schematic | spec/lane | met |
@@ -218,7 +218,7 @@ The training time, the model's agreement with the transistors and the model's ma
 
 The model's own read eye at the CTLE output and the noise and jitter that its 1e-12 margin assumes are listed below, from the model bench's eye.log at each corner of the same run. The margin is an estimate, not a measured rate.
 
-<!-- table model-eye: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table model-eye: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Model figure | tt | ss | ff | Kind |
 |---|---|---|---|---|
 | Read eye height, conditioned (mV) | 263.3 | 234.2 | 256.2 | model |
@@ -236,7 +236,7 @@ The AMI eye beside the transistor eye at tt is plotted in [plots/ami_eye_tt.png]
 
 The channel rows are listed below. The channel is the project's own model of package and board, and no compliance with a standard is claimed.
 
-<!-- table channel: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table channel: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
 | `channel_loss` | Insertion loss of the package and board model at 8 GHz, pads apart | at least 9 dB | 9.241 |  |  | bench model | spec/channel | met |
@@ -249,7 +249,7 @@ The channel loss is plotted in [plots/channel_loss.png](plots/channel_loss.png) 
 
 The logic bench closes its loops around the model, and the reset test runs in Icarus; their rows are listed below.
 
-<!-- table logic: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table logic: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
 | `logic_failures` | Failed checks of the logic bench closed around the model | at most 0 checks | 0 |  |  | model | spec/logic | met |
@@ -261,18 +261,18 @@ The logic bench closes its loops around the model, and the reset test runs in Ic
 
 Each planted fault is a patch applied to a copy of the project, which the row named must fail. Their states in the run are listed below.
 
-<!-- table faults: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table faults: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Fault | Patch | Row | State |
 |---|---|---|---|
 | calibration_direction | tests/faults/calibration_direction.patch | spec:logic_failures | caught |
 | ctle_ports_exchange | tests/faults/ctle_ports_exchange.patch | spec:training_time | caught |
 | slicer_trim_exchange | tests/faults/slicer_trim_exchange.patch | spec:dac_monotonic | caught |
-| flow_script_slip | tests/faults/flow_script_slip.patch | spec:flow_violations | caught |
+| flow_clock_period | tests/faults/flow_clock_period.patch | spec:flow_serial_clock | caught |
 <!-- end table faults -->
 
 ## 6. Energy and margin budget
 
-`make budget` adds energy and read margin block by block; doc/budget.md gives its method. The energy of each block is listed below.
+`make budget` adds energy and read margin block by block; doc/budget.md gives its method. The budget below was made from the energy bench at each corner (build/budget/energy-CORNER) and the lane, offset, dac and model runs of the CI run named in section 5 (LANE_ROOT and RUNS_ROOT set to build/signoff/gisdq). The energy of each block is listed below.
 
 <!-- table budget-energy: written by scripts/write_datasheet.py from build/budget/budget.csv -->
 | Item | Unit | tt | ss | ff | Kind | Run |
@@ -280,32 +280,32 @@ Each planted fault is a patch applied to a copy of the project, which the row na
 | rx_ctle | pJ/bit | 0.1324 | 0.1003 | 0.1762 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | rx_bias | pJ/bit | 0.00458 | 0.003603 | 0.00601 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | rx_vref | pJ/bit | 0.001526 | 0.001199 | 0.001978 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_clk_buf | pJ/bit | 0.005498 | 0.00465 | 0.006902 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_th | pJ/bit | 0.0002245 | 0.0002041 | 0.0002547 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_clk_buf | pJ/bit | 0.005492 | 0.004651 | 0.006902 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_th | pJ/bit | 0.000225 | 0.000204 | 0.0002546 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | rx_phase_local | pJ/bit | 0.01807 | 0.01562 | 0.02148 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | rx_slicer | pJ/bit | 0.01041 | 0.01027 | 0.01154 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_dfe_mux | pJ/bit | 0.0007471 | 0.0006902 | 0.0008986 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_retime | pJ/bit | 0.0005901 | 0.0005501 | 0.0006535 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_demux | pJ/bit | 0.0008345 | 0.0007766 | 0.0009528 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_clk_div2 | pJ/bit | 0.001046 | 0.0009138 | 0.001271 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_blocks_sum | pJ/bit | 0.176 | 0.1388 | 0.2281 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_other | pJ/bit | 1.006e-07 | 6.013e-08 | 9.957e-08 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_lane | pJ/bit | 0.1745 | 0.1374 | 0.2268 | schematic | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
-| rx_difference | % | 0.8418 | 1.047 | 0.5976 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_clk_buf | pJ/bit | 0.004164 | 0.00356 | 0.005284 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_clk_div2 | pJ/bit | 0.001002 | 0.0008815 | 0.00121 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_mux84 | pJ/bit | 0.0007666 | 0.0007001 | 0.000892 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_ser41 | pJ/bit | 0.0006882 | 0.0006047 | 0.00083 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_sst | pJ/bit | 0.01555 | 0.01191 | 0.02086 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_blocks_sum | pJ/bit | 0.02217 | 0.01765 | 0.02908 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_dfe_mux | pJ/bit | 0.0007476 | 0.0006902 | 0.0008986 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_retime | pJ/bit | 0.00059 | 0.0005502 | 0.0006536 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_demux | pJ/bit | 0.0008348 | 0.0007755 | 0.0009522 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_clk_div2 | pJ/bit | 0.0008478 | 0.0007471 | 0.001035 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_blocks_sum | pJ/bit | 0.1758 | 0.1387 | 0.2279 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_other | pJ/bit | 8.469e-08 | 5.923e-08 | 9.139e-08 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_lane | pJ/bit | 0.1742 | 0.1371 | 0.2265 | schematic | build/signoff/gisdq/spec/lane/CORNER |
+| rx_difference | % | 0.8815 | 1.115 | 0.6082 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_clk_buf | pJ/bit | 0.004151 | 0.00356 | 0.005284 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_clk_div2 | pJ/bit | 0.0008024 | 0.0007137 | 0.0009733 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_mux84 | pJ/bit | 0.0007626 | 0.0006971 | 0.0008879 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_ser41 | pJ/bit | 0.0006886 | 0.0006048 | 0.0008302 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_sst | pJ/bit | 0.01539 | 0.0118 | 0.02066 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_blocks_sum | pJ/bit | 0.02179 | 0.01738 | 0.02864 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | tx_other | pJ/bit | 0 | 0 | 0 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_lane | pJ/bit | 0.02131 | 0.01707 | 0.02794 | schematic | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
-| tx_difference | % | 4.016 | 3.421 | 4.087 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_lane | pJ/bit | 0.02095 | 0.01679 | 0.0275 | schematic | build/signoff/gisdq/spec/lane/CORNER |
+| tx_difference | % | 4.041 | 3.497 | 4.121 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | rx_term | pJ/bit | 0.1514 | 0.1263 | 0.1817 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | term_blocks_sum | pJ/bit | 0.1514 | 0.1263 | 0.1817 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | term_other | pJ/bit | 0 | 0 | 0 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| term_lane | pJ/bit | 0.1622 | 0.1355 | 0.1945 | schematic | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
-| term_difference | % | -6.703 | -6.78 | -6.615 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| term_lane | pJ/bit | 0.1629 | 0.1361 | 0.1953 | schematic | build/signoff/gisdq/spec/lane/CORNER |
+| term_difference | % | -7.107 | -7.209 | -6.99 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | energy_bits | bits | 64 | 64 | 64 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 <!-- end table budget-energy -->
 
@@ -314,17 +314,17 @@ The margin terms of the read eye are listed below.
 <!-- table budget-margin: written by scripts/write_datasheet.py from build/budget/budget.csv -->
 | Item | Unit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| read_eye_height | mV | 267.9 | 246.3 | 240.2 | schematic | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
-| half_eye | mV | 133.9 | 123.2 | 120.1 | schematic | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
-| residual_offset | mV | 2.995 | 2.911 | 2.751 | schematic | build/wireload/0.15e-15/offset-CORNER/spec/offset/CORNER_cwire_1.5e-16 |
-| kickback | mV | 1.658 | 1.963 | 1.177 | schematic | build/wireload/0.15e-15/dac-CORNER/spec/dac/CORNER_cwire_1.5e-16 |
-| reconnect_dip | mV | 7.768 | 7.186 | 6.837 | schematic | build/wireload/0.15e-15/model-CORNER/spec/model/CORNER_cwire_1.5e-16 |
-| noise | mV | 14.07 | 14.07 | 14.07 | model | build/wireload/0.15e-15/model-CORNER/spec/model/CORNER_cwire_1.5e-16 |
-| jitter | mV | 17.68 | 4.684 | 17.02 | model | build/wireload/0.15e-15/model-CORNER/spec/model/CORNER_cwire_1.5e-16 |
-| remainder_1e12 | mV | 89.78 | 92.36 | 78.23 | model | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
-| width_1e12 | UI | 0.7798 | 0.768 | 0.755 | model | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
-| model_margin_1e12 | UI | 0.6842 | 0.6762 | 0.6782 | model | build/wireload/0.15e-15/model-CORNER/spec/model/CORNER_cwire_1.5e-16 |
-| width_difference | UI | 0.09555 | 0.09178 | 0.07672 | model | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
+| read_eye_height | mV | 268.3 | 246.3 | 240.2 | schematic | build/signoff/gisdq/spec/lane/CORNER |
+| half_eye | mV | 134.1 | 123.2 | 120.1 | schematic | build/signoff/gisdq/spec/lane/CORNER |
+| residual_offset | mV | 2.808 | 2.672 | 2.677 | schematic | build/signoff/gisdq/spec/offset/CORNER |
+| kickback | mV | 1.658 | 1.963 | 1.177 | schematic | build/signoff/gisdq/spec/dac/CORNER |
+| reconnect_dip | mV | 7.779 | 7.186 | 6.837 | schematic | build/signoff/gisdq/spec/model/CORNER |
+| noise | mV | 14.07 | 14.07 | 14.07 | model | build/signoff/gisdq/spec/model/CORNER |
+| jitter | mV | 14.48 | 4.711 | 17.02 | model | build/signoff/gisdq/spec/model/CORNER |
+| remainder_1e12 | mV | 93.36 | 92.56 | 78.3 | model | build/signoff/gisdq/spec/lane/CORNER |
+| width_1e12 | UI | 0.7801 | 0.7685 | 0.7551 | model | build/signoff/gisdq/spec/lane/CORNER |
+| model_margin_1e12 | UI | 0.6849 | 0.676 | 0.6782 | model | build/signoff/gisdq/spec/model/CORNER |
+| width_difference | UI | 0.09525 | 0.09255 | 0.07688 | model | build/signoff/gisdq/spec/lane/CORNER |
 <!-- end table budget-margin -->
 
 ## 7. Wire loads
@@ -367,11 +367,11 @@ The margins at ss against wire load are plotted in [plots/wireload_ss.png](plots
 
 The logic goes through the kit's OpenROAD flow, which times it at its own slow and fast library corners with a 5 % derate; doc/flow.md gives its settings and constraints. The flow's rows are listed below. No LVS is claimed for the logic, because the flow's `make lvs` fails as installed.
 
-<!-- table flow: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table flow: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Row | Figure | Limit | Value | Kind | Run | State |
 |---|---|---|---|---|---|---|
-| `flow_setup_slack` | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ps | 21 | routed layout | spec/flow | met |
-| `flow_hold_slack` | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ps | 26.39 | routed layout | spec/flow | met |
+| `flow_setup_slack` | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ps | 36.89 | routed layout | spec/flow | met |
+| `flow_hold_slack` | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ps | 28.54 | routed layout | spec/flow | met |
 | `flow_violations` | Detailed-route violations of the routed logic | at most 0 violations | 0 | routed layout | spec/flow | met |
 | `flow_derate` | Timing derate applied early and late | at least 5 % | 5 | routed layout | spec/flow | met |
 | `flow_serial_clock` | Clock of the eight 2 Gb/s streams as constrained in the flow | at least 2 GHz | 2 | routed layout | spec/flow | met |
@@ -384,10 +384,10 @@ The routed logic is drawn in [plots/flow_layout.png](plots/flow_layout.png) by s
 
 Only SIGNOFF PASS is signed off. The checks of the run ended as listed below.
 
-<!-- table checks: written by scripts/write_datasheet.py from build/signoff/gisdq of the CI run of 551f0d1 -->
+<!-- table checks: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Check | Status |
 |---|---|
-| lock | pass |
+| lock | n/a |
 | logic | n/a |
 | liberty | n/a |
 | arcs | n/a |
@@ -403,11 +403,13 @@ The items of signoff/pending, which are not met, are listed below with their rea
 <!-- table pending: written by scripts/write_datasheet.py from signoff/pending -->
 | Item | Reason |
 |---|---|
-| `lane_cpu_per_bit` | the lane deck costs 4.2 CPU s a bit at tt, 4.0 at ss and 8.7 at ff (1 ps step there) in the CI run of 551f0d1, where the flow's eight threads shared the cores, and 3.5/3.4/6.9 in the CI run before the flow, against 3; five recorded steps in doc/notes/lane-solver-time.md, ff in doc/notes/lane-fast-corner-step.md |
+| `lane_cpu_per_bit` | the lane deck costs 3.6 CPU s a bit at tt, 3.4 at ss and 7.2 at ff in the CI run of b7e2655 (3.4/3.0/6.5 in build/lane-work/final-C, 124/116/252 Newton iterations a bit) against 3, and the three lanes 51.9 CPU minutes against 40; ff keeps a 1 ps step, since a 2 or 3 ps step across a kit flip-flop clock edge fails and no retry converges (three rounds recorded in doc/notes/lane-fast-corner-step.md, lane-solver-time.md, lane-search-cost.md) |
 | `slicer_device_count` | rx_slicer has 103 devices against about 80 planned for the lane's run cost; four smaller plate designs failed (doc/notes/sampler-trim-plate-timing.md) |
-| `dac_fault_cpu` | the dac bench under the trim fault took 156-165 CPU s a corner in the CI run of 551f0d1 and 110-136 in the one before, but 185 s at ff in an earlier design run, against 180; kept open until several runs stay clear (doc/notes/sampler-dac-cpu.md) |
-| `offset_cpu` | the offset bench takes 832-966 CPU s a corner at 16 seeds and a 2 ps step in the CI run of 551f0d1 (734-814 in the one before) against 10 minutes planned (doc/notes/frontend-offset-cost.md) |
+| `dac_cpu` | the dac bench and its trim fault take 5.6 + 6.1 CPU minutes in the CI run of b7e2655 against 8 (101-120 and 117-124 CPU s a corner; the fault's 180 s a corner held in the last three CI runs) (doc/notes/sampler-dac-cpu.md) |
+| `offset_cpu` | the offset bench takes 508-584 CPU s a corner in the CI run of b7e2655 and 417-524 in build/offset/new-C (16 seeds, 25-27 cycles at a 2 ps step) against 360; a 3 ps step moved single residuals beyond their brackets and was not adopted (doc/notes/frontend-offset-cost.md, frontend-offset-time-step.md) |
 | `crossed_ctle_peaking` | CTLE peaking 4.98 dB at ss with rscale 0.85 and 9.63 dB at ff with rscale 1.15 against the plan's 6-9 dB; every row holds there (doc/notes/crossed-corners.md) |
-| `flow_cpu` | the flow bench takes 86.3 CPU minutes in build/flow and 101 in the CI run of 551f0d1, most of it in detailed routing of 7,863 cells, against 10 planned, and its fault 75.4; two runs and one lower-utilisation trial recorded in doc/notes/flow-run-cost.md |
-| `ci_cpu` | the CI run of 551f0d1 took 318.2 CPU minutes against the 180 allowed (about 136 before the flow, the flow bench 101 and its fault 75); on a 2-core machine it would not finish in 2 hours |
+| `flow_cpu` | the flow bench takes 43.5 CPU minutes in the CI run of b7e2655 and 38.7 in build/flow-final (four threads, logic of 8672a65, 6,655 cells, 1,026 flops, 31.7 minutes in detailed routing) against 30; its fault stops after synthesis in 0.8; runs in doc/notes/flow-run-cost.md and doc/notes/logic-reset-style.md |
+| `ci_cpu` | the CI run of b7e2655 took 152.3 CPU minutes against the plan's cap of 150 and its aim of 120 (README section 9); the flow, the lanes, the offset bench and the dac bench are over their budgets (rows above) |
+| `trim_coverage_long_reach` | /mean/ + 3.5 sigma of the raw offset + h1 + h2 of the long-reach channel comes to 245 mV at ss with doubled wire loads (24.6 + 115.3 measured, 80 + 25 plan estimates) against a trim range of 219 mV; the long-reach mode is not built (doc/notes/frontend-offset-systematic.md) |
+| `second_tap` | the two-tap slice of the plan is not built: rx_tap2_select, sixteen slicers, the H2 registers and the long-reach rows; review findings U1, U4, U5 and U6 wait for it (doc/design_review.rst) |
 <!-- end table pending -->
