@@ -72,3 +72,7 @@ The bench on the committed settings, build/flow-final (`FLOW_CORES=4 signoff sim
 A stronger M2 adjustment of 0.7 (build/flow-m2/build/m2, three threads, same RTL) moved another 5,000 units of demand off M2, most of it onto M4, and left 1,242 violations after the first pass against 1,406, but the two first passes cost 11.9 and 13.8 CPU minutes, more on three threads than those of flow-final on four. The router took 30.3 CPU minutes and the flow 38.27, no clear saving, so the committed adjustment stays at 0.5.
 
 The goal of 30 CPU minutes is missed by 8.7. The two first passes of the router, 23.6 CPU minutes, are more than the rest of the flow together.
+
+## 6. Thread count and wait policy
+
+After the CI run of b7e2655, in which the bench took 43.5 CPU minutes beside the other benches, two more settings were tried on the same RTL and committed settings. The bench on two threads (build/flow-2threads, FLOW_CORES=2, beside the energy bench's three runs) took 2,447 CPU seconds in routing against 2,014 for build/flow-final on four. Two benches run side by side on four threads each, one with the default OpenMP wait policy (build/ab-default) and one with OMP_WAIT_POLICY=PASSIVE, so that idle router threads sleep instead of spinning (build/ab-passive), took 52.6 and 52.4 CPU minutes with the same figures (setup 36.89 ps, hold 28.54 ps, no violation, 6,655 cells). Neither saves time, so run_flow.sh keeps four threads and the default policy. The same bench cost 38.7, 43.5 and 52.6 CPU minutes on a lightly loaded machine, in CI and beside a second flow, so its CPU time grows with the load of the machine as well as with its own threads.
