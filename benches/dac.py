@@ -9,8 +9,16 @@ output ends near +140 mV at tt, where the pad-side input device leaves
 saturation. The differential therefore comes from a bench source behind
 the CTLE's own output resistance, and thresholds are read from it at each
 T/H hold edge.
+
+Once the decisions of a finished search leave no doubt that a step between
+neighbouring codes lies below the limit of the row that judges step_min_mv
+in signoff/gisdq.limits.toml, the bench ends the session there, prints the
+figures that later cycles cannot change and stops with exit 0, so that
+signoff judges the failing step without the remaining searches being paid
+for. The smallest step measured so far can only fall as codes are added.
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -22,12 +30,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from deck import (DeckError, PipeSession, environment, header_lines,  # noqa: E402
                   printed_values, run_ngspice)
-from measure import MeasureError, trim, waves  # noqa: E402
+from measure import MeasureError, flow_reports, trim, waves  # noqa: E402
 from measure.edges import crossings  # noqa: E402
+from measure.flow_reports import FlowReportError  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants
 # ------------------------------------------------------------------------------
+
+LIMITS = ROOT / "signoff" / "gisdq.limits.toml"
+MONOTONIC_FIGURE = "step_min_mv"
 
 CLOCK_PERIOD = 250e-12
 # Each cycle pauses this long after its ck0 source starts to rise, after the
@@ -77,6 +89,49 @@ OUTPUTS = {"p": "v(xphase.qp)", "n": "v(xphase.qn)"}
 
 class BenchError(Exception):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Limit of the smallest step
+# ------------------------------------------------------------------------------
+
+def step_bound(text, source):
+    """Name and lower limit of the row that judges the smallest step."""
+    try:
+        limits = flow_reports.spec_limits(text, "dac", source)
+    except FlowReportError as error:
+        raise BenchError(str(error)) from None
+    if MONOTONIC_FIGURE not in limits:
+        raise BenchError(f"{source}: no row judges dac.{MONOTONIC_FIGURE}")
+    row, low, _ = limits[MONOTONIC_FIGURE]
+    if isinstance(low, bool) or not isinstance(low, (int, float)) or not math.isfinite(low):
+        raise BenchError(f"{source}: row {row} gives dac.{MONOTONIC_FIGURE} the minimum "
+                         f"{low!r}, not a number")
+    return row, float(low)
+
+
+def read_step_bound(path=LIMITS):
+    try:
+        text = flow_reports.read_report(path)
+    except FlowReportError as error:
+        raise BenchError(str(error)) from None
+    return step_bound(text, Path(path).name)
+
+
+def certain_step(brackets, bound):
+    """The step that the decisions put furthest below `bound`, as (code, mV),
+    or None. `brackets` holds, for each code searched, a level at which its
+    slicer decided 0 and a higher one at which it decided 1, so the step from
+    a code to the next is below the next code's 1 level less the code's 0
+    level."""
+    worst = None
+    for code in sorted(brackets):
+        if code + 1 not in brackets:
+            continue
+        above = brackets[code + 1][1] - brackets[code][0]
+        if above < bound and (worst is None or above < worst[1]):
+            worst = (code, above)
+    return worst
 
 
 # ------------------------------------------------------------------------------
@@ -259,7 +314,7 @@ def search_pair(session, record, guesses):
     for _ in range(PAIR_CYCLES):
         open_searches = [kind for kind in SLICERS if not searches[kind].done]
         if not open_searches:
-            return {kind: (search.low + search.high) / 2 for kind, search in searches.items()}
+            return searches
         widest = max(open_searches, key=lambda kind: searches[kind].high - searches[kind].low)
         level = searches[widest].trial()
         decisions = run_cycle(session, record, level)
@@ -283,12 +338,15 @@ def guess(estimator, code):
     return (centre - half, centre + half)
 
 
-def searches(session, record):
+def searches(session, record, bound):
     """Runs the pair searches and the decision-time and kickback cycles.
-    Returns the set level found for each code, and the cycles of the
-    decision-time and kickback checks."""
+    Returns the set level found for each code, the cycles of the
+    decision-time and kickback checks, and the step that stopped the
+    searches early, as (code, mV) from certain_step, or None."""
     found = {}
+    brackets = {}
     checks = {}
+    stop = None
     for _ in range(PREAMBLE_CYCLES):
         run_cycle(session, record, 0.0)
 
@@ -308,8 +366,16 @@ def searches(session, record):
         first = session.cycles
         result = search_pair(session, record, guesses)
         for kind, code in zip(SLICERS, pair):
-            found[code] = result[kind]
+            search = result[kind]
+            found[code] = (search.low + search.high) / 2
+            brackets[code] = (search.low, search.high)
             record.mark(kind, code, range(first, session.cycles))
+
+        # a step certainly below its limit ends the searches, unless none are left
+        step = certain_step(brackets, bound)
+        if step is not None and pair != PAIRS[-1]:
+            stop = step
+            break
 
         # decision time at an end code, each direction from a settled output
         for kind, code in zip(SLICERS, pair):
@@ -330,7 +396,7 @@ def searches(session, record):
 
     # one more cycle, so that the last decision settles within the record
     run_cycle(session, record, 0.0)
-    return found, checks
+    return found, checks, stop
 
 
 # ------------------------------------------------------------------------------
@@ -380,7 +446,39 @@ def single_times(data):
     return {name: values[keep] for name, values in data.items()}
 
 
-def measure(env, data, record, checks):
+def step_figures_so_far(thresholds):
+    """Step figures of the codes found before an early stop that no later
+    code can change: ranges, weights and measured steps, and the smallest
+    of those steps, never below the figure that all the codes would give.
+    The largest step and the carry steps are left out."""
+    figures = {}
+    centre = thresholds.get(trim.CODE_MIDDLE)
+    bottom, top = thresholds.get(0), thresholds.get(trim.CODE_TOP)
+    if centre is not None and top is not None:
+        figures["range_pos_mv"] = top - centre
+    if centre is not None and bottom is not None:
+        figures["range_neg_mv"] = centre - bottom
+    measured = trim.measured_steps(thresholds)
+    figures["step_min_mv"] = min(measured.values())
+    if bottom is not None and top is not None:
+        figures["trim_mv_per_code"] = (top - bottom) / trim.CODE_TOP
+    if centre is not None:
+        for b in range(trim.CODE_BITS - 1):
+            code = trim.CODE_MIDDLE + (1 << b)
+            if code in thresholds:
+                figures[f"weight_{b}_mv"] = thresholds[code] - centre
+        if bottom is not None:
+            figures[f"weight_{trim.CODE_BITS - 1}_mv"] = centre - bottom
+    for code, step in measured.items():
+        figures[f"step_{code}_{code + 1}_mv"] = step
+    if centre is not None:
+        figures["threshold_128_mv"] = centre
+    return figures
+
+
+def measure(env, data, record, checks, complete=True):
+    """Figures of the whole run, or with `complete` false those of a run
+    stopped early that its later cycles could not have changed."""
     vdd = float(env["SIGNOFF_VDD"])
     data = single_times(data)
     time = data["time"]
@@ -403,21 +501,26 @@ def measure(env, data, record, checks):
     if max(gaps) > GAP_LIMIT_MV:
         raise MeasureError(f"a trip point lies in a gap of {max(gaps):.3g} mV between its "
                            f"samples, more than {GAP_LIMIT_MV:g} mV")
-    steps = trim.step_figures(thresholds)
-    for name in ("range_pos_mv", "range_neg_mv", "step_max_mv", "step_min_mv",
-                 "trim_mv_per_code"):
-        figures[name] = steps[name]
-    for b, weight in enumerate(steps["weights_mv"]):
-        figures[f"weight_{b}_mv"] = weight
-    for code, step in steps["measured_steps_mv"].items():
-        figures[f"step_{code}_{code + 1}_mv"] = step
-    figures["threshold_128_mv"] = thresholds[128]
-    figures["threshold_gap_max_mv"] = max(gaps)
-    figures["threshold_disagreements"] = disagreements
-    figures["codes_measured"] = len(thresholds)
+    if complete:
+        steps = trim.step_figures(thresholds)
+        for name in ("range_pos_mv", "range_neg_mv", "step_max_mv", "step_min_mv",
+                     "trim_mv_per_code"):
+            figures[name] = steps[name]
+        for b, weight in enumerate(steps["weights_mv"]):
+            figures[f"weight_{b}_mv"] = weight
+        for code, step in steps["measured_steps_mv"].items():
+            figures[f"step_{code}_{code + 1}_mv"] = step
+        figures["threshold_128_mv"] = thresholds[128]
+        figures["threshold_gap_max_mv"] = max(gaps)
+        figures["threshold_disagreements"] = disagreements
+        figures["codes_measured"] = len(thresholds)
+    else:
+        figures.update(step_figures_so_far(thresholds))
 
     # decision time at the end codes
     for code in (0, 255):
+        if not complete and f"decision_{code}" not in checks:
+            continue
         kind, cycles = checks[f"decision_{code}"]
         delays, overdrives = [], []
         for n in cycles:
@@ -432,33 +535,50 @@ def measure(env, data, record, checks):
         figures[f"decision_overdrive_code{code}_mv"] = min(overdrives)
 
     # kickback on the held sample
-    held = (data["v(xphase.hold_p)"] - data["v(xphase.hold_n)"]) * 1e3
-    kick_edges = [evaluates[evaluates > holds[n]][0] for n in checks["kickback"]]
-    figures["kickback_mv"] = trim.kickback(time, held, kick_edges, resets)
+    if complete or "kickback" in checks:
+        held = (data["v(xphase.hold_p)"] - data["v(xphase.hold_n)"]) * 1e3
+        kick_edges = [evaluates[evaluates > holds[n]][0] for n in checks["kickback"]]
+        figures["kickback_mv"] = trim.kickback(time, held, kick_edges, resets)
     figures["cycles"] = count
     return figures
+
+
+def stop_message(stop, bound, row, record, figures):
+    code, above = stop
+    measured = figures[MONOTONIC_FIGURE]
+    if not measured < bound:
+        raise BenchError(f"the decisions put step_{code}_{code + 1}_mv below {above:.4g} mV, "
+                         f"but the waves measure {MONOTONIC_FIGURE} = {measured:.4g} mV, not "
+                         f"below the {bound:g} mV of {row}")
+    return (f"dac: stopped after {len(record.levels)} cycles, since the decisions put "
+            f"step_{code}_{code + 1}_mv below {above:.4g} mV, under the {bound:g} mV of "
+            f"{row}; {MONOTONIC_FIGURE} = {measured:.4g} mV")
 
 
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
+    row, bound = read_step_bound()
     common, resistance, cpu_point = ctle_output(env, folder)
     stop = (MAX_CYCLES + 1) * CLOCK_PERIOD
     session = Session(folder, "dac", deck_text(env, common, resistance, stop), vdd)
     record = Record()
     try:
-        found, checks = searches(session, record)
+        found, checks, failing = searches(session, record, bound)
     except BaseException:
         session.send("quit")
         raise
     data, cpu_transient = session.finish()
-    figures = measure(env, data, record, checks)
+    figures = measure(env, data, record, checks, complete=failing is None)
     figures["ctle_common_v"] = common
     figures["ctle_rout_ohm"] = resistance
     figures["cpu_seconds"] = cpu_point + cpu_transient
+    message = None if failing is None else stop_message(failing, bound, row, record, figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if message:
+        print(message, file=sys.stderr)
 
 
 if __name__ == "__main__":

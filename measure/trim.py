@@ -127,6 +127,18 @@ def carry_steps(weights):
     return weights - below
 
 
+def measured_steps(thresholds):
+    """Step from each code to the next, {code: mV}, wherever both were measured."""
+    measured = {code: thresholds[code + 1] - thresholds[code]
+                for code in sorted(thresholds) if code + 1 in thresholds}
+    if not measured:
+        raise MeasureError("no pair of neighbouring codes measured")
+    for code, step in measured.items():
+        if not np.isfinite(step):
+            raise MeasureError(f"step from code {code} is {step}")
+    return measured
+
+
 def step_figures(thresholds, low_bits=5):
     """Range, mean step, bit weights and the largest and smallest step.
 
@@ -153,10 +165,7 @@ def step_figures(thresholds, low_bits=5):
     centre = thresholds[CODE_MIDDLE]
     weights = [thresholds[CODE_MIDDLE + (1 << b)] - centre for b in range(CODE_BITS - 1)]
     weights.append(centre - thresholds[0])
-    measured = {code: thresholds[code + 1] - thresholds[code]
-                for code in sorted(thresholds) if code + 1 in thresholds}
-    if not measured:
-        raise MeasureError("no pair of neighbouring codes measured")
+    measured = measured_steps(thresholds)
     steps = np.concatenate((list(measured.values()), carry_steps(weights)[:low_bits]))
     return {"range_pos_mv": thresholds[CODE_TOP] - centre,
             "range_neg_mv": centre - thresholds[0],

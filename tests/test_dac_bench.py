@@ -18,12 +18,14 @@ VDD = 0.7
 
 class ModelSession:
     """Stands in for the ngspice session: each slicer trips where a linear
-    trim of `step` mV a code puts it, plus `offset`."""
+    trim of `step` mV a code puts it, plus `offset` and any shift of its
+    code in `shifts` (mV)."""
 
-    def __init__(self, step=2.05, offset=3.0, exchanged=False):
+    def __init__(self, step=2.05, offset=3.0, exchanged=False, shifts=None):
         self.step = step
         self.offset = offset
         self.exchanged = exchanged
+        self.shifts = shifts or {}
         self.codes = {kind: 0 for kind in dac.SLICERS}
         self.cycles = 0
 
@@ -31,7 +33,8 @@ class ModelSession:
         weights = [self.step * 2**b for b in range(8)]
         if self.exchanged:
             weights[6], weights[7] = weights[7] * 0.75, weights[6] * 1.5
-        return sum(weights[b] for b in range(8) if (code >> b) & 1) - weights[7] + self.offset
+        trip = sum(weights[b] for b in range(8) if (code >> b) & 1) - weights[7] + self.offset
+        return trip + self.shifts.get(code, 0.0)
 
     def set_code(self, kind, code):
         self.codes[kind] = code
@@ -44,7 +47,8 @@ class ModelSession:
 def test_searches_find_every_code_of_a_linear_trim():
     session = ModelSession()
     record = dac.Record()
-    found, checks = dac.searches(session, record)
+    found, checks, stop = dac.searches(session, record, 0.0)
+    assert stop is None
     for code, level in found.items():
         assert level == pytest.approx(session.trip(code), abs=dac.RESOLUTION_MV)
     assert sorted(found) == sorted({code for pair in dac.PAIRS for code in pair})
@@ -56,7 +60,7 @@ def test_searches_find_every_code_of_a_linear_trim():
 def test_decision_checks_cross_the_trip_point_both_ways():
     session = ModelSession()
     record = dac.Record()
-    found, checks = dac.searches(session, record)
+    found, checks, _ = dac.searches(session, record, 0.0)
     for code in (0, 255):
         kind, cycles = checks[f"decision_{code}"]
         before = record.decisions[cycles[0] - 1][kind]
@@ -68,9 +72,182 @@ def test_decision_checks_cross_the_trip_point_both_ways():
 def test_searches_follow_a_trim_with_exchanged_capacitors():
     session = ModelSession(exchanged=True)
     record = dac.Record()
-    found, _ = dac.searches(session, record)
+    found, _, _ = dac.searches(session, record, 0.0)
     assert found[128] - found[127] < -50
     assert found[128] == pytest.approx(session.trip(128), abs=dac.RESOLUTION_MV)
+
+
+# ------------------------------------------------------------------------------
+# Early stop on a step below its limit
+# ------------------------------------------------------------------------------
+
+def brackets_of(thresholds, width=dac.RESOLUTION_MV):
+    return {code: (mv - width / 2, mv + width / 2) for code, mv in thresholds.items()}
+
+
+def linear_table(codes=(0, 1, 127, 128, 129, 254, 255), step=2.0):
+    return {code: (code - 128) * step for code in codes}
+
+
+def test_certain_step_runs_on_while_every_step_is_positive():
+    assert dac.certain_step(brackets_of(linear_table()), 0.0) is None
+
+
+@pytest.mark.parametrize("code", [0, 127, 254])
+def test_certain_step_stops_on_one_negative_step_wherever_it_lies(code):
+    table = linear_table()
+    for later in table:
+        if later > code:
+            table[later] -= 5.0
+    found = dac.certain_step(brackets_of(table), 0.0)
+    assert found[0] == code
+    assert found[1] == pytest.approx(2.0 - 5.0 + dac.RESOLUTION_MV)
+
+
+@pytest.mark.parametrize("first, second", [(0, 254), (254, 0)])
+def test_certain_step_names_the_more_negative_of_two(first, second):
+    table = linear_table()
+    table[first + 1] -= 10.0
+    table[second + 1] -= 30.0
+    assert dac.certain_step(brackets_of(table), 0.0)[0] == second
+
+
+def test_certain_step_ignores_midpoints_within_their_brackets():
+    # midpoints 0.2 mV apart the wrong way, brackets 0.4 mV wide: not certain
+    table = linear_table()
+    table[128] = table[127] - 0.2
+    assert dac.certain_step(brackets_of(table), 0.0) is None
+    assert dac.certain_step(brackets_of(table, width=0.1), 0.0)[0] == 127
+
+
+def test_certain_step_takes_the_bound_it_is_given():
+    table = linear_table(step=0.5)
+    assert dac.certain_step(brackets_of(table, width=0.1), 0.0) is None
+    assert dac.certain_step(brackets_of(table, width=0.1), 1.0)[1] == pytest.approx(0.6)
+
+
+def test_certain_step_needs_neighbouring_codes():
+    table = {0: 0.0, 2: -10.0, 128: 5.0, 130: -5.0}
+    assert dac.certain_step(brackets_of(table), 0.0) is None
+
+
+def codes_searched(record):
+    return sorted(code for _, code in record.searched)
+
+
+def test_searches_stop_after_the_pair_with_exchanged_capacitors():
+    session = ModelSession(exchanged=True)
+    record = dac.Record()
+    found, checks, stop = dac.searches(session, record, 0.0)
+    assert codes_searched(record) == [0, 1, 127, 128, 254, 255]
+    assert stop[0] == 127 and stop[1] < -50
+    assert sorted(checks) == ["decision_0", "decision_255"]
+    # the settle cycle follows the last search cycle
+    assert len(record.levels) == max(max(c) for c in record.searched.values()) + 2
+    assert record.levels[-1] == 0.0
+
+
+def test_searches_stop_on_a_negative_first_step_before_its_checks():
+    session = ModelSession(shifts={1: -4.0})
+    record = dac.Record()
+    found, checks, stop = dac.searches(session, record, 0.0)
+    assert codes_searched(record) == [0, 1]
+    assert stop[0] == 0 and stop[1] < 0
+    assert checks == {}
+
+
+def test_searches_run_on_to_the_end_on_a_negative_last_step():
+    session = ModelSession(shifts={32: -4.0})
+    record = dac.Record()
+    found, checks, stop = dac.searches(session, record, 0.0)
+    assert stop is None
+    assert codes_searched(record) == sorted(code for pair in dac.PAIRS for code in pair)
+    assert sorted(checks) == ["decision_0", "decision_255", "kickback"]
+    assert found[32] < found[31]
+
+
+def test_searches_stop_at_the_bound_of_the_row():
+    # a linear trim of 2.05 mV steps fails a 3 mV minimum on its first pair
+    session = ModelSession()
+    record = dac.Record()
+    _, _, stop = dac.searches(session, record, 3.0)
+    assert stop[0] == 0
+    assert codes_searched(record) == [0, 1]
+
+
+def test_step_figures_so_far_keep_only_final_figures():
+    table = {0: -262.0, 1: -259.0, 254: 258.0, 255: 261.0, 127: 62.0, 128: 2.0}
+    figures = dac.step_figures_so_far(table)
+    assert figures["step_min_mv"] == pytest.approx(-60.0)
+    assert figures["step_127_128_mv"] == pytest.approx(-60.0)
+    assert figures["step_0_1_mv"] == pytest.approx(3.0)
+    assert figures["range_pos_mv"] == pytest.approx(259.0)
+    assert figures["range_neg_mv"] == pytest.approx(264.0)
+    assert figures["weight_7_mv"] == pytest.approx(264.0)
+    assert figures["trim_mv_per_code"] == pytest.approx(523.0 / 255)
+    assert figures["threshold_128_mv"] == pytest.approx(2.0)
+    for name in ("step_max_mv", "weight_0_mv", "codes_measured", "threshold_gap_max_mv"):
+        assert name not in figures
+
+
+@pytest.mark.parametrize("first, second", [(-4.0, -9.0), (-9.0, -4.0)])
+def test_step_figures_so_far_take_the_smallest_step(first, second):
+    table = {0: -260.0, 1: -260.0 + first, 127: 0.0, 128: second}
+    figures = dac.step_figures_so_far(table)
+    assert figures["step_min_mv"] == pytest.approx(-9.0)
+    assert "range_pos_mv" not in figures and "trim_mv_per_code" not in figures
+
+
+def test_stop_message_refuses_waves_that_do_not_confirm_the_step():
+    record = dac.Record()
+    with pytest.raises(dac.BenchError, match="waves"):
+        dac.stop_message((127, -50.0), 0.0, "dac_monotonic", record, {"step_min_mv": 0.4})
+    line = dac.stop_message((127, -50.0), 0.0, "dac_monotonic", record,
+                            {"step_min_mv": -120.0})
+    assert "\n" not in line and "dac_monotonic" in line and "step_127_128_mv" in line
+
+
+# ------------------------------------------------------------------------------
+# Limit from the limits file
+# ------------------------------------------------------------------------------
+
+ROWS = """
+[[spec]]
+name   = "dac_step"
+figure = "dac.step_max_mv"
+max    = 4
+
+[[spec]]
+name   = "dac_monotonic"
+figure = "dac.step_min_mv"
+{bound}
+"""
+
+
+def test_step_bound_of_the_project_limits():
+    assert dac.read_step_bound() == ("dac_monotonic", 0.0)
+
+
+def test_step_bound_reads_the_row_minimum():
+    assert dac.step_bound(ROWS.format(bound="min = -0.5"), "limits") == ("dac_monotonic", -0.5)
+
+
+def test_step_bound_fails_without_the_row():
+    text = ROWS.split("[[spec]]")[1]
+    with pytest.raises(dac.BenchError, match="step_min_mv"):
+        dac.step_bound("[[spec]]" + text, "limits")
+
+
+@pytest.mark.parametrize("bound", ['min = "0"', "min = true", "min = nan", "max = 9",
+                                   "min = [0]", "min = 0 0"])
+def test_step_bound_fails_on_a_garbled_minimum(bound):
+    with pytest.raises(dac.BenchError):
+        dac.step_bound(ROWS.format(bound=bound), "limits")
+
+
+def test_step_bound_fails_without_the_file(tmp_path):
+    with pytest.raises(dac.BenchError, match="missing"):
+        dac.read_step_bound(tmp_path / "gisdq.limits.toml")
 
 
 def test_single_times_keeps_the_last_of_a_repeated_point():

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.trim import (Search, carry_steps, decision_time, kickback, step_figures,
-                          threshold)
+from measure.trim import (Search, carry_steps, decision_time, kickback, measured_steps,
+                          step_figures, threshold)
 
 PS = 1e-12
 VDD = 0.7
@@ -166,6 +166,22 @@ def test_step_figures_refuse_a_lost_threshold():
     table[64] = float("nan")
     with pytest.raises(MeasureError):
         step_figures(table)
+
+
+def test_measured_steps_between_neighbouring_codes_only():
+    table = {0: -256.0, 1: -253.5, 31: -190.0, 32: -191.5, 128: 0.0}
+    steps = measured_steps(table)
+    assert steps == {0: pytest.approx(2.5), 31: pytest.approx(-1.5)}
+
+
+def test_measured_steps_need_a_neighbouring_pair():
+    with pytest.raises(MeasureError, match="neighbouring"):
+        measured_steps({0: -256.0, 128: 0.0, 255: 254.0})
+
+
+def test_measured_steps_refuse_a_lost_threshold():
+    with pytest.raises(MeasureError, match="code 127"):
+        measured_steps({127: float("nan"), 128: 0.0})
 
 
 # ------------------------------------------------------------------------------
