@@ -47,7 +47,6 @@ CLOCK_PERIOD = 250e-12
 # The hold edge is near 150 ps, so the new input has 90 ps, eighteen time
 # constants of its edge, before the next hold.
 PAUSE = 310e-12
-PREAMBLE_CYCLES = 1
 MAX_CYCLES = 300
 # Against a 2 ps step limit at tt, 3 ps and 4 ps moved the range by 0.7 %
 # and 5 ps by 3 %, at 72 % and 60 % of the CPU time for 3 ps and 5 ps; no
@@ -347,9 +346,8 @@ def searches(session, record, bound):
     brackets = {}
     checks = {}
     stop = None
-    for _ in range(PREAMBLE_CYCLES):
-        run_cycle(session, record, 0.0)
-
+    # The first search cycle starts the transient and the last one ends it,
+    # with no preamble or settle cycle: neither moved a figure at any corner.
     for pair in PAIRS:
         for kind, code in zip(SLICERS, pair):
             session.set_code(kind, code)
@@ -393,9 +391,6 @@ def searches(session, record, bound):
                 session.set_code("p", partner)
                 run_cycle(session, record, found[128])
             checks["kickback"] = list(range(first, session.cycles))
-
-    # one more cycle, so that the last decision settles within the record
-    run_cycle(session, record, 0.0)
     return found, checks, stop
 
 

@@ -142,9 +142,8 @@ def test_searches_stop_after_the_pair_with_exchanged_capacitors():
     assert codes_searched(record) == [0, 1, 127, 128, 254, 255]
     assert stop[0] == 127 and stop[1] < -50
     assert sorted(checks) == ["decision_0", "decision_255"]
-    # the settle cycle follows the last search cycle
-    assert len(record.levels) == max(max(c) for c in record.searched.values()) + 2
-    assert record.levels[-1] == 0.0
+    # the session ends with the last cycle of that pair's search
+    assert len(record.levels) == max(max(c) for c in record.searched.values()) + 1
 
 
 def test_searches_stop_on_a_negative_first_step_before_its_checks():
