@@ -374,15 +374,85 @@ def reconnect_dip(env, folder):
 TRIM_HOLD = 80e-12
 TRIM_STOP = 200e-12
 TRIM_MAX_STEP = 2e-12
-TRIM_CENTRE_MV = 32.0
-TRIM_CODE_0_MV = (-350.0, -150.0)
 LOW_BITS = 5
 TRIM_LEVELS = ["blocks/rx_phase.sp"]
+
+# Codes 128 and 0 have nothing to be predicted from, so each starts from a
+# fixed bracket of four decisions: code 128 trips at 5-6 mV and code 0 at
+# 289-302 mV below it at tt, ss and ff.
+TRIM_CENTRE_MV = 16.0
+TRIM_CODE_0_MV = (-332.0, -268.0)
+
+# Every code after code 0 starts from a bracket of TRIM_BRACKET_MV about its
+# trip point as predicted from those already found and the drawn binary
+# weights, which costs three decisions at 4 mV when it holds. The prediction
+# only places the bracket; the trip point still comes from decisions. The low
+# bits start 10 % below their binary share of code 255, since the kick trim
+# is expansive and they shift 9-13 % less than that share at tt, ss and ff.
+TRIM_BRACKET_MV = 32.0
+LOW_BITS_SHARE = 0.9
+TRIM_WIDENINGS = 3
 
 
 def trim_resolution(shift_mv):
     """Bisection resolution (mV) for a trip point expected `shift_mv` from code 128."""
     return 2.0 if abs(shift_mv) < 50 else 4.0
+
+
+def predicted_trip(code, thresholds, low_bits=LOW_BITS):
+    """Expected trip point (mV) of `code`, one of model_fit.trim_codes after
+    code 0, from the trip points in `thresholds` found before it.
+
+    Code 255 mirrors code 0 about code 128 by 127 steps against 128, the low
+    bits take LOW_BITS_SHARE of their binary share of code 255, and each
+    higher bit weighs the bits below it, found so far, times 2**b / (2**b - 1).
+    """
+    low_code = 128 + (1 << low_bits) - 1
+    bit = (code - 128).bit_length() - 1
+    if code == 255:
+        needed = [0]
+    elif code == low_code:
+        needed = [255]
+    elif low_bits <= bit < 7 and code == 128 + (1 << bit):
+        needed = [low_code] + [128 + (1 << b) for b in range(low_bits, bit)]
+    else:
+        raise CharacteriseError(f"model_trim: no prediction for code {code}")
+    missing = [found for found in [128] + needed if found not in thresholds]
+    if missing:
+        raise CharacteriseError(f"model_trim: code {code} predicted before codes {missing}")
+
+    centre = thresholds[128]
+    if code == 255:
+        return centre + (centre - thresholds[0]) * 127 / 128
+    if code == low_code:
+        return centre + LOW_BITS_SHARE * (thresholds[255] - centre) * ((1 << low_bits) - 1) / 127
+    below = sum(thresholds[found] - centre for found in needed)
+    return centre + below * (1 << bit) / ((1 << bit) - 1)
+
+
+def trip_point(decides, low, high, resolution, widenings=TRIM_WIDENINGS):
+    """Input (mV) at which `decides(input_mv)` turns true, bisected inside
+    [low, high] until the bracket is no wider than `resolution`.
+
+    The ends are not simulated. A search that never left one end means the
+    trip point lies outside, and the search repeats on a bracket three times
+    as wide about that end, at most `widenings` times."""
+    for _ in range(widenings + 1):
+        bottom, top = low, high
+        while top - bottom > resolution:
+            middle = (bottom + top) / 2
+            if decides(middle):
+                top = middle
+            else:
+                bottom = middle
+        width = high - low
+        if top == high:
+            low, high = high - width, high + 2 * width
+        elif bottom == low:
+            low, high = low - 2 * width, low + width
+        else:
+            return (bottom + top) / 2
+    raise CharacteriseError(f"model_trim: no trip point near {low:.4g}..{high:.4g} mV")
 
 
 class Slicer:
@@ -455,29 +525,6 @@ class Slicer:
         self.decisions += 1
         return q_decision(output)
 
-    def trip(self, low, high, resolution):
-        """Input (mV) at which the slicer trips, bisected inside [low, high].
-
-        The ends are not simulated. A result that never left one end means
-        the trip point lies outside, and the search repeats on a bracket
-        three times as wide about that end."""
-        for _ in range(4):
-            bottom, top = low, high
-            while top - bottom > resolution:
-                middle = (bottom + top) / 2
-                if self.decides_one(middle):
-                    top = middle
-                else:
-                    bottom = middle
-            width = high - low
-            if top == high:
-                low, high = high - width, high + 2 * width
-            elif bottom == low:
-                low, high = low - 2 * width, low + width
-            else:
-                return (bottom + top) / 2
-        raise CharacteriseError(f"model_trim: no trip point near {low:.4g}..{high:.4g} mV")
-
     def close(self):
         try:
             self.process.stdin.write("quit\n")
@@ -503,27 +550,34 @@ def q_decision(output):
     return q > qb
 
 
+def trim_thresholds(slicer):
+    """Trip points (mV) of the codes of model_fit.trim_codes(LOW_BITS), found
+    on `slicer` through its set_code(code) and decides_one(input_mv)."""
+    def trip(code, low, high, resolution):
+        slicer.set_code(code)
+        return trip_point(slicer.decides_one, low, high, resolution)
+
+    # centre and code 0; a trip point outside its bracket widens the bracket
+    thresholds = {}
+    centre = thresholds[128] = trip(128, -TRIM_CENTRE_MV, TRIM_CENTRE_MV, trim_resolution(0))
+    thresholds[0] = trip(0, centre + TRIM_CODE_0_MV[0], centre + TRIM_CODE_0_MV[1],
+                         trim_resolution(TRIM_CODE_0_MV[0]))
+    if not thresholds[0] < centre:
+        raise CharacteriseError(f"model_trim: code 0 trips at {thresholds[0]:.4g} mV, not "
+                                f"below code 128 at {centre:.4g} mV")
+
+    # code 255, the low bits together, and the higher bits alone
+    for code in model_fit.trim_codes(LOW_BITS)[2:]:
+        expected = predicted_trip(code, thresholds)
+        thresholds[code] = trip(code, expected - TRIM_BRACKET_MV / 2,
+                                expected + TRIM_BRACKET_MV / 2, trim_resolution(expected - centre))
+    return thresholds
+
+
 def trim_transfer(env, folder, common_mode):
     slicer = Slicer(env, folder, common_mode)
-    thresholds = {}
     try:
-        # centre and code 0; a trip point outside its bracket widens the bracket
-        slicer.set_code(128)
-        centre = thresholds[128] = slicer.trip(-TRIM_CENTRE_MV, TRIM_CENTRE_MV, trim_resolution(0))
-        slicer.set_code(0)
-        thresholds[0] = slicer.trip(centre + TRIM_CODE_0_MV[0], centre + TRIM_CODE_0_MV[1],
-                                    trim_resolution(TRIM_CODE_0_MV[0]))
-        step = (centre - thresholds[0]) / 128
-        if not step > 0:
-            raise CharacteriseError(f"model_trim: code 0 trips at {thresholds[0]:.4g} mV, not "
-                                    f"below code 128 at {centre:.4g} mV")
-
-        # code 255, the low bits together, and the higher bits alone
-        for code in model_fit.trim_codes(LOW_BITS)[2:]:
-            expected = (code - 128) * step
-            slicer.set_code(code)
-            thresholds[code] = slicer.trip(centre + 0.75 * expected - 3,
-                                           centre + 1.25 * expected + 3, trim_resolution(expected))
+        thresholds = trim_thresholds(slicer)
     finally:
         cpu = slicer.close()
 
