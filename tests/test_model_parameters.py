@@ -84,9 +84,8 @@ def test_undecided_slicer_fails_the_search():
 # whole trim search
 
 class Phase:
-    """Ideal rx_phase whose sp slicer trips at `trips[code]` mV, or between
-    codes on a binary transfer of `lsb` mV with the low bits `low_share` of
-    their binary weight."""
+    """Ideal rx_phase whose sp slicer trips `centre` mV plus a binary trim of
+    `lsb` mV a step, its low bits at `low_share` of their binary weight."""
 
     def __init__(self, centre=5.7, lsb=2.35, low_share=0.9):
         self.centre, self.lsb, self.low_share = centre, lsb, low_share
@@ -136,8 +135,8 @@ def test_code_0_above_code_128_fails():
 # predicted trip points
 
 def measured_thresholds():
-    """Trip points (mV) of the last CI run at tt, from its model_trim.log."""
-    return {128: 5.7, 0: -296.6, 255: 306.1, 159: 71.4, 160: 73.6, 192: 141.8}
+    """Trip points (mV) bisected in the CI run at tt, midpoints of its last brackets."""
+    return {128: 5.0, 0: -296.6, 255: 305.4, 159: 71.4, 160: 73.6, 192: 141.8}
 
 
 def test_code_255_mirrors_code_0_by_127_steps_of_128():
