@@ -20,7 +20,8 @@ from deck import PipeSession  # noqa: E402
 from measure import MeasureError, waves  # noqa: E402
 from measure.mismatch import alter_lines, delvtrand, device_paths  # noqa: E402
 from measure.offset import (CodeBracket, LevelSearch, hold_values, line_fit,  # noqa: E402
-                            mean_and_sigma, parse_values, shared_level, worst)
+                            long_steps, mean_and_sigma, parse_values, quiet_windows,
+                            shared_level, step_bound_module, worst)
 
 # ------------------------------------------------------------------------------
 # Bench constants
@@ -65,6 +66,19 @@ TERMINATION = 50.0
 VREF_CODE = 16
 TIME_STEP_LIMIT = 2e-12
 MAX_CYCLES = 48
+# Steps longer than TIME_STEP_LIMIT are taken only in the quiet part of each
+# cycle, from QUIET_SETTLE after the latest pad step to QUIET_LEAD ahead of
+# the next hold edge, where the pad level settles through the CTLE and the
+# T/H tracks it; an error there reaches the slicers and the output read at
+# the hold edge alike. The lead leaves two steps at the 2 ps limit before the
+# clock source's corner, so that every step from there to the slicers' reset
+# is the one the 2 ps run takes. The slicers' reset stalled the run at 8 ps,
+# and 8 ps in the quiet part moved the levels by about a microvolt, enough
+# to flip a decision at ss (doc/notes/frontend-offset-time-step.md).
+QUIET_STEP_LIMIT = 4e-12
+QUIET_SETTLE = 10e-12
+QUIET_LEAD = 6e-12
+STEP_BOUND = "offset_step_bound"
 
 # Start points. The raw threshold of a slicer at code 128, at the CTLE
 # output, follows the drawn threshold shifts of its input pair at -1.0 and
@@ -310,11 +324,18 @@ def deck_text(env, point, centre, stop, cal, codes, copies=len(SEEDS), reference
         lines += [".options klu", ".control", "op", "print all", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
+    # ngspice holds one step limit for a whole run, and a source corner
+    # restarts the step at a tenth of the last, so the 2 ps limit outside the
+    # quiet windows comes from a device on ground that draws no current and
+    # bounds the step by time; see quiet_step_bound.
     # Gear at a 3 ps limit or more, and the trapezoidal rule at 5 ps, stall
     # at the first slicer clock edge once several front ends share the deck.
-    lines += [".options klu",
-              f".tran 1p {stop:.4e} 0 {TIME_STEP_LIMIT:.0e}",
+    lines += [f".model {STEP_BOUND} {STEP_BOUND}",
+              f"n{STEP_BOUND} 0 {STEP_BOUND}",
+              ".options klu",
+              f".tran 1p {stop:.4e} 0 {QUIET_STEP_LIMIT:.0e}",
               ".control",
+              f"pre_osdi {STEP_BOUND}.osdi",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -323,6 +344,24 @@ def deck_text(env, point, centre, stop, cal, codes, copies=len(SEEDS), reference
     lines.append("save " + " ".join(saved_vectors()))
     lines += ["echo @ready", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def quiet_step_windows():
+    return quiet_windows(CLOCK_PERIOD, PAUSE_AFTER, RESOLVE_AFTER, QUIET_SETTLE, QUIET_LEAD)
+
+
+def quiet_step_bound(folder):
+    """Compiles the step-bound device of the search deck into `folder`."""
+    source = folder / f"{STEP_BOUND}.va"
+    source.write_text(step_bound_module(STEP_BOUND, CLOCK_DELAY, CLOCK_PERIOD,
+                                        quiet_step_windows(), TIME_STEP_LIMIT,
+                                        QUIET_STEP_LIMIT))
+    log = folder / f"{STEP_BOUND}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["openvaf", source.name, "-o", f"{STEP_BOUND}.osdi"], cwd=folder,
+                              stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not (folder / f"{STEP_BOUND}.osdi").is_file():
+        raise OffsetError(f"openvaf failed on {source.name} (exit {done.returncode}); see {log}")
 
 
 def saved_vectors():
@@ -690,10 +729,17 @@ def run_searches(env, folder, centre, scale):
     starts = start_thresholds(env)
     point = reference_point(env, folder, centre, True)
     stop = CLOCK_DELAY + MAX_CYCLES * CLOCK_PERIOD + PAUSE_AFTER + RESOLVE_AFTER
+    quiet_step_bound(folder)
     session = Session(folder, "offset_searches", deck_text(env, point, centre, stop, True, middle))
     bench = Bench(session, env, middle)
     fit = search_loop(bench, copies, starts)
     data = session.finish(bench.stop_time(bench.cycles - 1))
+    long = long_steps(data["time"], CLOCK_DELAY, CLOCK_PERIOD, quiet_step_windows(),
+                      TIME_STEP_LIMIT)
+    if long:
+        raise OffsetError(f"{len(long)} steps longer than {TIME_STEP_LIMIT * 1e12:g} ps outside "
+                          f"the quiet windows, the first at {long[0] * 1e12:.1f} ps; see "
+                          f"{session.log_path}")
     return copies, bench, data, fit
 
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 import numpy as np
 
@@ -283,6 +284,97 @@ def hold_values(time, clock, signal, threshold, delay, period, lead, lag_limit):
         raise MeasureError("falling clock edges do not follow the clock source, one a cycle")
     values = np.interp(edges - lead, time, signal)
     return dict(zip(cycles.tolist(), values.tolist()))
+
+
+def quiet_windows(period, pause, resolve, settle, lead):
+    """[(start, end)] of the part of each clock cycle, measured from the
+    clock source's falling edge, in which no clock edge, decision, slicer
+    reset or pad step falls: from `settle` after the latest pad step, which
+    follows the pause and a second read `resolve` later, to `lead` ahead of
+    the next falling edge."""
+    timing = {"period": period, "pause": pause, "resolve": resolve, "settle": settle,
+              "lead": lead}
+    for name, value in timing.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise MeasureError(f"cycle timing {name} is {value}, not a time")
+    start = pause + resolve + settle
+    end = period - lead
+    if not 0 < start < end <= period:
+        raise MeasureError(f"no quiet window between {start * 1e12:.1f} and "
+                           f"{end * 1e12:.1f} ps of a {period * 1e12:.1f} ps cycle")
+    return [(start, end)]
+
+
+def checked_windows(windows, period):
+    """The windows as floats, each inside the cycle, in order and apart."""
+    if not windows:
+        raise MeasureError("no windows given")
+    checked = []
+    for start, end in windows:
+        if not (math.isfinite(start) and math.isfinite(end)):
+            raise MeasureError(f"window {start}..{end} is not finite")
+        if not 0 <= start < end <= period:
+            raise MeasureError(f"window {start * 1e12:.1f}..{end * 1e12:.1f} ps is empty or "
+                               f"outside the {period * 1e12:.1f} ps cycle")
+        if checked and start < checked[-1][1]:
+            raise MeasureError(f"window {start * 1e12:.1f}..{end * 1e12:.1f} ps overlaps or "
+                               f"precedes the one before")
+        checked.append((float(start), float(end)))
+    return checked
+
+
+def step_bound_module(name, delay, period, windows, fine, coarse):
+    """Verilog-A text of a device that draws no current and bounds the
+    simulator's time step to `coarse` inside the windows of each cycle, which
+    starts at delay + n * period, and to `fine` everywhere else, before the
+    first cycle too."""
+    if not re.fullmatch(r"[a-z][a-z_]*", name):
+        raise MeasureError(f"module name {name!r} is not a plain identifier")
+    for value in (delay, period, fine, coarse):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise MeasureError(f"cycle timing or step bound {value} is not a time")
+    if not period > 0:
+        raise MeasureError(f"cycle period {period} is not positive")
+    if not 0 < fine < coarse:
+        raise MeasureError(f"step bounds {fine} and {coarse} are not 0 < fine < coarse")
+    tests = " || ".join(f"(phase >= {start:.9g} && phase < {end:.9g})"
+                        for start, end in checked_windows(windows, period))
+    cycle = f"($abstime - {delay:.9g})"
+    return "\n".join([
+        '`include "disciplines.vams"',
+        f"module {name}(p);",
+        "inout p;",
+        "electrical p;",
+        "real phase;",
+        "analog begin",
+        f"    phase = {cycle} - {period:.9g} * floor({cycle} / {period:.9g});",
+        f"    if ($abstime >= {delay:.9g} && ({tests}))",
+        f"        $bound_step({coarse:.9g});",
+        "    else",
+        f"        $bound_step({fine:.9g});",
+        "    I(p) <+ 0;",
+        "end",
+        "endmodule",
+        ""])
+
+
+def long_steps(time, delay, period, windows, fine):
+    """Start times of the steps longer than `fine` that start outside the
+    windows of their cycle, or before the first cycle."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)):
+        raise MeasureError("a step check needs at least two finite time points")
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        raise MeasureError("time points do not rise")
+    windows = checked_windows(windows, period)
+    starts = time[:-1]
+    phase = np.mod(starts - delay, period)
+    inside = np.zeros(starts.size, dtype=bool)
+    for start, end in windows:
+        inside |= (phase >= start * (1 - 1e-9)) & (phase < end)
+    inside &= starts >= delay
+    return starts[(steps > fine * (1 + 1e-6)) & ~inside].tolist()
 
 
 def worst(values):

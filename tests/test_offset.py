@@ -10,8 +10,9 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.offset import (CodeBracket, LevelSearch, hold_values, line_fit, mean_and_sigma,
-                            parse_values, shared_level, worst)
+from measure.offset import (CodeBracket, LevelSearch, checked_windows, hold_values, line_fit,
+                            long_steps, mean_and_sigma, parse_values, quiet_windows,
+                            shared_level, step_bound_module, worst)
 
 STEP_MV = 2.0
 
@@ -369,6 +370,134 @@ def test_hold_values_need_a_clock():
     with pytest.raises(MeasureError):
         hold_values(time, np.ones(time.size), np.zeros(time.size), 0.5, 100 * PS, 250 * PS,
                     10 * PS, 60 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Quiet windows and the step bound
+# ------------------------------------------------------------------------------
+
+def test_quiet_window_follows_the_cycle_timing():
+    assert quiet_windows(250 * PS, 140 * PS, 40 * PS, 10 * PS, 6 * PS) == [
+        pytest.approx((190 * PS, 244 * PS), abs=1e-18)]
+    assert quiet_windows(250 * PS, 100 * PS, 0.0, 20 * PS, 30 * PS) == [
+        pytest.approx((120 * PS, 220 * PS), abs=1e-18)]
+
+
+@pytest.mark.parametrize("timing", [
+    (250 * PS, 140 * PS, None, 10 * PS, 6 * PS),
+    (None, 140 * PS, 40 * PS, 10 * PS, 6 * PS),
+    (250 * PS, math.nan, 40 * PS, 10 * PS, 6 * PS),
+    (250 * PS, 140 * PS, 40 * PS, -10 * PS, 6 * PS),
+    (250 * PS, 200 * PS, 40 * PS, 10 * PS, 6 * PS),
+])
+def test_quiet_window_needs_the_whole_cycle_timing(timing):
+    with pytest.raises(MeasureError):
+        quiet_windows(*timing)
+
+
+@pytest.mark.parametrize("windows", [
+    [(60 * PS, 40 * PS)],
+    [(100 * PS, 150 * PS), (20 * PS, 60 * PS)],
+    [(20 * PS, 100 * PS), (80 * PS, 150 * PS)],
+    [(200 * PS, 260 * PS)],
+    [],
+])
+def test_windows_swapped_overlapping_or_outside_fail(windows):
+    with pytest.raises(MeasureError):
+        checked_windows(windows, 250 * PS)
+    with pytest.raises(MeasureError):
+        step_bound_module("bound", 100 * PS, 250 * PS, windows, 2 * PS, 8 * PS)
+
+
+def step_bound(text, time):
+    """Evaluates the module's bound at `time` by its own expressions."""
+    body = text.split("analog begin")[1]
+    phase_expression = body.split("phase = ")[1].split(";")[0]
+    condition = body.split("if (")[1].split(")\n")[0]
+    bounds = [float(part.split(")")[0]) for part in body.split("$bound_step(")[1:]]
+    phase = eval(phase_expression.replace("$abstime", repr(time)), {"floor": math.floor})
+    test = condition.replace("$abstime", repr(time)).replace("&&", " and ").replace(
+        "||", " or ")
+    return bounds[0] if eval(test, {"phase": phase}) else bounds[1]
+
+
+def test_step_bound_is_coarse_only_inside_each_window():
+    windows = [(30 * PS, 60 * PS), (190 * PS, 244 * PS)]
+    text = step_bound_module("bound", 100 * PS, 250 * PS, windows, 2 * PS, 4 * PS)
+    assert "module bound(p);" in text
+    for cycle in range(3):
+        start = 100 * PS + cycle * 250 * PS
+        for phase, bound in ((0, 2), (29, 2), (31, 4), (59, 4), (61, 2), (150, 2), (189, 2),
+                             (191, 4), (243, 4), (245, 2), (249, 2)):
+            assert step_bound(text, start + phase * PS) == pytest.approx(bound * PS), \
+                (cycle, phase)
+    # before the first cycle the phase falls in a window, yet the bound stays fine
+    assert step_bound(text, 100 * PS - 50 * PS) == pytest.approx(2 * PS)
+
+
+def test_step_bound_refuses_bad_bounds_and_names():
+    windows = [(190 * PS, 244 * PS)]
+    for fine, coarse in ((8 * PS, 2 * PS), (0.0, 8 * PS), (2 * PS, 2 * PS)):
+        with pytest.raises(MeasureError):
+            step_bound_module("bound", 100 * PS, 250 * PS, windows, fine, coarse)
+    with pytest.raises(MeasureError):
+        step_bound_module("bound; module x", 100 * PS, 250 * PS, windows, 2 * PS, 8 * PS)
+    with pytest.raises(MeasureError):
+        step_bound_module("bound", None, 250 * PS, windows, 2 * PS, 8 * PS)
+    with pytest.raises(MeasureError):
+        step_bound_module("bound", 100 * PS, math.nan, windows, 2 * PS, 8 * PS)
+
+
+def test_bench_window_follows_its_cycle_timing(tmp_path):
+    offset, _ = offset_bench(ReadSession())
+    (start, end), = offset.quiet_step_windows()
+    assert start == pytest.approx(offset.PAUSE_AFTER + offset.RESOLVE_AFTER + offset.QUIET_SETTLE)
+    assert end == pytest.approx(offset.CLOCK_PERIOD - offset.QUIET_LEAD)
+    assert offset.QUIET_LEAD >= 2 * offset.TIME_STEP_LIMIT
+    offset.quiet_step_bound(tmp_path)
+    assert (tmp_path / f"{offset.STEP_BOUND}.osdi").stat().st_size > 0
+
+
+def stepped_time(cycles, coarse_from, coarse_to, fine=2 * PS, coarse=8 * PS):
+    """Time points at the fine step, with coarse steps from coarse_from to
+    coarse_to of each cycle."""
+    points, t = [0.0], 0.0
+    stop = 100 * PS + cycles * 250 * PS
+    while t < stop:
+        phase = (t - 100 * PS) % (250 * PS)
+        step = coarse if t >= 100 * PS and coarse_from <= phase < coarse_to - coarse else fine
+        t += step
+        points.append(t)
+    return np.array(points)
+
+
+def test_long_steps_inside_the_windows_pass():
+    time = stepped_time(4, 190 * PS, 244 * PS)
+    assert np.diff(time).max() == pytest.approx(8 * PS)
+    assert long_steps(time, 100 * PS, 250 * PS, [(190 * PS, 244 * PS)], 2 * PS) == []
+
+
+def test_long_steps_outside_the_windows_are_found():
+    time = stepped_time(4, 150 * PS, 244 * PS)
+    found = long_steps(time, 100 * PS, 250 * PS, [(190 * PS, 244 * PS)], 2 * PS)
+    assert found
+    phases = np.mod(np.array(found) - 100 * PS, 250 * PS)
+    assert np.all((phases >= 150 * PS - 1e-15) & (phases < 190 * PS))
+    # a window placed after the long steps does not cover them either
+    assert long_steps(time, 100 * PS, 250 * PS, [(200 * PS, 244 * PS)], 2 * PS)
+
+
+def test_long_step_before_the_first_cycle_is_found():
+    time = np.concatenate([[0.0, 8 * PS], 8 * PS + 2 * PS * np.arange(1, 100)])
+    assert long_steps(time, 100 * PS, 250 * PS, [(0.0, 244 * PS)],
+                      2 * PS) == [0.0]
+
+
+@pytest.mark.parametrize("time", [[0.0], [0.0, 2 * PS, 2 * PS, 4 * PS], [0.0, math.nan, 4 * PS],
+                                  [4 * PS, 2 * PS]])
+def test_long_steps_need_rising_time_points(time):
+    with pytest.raises(MeasureError):
+        long_steps(time, 100 * PS, 250 * PS, [(190 * PS, 244 * PS)], 2 * PS)
 
 
 # ------------------------------------------------------------------------------

@@ -47,3 +47,5 @@ The 3 ps column is the bench with only its step limit raised to 3 ps (build/offs
 A cycle still costs about 17 CPU seconds (139 time points of 3.25 Newton iterations), so the bench stands at 7 to 9 CPU minutes a corner here and, by the ratio above, 10 to 12 in CI, against the 6 planned. With every wire load doubled at ss it took 26 cycles and 467 CPU seconds (new-ss-w2). The per-seed figures agree with the old bench: at tt every code is the same, the residuals differ by at most 0.39 mV against brackets of up to 0.57 mV, and the raw offsets by at most 1.8 mV against the old brackets of up to 3.6 mV (build/offset/new-tt/spec/offset/tt/offset_slicers.txt against old-tt). At ss one code of 32 differs (seed 8 sp, 109 before and 110 now): the slicer's threshold at code 110 lies 0.2 mV above the shorted level, and the two searches reached that code after different decisions; its residual is -0.18 mV now against -2.91 mV. The other residuals at ss and ff differ by at most 0.60 and 0.38 mV, against old brackets of up to 0.63 and 0.53 mV, and the raw offsets by at most 1.6 and 2.6 mV. The worst figures are 2.81 / 2.67 / 2.68 mV residual and 125.7 / 109.1 / 136.3 mV raw at tt / ss / ff, against 2.99 / 2.91 / 2.75 and 126.9 / 109.2 / 135.6 mV before.
 
 The cycles left are 6 of calibration, 6 of residual search and about 13 of raw search. Cutting the raw search further needs copies that do not disturb each other, which the shared Vref prevents, or fewer time points a cycle. The trapezoidal rule at a 3 ps limit took 28 % fewer Newton iterations on the whole bench at every corner, but left ss and ff above 360 CPU seconds and moved the per-slicer residuals by more than their brackets, so the bench keeps 2 ps.
+
+The bench now takes steps of up to 4 ps in the quiet part of each cycle, from 190 to 244 ps, and holds 2 ps elsewhere with a step-bound device: 8.3 % fewer time points and 6 to 7 % fewer iterations at every corner, with every code and figure within 1 uV of the 2 ps runs (doc/notes/frontend-offset-time-step.md, section 8). An 8 ps window cut the iterations by 9 to 11 % but moved one residual at ss by more than its bracket.

@@ -65,3 +65,87 @@ Both code changes between 1 and 2 ps at ff lie where the threshold meets the lev
 ## 7. Outcome at 3 ps
 
 The 3 ps limit fails the comparison at every corner: residuals at an unchanged code differ by up to 1.30, 0.61 and 2.35 mV at tt, ss and ff against brackets under 0.6 mV, codes change where the threshold lies well away from the level, and two raw offsets at ff differ by more than their brackets; against 1 ps it moves about twice as far as 2 ps does. The bench keeps the trapezoidal rule at 2 ps. No tolerance or other option was changed for these runs.
+
+## 8. Longer steps in the quiet part of each cycle
+
+### 8.1 What was run
+
+The limit of section 7 holds for the whole run, yet only some parts of a cycle carry the hold edge, the slicers' decisions, their reset and the pad steps. This section tries a looser limit outside those parts, with the bench of d61f652 and its 2 ps runs as the reference: the CI runs in build/signoff/gisdq/spec/offset/C, whose per-slicer tables are identical to those of build/offset/new-C. All runs are schematic runs of `signoff sim signoff/gisdq.toml offset --corner C` unless a deck is named; short decks are the CI search deck at tt run in batch for five cycles with cal high at code 128 (build/offset-work/short).
+
+### 8.2 Where the 2 ps limit binds
+
+In the 2 ps run at tt every step is 2 ps except after the clock source's corners at 0, 25, 125 and 150 ps of each cycle and after the pause at 140 ps, where ngspice restarts the step at 0.2 ps; a cycle takes 139 time points. The waves of the CI runs place the events as the next table shows (ps from the start of the clock source's fall).
+
+| Event | tt | ss | ff |
+|---|---|---|---|
+| T/H hold edge, ck at half swing | 23 | 26 | 23 |
+| Slicer outputs switching, first to last | 64 to 96 | 80 to 126 | 52 to 74 |
+| T/H back to track | 150 | 151 | 149 |
+
+The pad level and codes step at the pause, 140 ps, or at 180 ps when a slicer is read a second time. The part from 10 ps after 180 ps to 6 ps ahead of the next corner, 190 to 244 ps, holds no event and took 26.4 time points a cycle at every corner. Errors in the CTLE's settling there reach both the slicer input and the output that the bench reads at the hold edge, so they do not move a trip.
+
+### 8.3 Source corners every 2 ps
+
+ngspice takes a time point on every source corner but restarts the step after each at a tenth of the step before, or of the gap to the next corner, and at first order. An RC driven through a source with corners every 2 ps at a 10 ps limit (build/offset-work/probe/bp.sp) took five points per 2 ps. On the short deck an 8 ps limit with corners at 2 ps or 5 ps spacing from -2 to 88 ps and from 118 to 192 ps of each cycle cost more than the 2 ps limit, as the table shows (five cycles and 100 ps).
+
+| Short deck | Limit | Time points | Newton iterations | Analysis s |
+|---|---|---|---|---|
+| base2 | 2 ps | 739 | 2,292 | 123 |
+| win2s | 8 ps, corners every 2 ps | 2,213 | 6,425 | 340 |
+| win5s | 8 ps, corners every 5 ps | 1,039 | 3,208 | 170 |
+
+With corners every 5 ps the two windows took 87 and 77 points a cycle against 49 and 43 at 2 ps, while the parts between them fell from 43 to 21. The first tries, lte8 (8 ps everywhere) and win2 (corners from 98 ps on), stopped at 66 ps with a timestep too small at xvref.v0_b while the SR latches settle from the operating point, so the first 100 ps keep the 2 ps limit as well.
+
+### 8.4 Step bound by time
+
+A Verilog-A device that calls `$bound_step`, compiled with openvaf and loaded with `pre_osdi`, bounds the step in ngspice's truncation check without a breakpoint. The bench wrote one on the ground node, drawing no current, with a bound of 8 ps from 190 to 244 ps of every cycle after the first 100 ps and 2 ps elsewhere, and ran at an 8 ps limit; a check on the saved time points failed the run on any step over 2 ps outside those windows. Leaving a window, where the bound drops to 2 ps, costs one rejected point a cycle, and the lead of 6 ps leaves the steps from the clock source's corner to the pause the same as at 2 ps. On the short deck (pace8) it took 649 time points and 2,076 iterations against 739 and 2,292, the CTLE outputs at the hold reads agreed within 0.37 uV and the slicer outputs switched at the same time points.
+
+The full runs (build/offset-work/pace-C, three at once beside other benches) took the same cycles and 12.5 % fewer time points at every corner; the counts are the search deck's.
+
+| Corner | Cycles 2 ps / window | Time points | Newton iterations | Rejected points | CPU s 2 ps / window |
+|---|---|---|---|---|---|
+| tt | 25 / 25 | 3,473 / 3,041 | 11,286 / 10,238 | 0 / 24 | 508 / 553 |
+| ss | 27 / 27 | 3,751 / 3,283 | 12,744 / 11,386 | 0 / 26 | 584 / 610 |
+| ff | 26 / 26 | 3,612 / 3,162 | 11,364 / 10,363 | 0 / 25 | 523 / 557 |
+
+The iterations fell by 9 to 11 %, less than the points, since the longer steps take more iterations each. The CPU seconds do not show the cut: the window runs shared the machine with other benches and took about 54 ms an iteration, against 45 ms in CI.
+
+The worst figures moved by less than a microvolt at every corner, as the next table shows (mV, 2 ps / window).
+
+| Corner | residual_mv | Worst seed | raw_mv | raw_mean_mv | raw_sigma_mv |
+|---|---|---|---|---|---|
+| tt | 2.8077 / 2.8072 | 4 / 4 | 125.687 / 125.686 | 33.8283 / 33.8282 | 36.4915 / 36.4914 |
+| ss | 2.6725 / 2.6730 | 1 / 1 | 109.049 / 109.049 | 26.2066 / 26.2071 | 32.7626 / 32.7626 |
+| ff | 2.6775 / 2.6778 | 4 / 4 | 136.282 / 136.282 | 38.5928 / 38.5923 | 39.1736 / 39.1737 |
+
+Every code was the same at every corner, every raw offset within 3 uV and every shorted level within 1 uV, the resolution of the tables. At tt and ff every residual agreed within 1 uV. At ss 30 residuals agreed within 1 uV, and seed 7's two slicers took other searches: in cycle 8 the level stood at 27.145 mV in both runs (1 uV apart) and slicer sp decided 1 at 2 ps and 0 with the window. Its residual moved from -1.028 to -0.759 mV, by 0.269 mV against brackets of 0.252 and 0.263 mV, and that of sn from -0.477 to -0.298 mV, by 0.179 mV against 0.264 and 0.180 mV. The two brackets of sp lie on either side of 27.14 mV, 10 uV apart: the 2 ps run decided 1 at 27.1356 mV in cycle 10, the window run 0 at 27.146 mV in cycle 8.
+
+### 8.5 Window from 150 ps
+
+A second version opened the window at 150 ps, 10 ps after the pause, only in cycles whose slicers had all decided at the pause, through a gate node that the bench set at each pause. The tt run (build/offset-work/gate-tt) stopped at 270.6 ps, 170.6 ps into the first cycle, where the slicers reset, with a timestep too small at xvref.v0_b; the ss and ff runs had passed four cycles when they were stopped by hand. The slicers' reset keeps the 2 ps limit.
+
+### 8.6 Check with 1 ps in the window
+
+To tell the window's step from chance, the same device held the step at 1 ps from 190 to 244 ps and at 2 ps elsewhere, at a 2 ps limit, in cycles decided at the pause (build/offset-work/fine1-C). Every code, residual and raw offset agreed with the 2 ps runs within 1 uV at every corner, seed 7 at ss included, and the worst figures within 0.1 uV. The CTLE outputs at the hold reads of the decided cycles differed from the 2 ps runs by a median of 0.02 to 0.06 uV with the 1 ps window and of 0.3 to 0.7 uV with the 8 ps window; the largest differences with the 8 ps window, up to 45 uV at tt, fell in the cycle that each raw search holds untaken after its first jump. The flipped decision at ss thus comes from the 8 ps steps, which move the levels by about a microvolt, at a level that lay within about a microvolt of the slicer's trip. The 1 ps window took 4,170, 4,506 and 4,338 time points at tt, ss and ff.
+
+### 8.7 Window at 4 ps
+
+The 8 ps window of section 8.4 fails the comparison of section 7 at ss, where one residual moved by 0.269 mV against its bracket of 0.252 mV, though its codes, raw offsets and worst figures matched at every corner. The same window with a bound and limit of 4 ps ran at every corner (build/offset-work/quiet4-C, three at once beside other benches); its device text differs from the committed one only in the digits of the window's end, 2.4400000000000004e-10 against 2.44e-10 s. The counts are the search deck's; the CPU seconds are the bench's own, which here came to about 46 ms an iteration against 45 ms in CI.
+
+| Corner | Cycles | Time points 2 ps / 4 ps | Newton iterations | Rejected points | CPU s 2 ps / 4 ps |
+|---|---|---|---|---|---|
+| tt | 25 / 25 | 3,473 / 3,185 | 11,286 / 10,586 | 0 / 24 | 508 / 486 |
+| ss | 27 / 27 | 3,751 / 3,439 | 12,744 / 11,824 | 0 / 26 | 584 / 562 |
+| ff | 26 / 26 | 3,612 / 3,312 | 11,364 / 10,695 | 0 / 25 | 523 / 490 |
+
+The window took 13.7 time points a cycle instead of 26.4, 8.3 % fewer in all, and 6 to 7 % fewer iterations. Every code was the same at every corner and every residual, raw offset and shorted level agreed with the 2 ps runs within 1 uV, so no residual moved by more than a thousandth of its bracket. The CTLE outputs at the hold reads differed by a median of 0.06 to 0.12 uV. The worst figures are given below (mV, 2 ps / 4 ps).
+
+| Corner | residual_mv | Worst seed | raw_mv | raw_mean_mv | raw_sigma_mv |
+|---|---|---|---|---|---|
+| tt | 2.8077 / 2.8076 | 4 / 4 | 125.687 / 125.686 | 33.8283 / 33.8283 | 36.4915 / 36.4915 |
+| ss | 2.6725 / 2.6723 | 1 / 1 | 109.049 / 109.049 | 26.2066 / 26.2066 | 32.7626 / 32.7626 |
+| ff | 2.6775 / 2.6775 | 4 / 4 | 136.282 / 136.282 | 38.5928 / 38.5927 | 39.1736 / 39.1736 |
+
+### 8.8 Outcome
+
+The bench takes steps of up to 4 ps from 190 to 244 ps of each cycle and keeps 2 ps everywhere else, through the step-bound device, which it writes from its cycle timing and compiles with openvaf in the run folder; a run with a step over 2 ps outside the window fails. The cut is small: 6 to 7 % of the search deck's iterations, 30 to 41 CPU seconds a corner at 45 ms an iteration (21 to 33 seconds in the runs above, against the CI runs), so the bench stays at about 8 to 9 CPU minutes a corner in CI against the 6 planned. Source corners cost more than they save, the window cannot open before the slicers' reset, and 8 ps flipped a decision at ss. The gated version of section 8.5 is kept as build/offset-work/gated-window.patch.
