@@ -33,11 +33,15 @@ LEVELS = ["blocks/rx_phase.sp", "blocks/rx_top.sp", "blocks/tx_top.sp", "blocks/
 # as they were at 2 ps. At 5 ps the trip deck met singular matrices in the
 # slicer trim and stalled. On the fast models a 2 or 3 ps step across a
 # clock edge of the kit flip-flops, which no breakpoint shortens, failed and
-# no shorter retry converged, so decks that hold the clock buffers with the
-# demux and kit flip-flops keep 1 ps there; the node that ngspice names is
-# only the first of the deck (doc/notes/lane-fast-corner-step.md).
+# no shorter retry converged; the node that ngspice names is only the first
+# of the deck (doc/notes/lane-fast-corner-step.md). Decks that hold the
+# clock buffers with the demux and kit flip-flops therefore run at 1.5 ps
+# there, which went through the lane with 23 % fewer iterations than 1 ps
+# and the same eyes, and run again at 1 ps if ngspice stops on a timestep
+# too small.
 MAX_STEP = 3e-12
-MAX_STEP_FAST = 1e-12
+MAX_STEP_FAST = 1.5e-12
+MAX_STEP_FAST_RETRY = 1e-12
 
 # The kit flip-flops have no DC operating point, so every transient starts
 # from zero with uic. vntol of 10 uV and abstol of 100 pA cut the Newton
@@ -58,6 +62,14 @@ ENVIRONMENT = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORN
 
 class DeckError(Exception):
     pass
+
+
+class TimestepError(DeckError):
+    """ngspice stopped on a timestep too small, after `cpu_seconds`."""
+
+    def __init__(self, message, cpu_seconds):
+        super().__init__(message)
+        self.cpu_seconds = cpu_seconds
 
 
 def environment():
@@ -152,9 +164,9 @@ def applied_codes(offsets, h1):
     return applied
 
 
-def whole_deck_step(env):
-    """Step limit of a lane or rx_top transient at this corner."""
-    return MAX_STEP_FAST if env["SIGNOFF_PROCESS"] == "ff" else MAX_STEP
+def whole_deck_steps(env):
+    """Step limits of a lane or rx_top transient at this corner, in the order tried."""
+    return (MAX_STEP_FAST, MAX_STEP_FAST_RETRY) if env["SIGNOFF_PROCESS"] == "ff" else (MAX_STEP,)
 
 
 def transient_lines(stop, max_step=MAX_STEP, step=0.5e-12):
@@ -188,8 +200,10 @@ def run_ngspice(folder, name, text):
     text = log.read_text(errors="replace")
     found = [line.strip() for line in text.splitlines() if ERROR_PATTERN.search(line)]
     if done.returncode != 0 or found:
-        raise DeckError(f"ngspice failed on {name} (exit {done.returncode}): {found[:3]}; "
-                        f"see {log}")
+        message = f"ngspice failed on {name} (exit {done.returncode}): {found[:3]}; see {log}"
+        if any("Timestep too small" in line for line in found):
+            raise TimestepError(message, cpu)
+        raise DeckError(message)
     return text, cpu
 
 
@@ -203,6 +217,29 @@ def run_transient(folder, name, text, stop):
         raise DeckError(f"{name}: transient stopped at {data['time'][-1]:.4g} s of {stop:.4g} s; "
                         f"see {Path(folder) / (name + '.log')}")
     return data, cpu
+
+
+def run_transient_steps(folder, name, text_at, stop, limits):
+    """Runs the deck `text_at(limit)` at each step limit in turn until one runs
+    through. Only a stop on a timestep too small moves on to the next limit,
+    and its log is kept as `name`_stopped_at_LIMIT.log. Returns the waves, the
+    CPU seconds of every run and the limit that went through."""
+    if not limits:
+        raise DeckError(f"{name}: no step limit to run at")
+    spent = 0.0
+    stops = []
+    for limit in limits:
+        try:
+            data, cpu = run_transient(folder, name, text_at(limit), stop)
+        except TimestepError as error:
+            spent += error.cpu_seconds
+            log = Path(folder) / f"{name}.log"
+            if log.exists():
+                log.rename(Path(folder) / f"{name}_stopped_at_{limit * 1e12:g}ps.log")
+            stops.append(f"{limit * 1e12:g} ps")
+            continue
+        return data, spent + cpu, limit
+    raise DeckError(f"{name}: timestep too small at every step limit ({', '.join(stops)})")
 
 
 class PipeSession:

@@ -274,9 +274,13 @@ def main():
                    + deck.mismatch_lines(env, "xvref", "rx_vref", seed, key_prefix="xrx.xvref."))
     bias, cpu_bias = deck.bias_point(env, folder, VREF_CODE, bias_alters)
     alters = lane.lane_mismatch(env)
-    text = lane.lane_deck(env, codes, timing, read_bits, write_bits, stop, bias, alters)
-    text = energy_deck(text, folder, list(probes))
-    data, cpu_deck = deck.run_transient(folder, "energy", text, stop)
+    def text_at(max_step):
+        text = lane.lane_deck(env, codes, timing, read_bits, write_bits, stop, bias, alters,
+                              max_step)
+        return energy_deck(text, folder, list(probes))
+
+    data, cpu_deck, _ = deck.run_transient_steps(folder, "energy", text_at, stop,
+                                                 deck.whole_deck_steps(env))
 
     # whole word clocks in steady state, as the lane
     start = timing["energy_after"]

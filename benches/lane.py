@@ -128,7 +128,7 @@ def search_mismatch(env, folder):
     return lambda kind: bias if kind == "bias" else front
 
 
-def lane_deck(env, codes, timing, read_bits, write_bits, stop, bias, alters):
+def lane_deck(env, codes, timing, read_bits, write_bits, stop, bias, alters, max_step):
     vdd = float(env["SIGNOFF_VDD"])
     vddq = float(env["SIGNOFF_VDDQ"])
     lines = deck.header_lines(env, "gisdq lane", deck.LEVELS + BENCH_PARTS)
@@ -197,7 +197,7 @@ def lane_deck(env, codes, timing, read_bits, write_bits, stop, bias, alters):
     probes += [f"v(qn_{i})" for i in range(8)]
     probes += ["i(vdd_rx)", "i(vddq_rx)", "i(vterm)", "i(vdd_tx)", "i(vddq_tx)"]
     lines.append(".save " + " ".join(probes))
-    lines += deck.transient_lines(stop, deck.whole_deck_step(env))
+    lines += deck.transient_lines(stop, max_step)
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -765,8 +765,12 @@ def main():
     write_bits = prbs.prbs7(SIMULATED_UI, seed=WRITE_SEED)
     stop = timing["read_start"] + SIMULATED_UI * UI
     bias, cpu_bias = deck.bias_point(env, folder, codes["vref"], alters_for("bias"))
-    text = lane_deck(env, codes, timing, read_bits, write_bits, stop, bias, mismatch)
-    data, cpu_deck = deck.run_transient(folder, "lane", text, stop)
+    def text_at(max_step):
+        return lane_deck(env, codes, timing, read_bits, write_bits, stop, bias, mismatch,
+                         max_step)
+
+    data, cpu_deck, deck_step = deck.run_transient_steps(folder, "lane", text_at, stop,
+                                                         deck.whole_deck_steps(env))
     lane_figures, read = measure(env, data, timing, read_bits, write_bits, stop)
     figures.update(lane_figures)
 
@@ -797,6 +801,7 @@ def main():
 
     # run cost
     figures["simulated_bits"] = SIMULATED_UI
+    figures["deck_step_ps"] = deck_step * 1e12
     figures["cpu_seconds_characterise"] = cpu_characterise
     figures["cpu_seconds_trip"] = cpu_trip
     figures["cpu_seconds_train"] = cpu_train

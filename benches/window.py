@@ -96,7 +96,7 @@ def source_levels(pad, vterm, rscale):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck_text(env, bias, source, stop):
+def deck_text(env, bias, source, stop, max_step):
     lines = deck.header_lines(env, "gisdq rx_top decision window", LEVELS + BENCH_PARTS)
 
     # supplies
@@ -134,7 +134,7 @@ def deck_text(env, bias, source, stop):
     probes += [f"v(xdut.ck_{k})" for k in range(4)]
     probes += [f"v(xdut.d{k})" for k in range(4)]
     lines.append(".save " + " ".join(probes))
-    lines += deck.transient_lines(stop, deck.whole_deck_step(env))
+    lines += deck.transient_lines(stop, max_step)
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -221,10 +221,12 @@ def main():
     pad = pad_levels(bits, VREF_RATIO * vddq)
     source = source_levels(pad, vddq, float(env["SIGNOFF_RSCALE"]))
     bias, cpu_bias = deck.bias_point(env, folder, VREF_CODE)
-    text = deck_text(env, bias, source, stop)
-    data, cpu_transient = deck.run_transient(folder, "window", text, stop)
+    data, cpu_transient, step = deck.run_transient_steps(
+        folder, "window", lambda max_step: deck_text(env, bias, source, stop, max_step), stop,
+        deck.whole_deck_steps(env))
     figures = measure(env, data, bits)
     figures["simulated_ui"] = SIMULATED_UI
+    figures["deck_step_ps"] = step * 1e12
     figures["cpu_seconds"] = cpu_bias + cpu_transient
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -227,3 +227,80 @@ def test_pipe_session_without_ngspice_fails_plainly(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(DeckError, match="ngspice did not start"):
         deck.PipeSession(tmp_path, "pipe", "* deck\n", ["echo @ready"])
+
+
+# step limits tried in turn
+
+def fake_runs(monkeypatch, outcomes, tried):
+    """run_transient that plays `outcomes` in order: a number is a run that went
+    through in that many CPU seconds, an exception is raised as it is."""
+    def run(folder, name, text, stop):
+        tried.append(text)
+        outcome = outcomes[len(tried) - 1]
+        if isinstance(outcome, Exception):
+            (Path(folder) / f"{name}.log").write_text("stopped\n")
+            raise outcome
+        return {"time": np.array([0.0, stop])}, outcome
+    monkeypatch.setattr(deck, "run_transient", run)
+
+
+def test_fast_corner_tries_the_longer_step_first():
+    assert deck.whole_deck_steps({"SIGNOFF_PROCESS": "ff"}) == (1.5e-12, 1e-12)
+    assert deck.whole_deck_steps({"SIGNOFF_PROCESS": "tt"}) == (3e-12,)
+    assert deck.whole_deck_steps({"SIGNOFF_PROCESS": "ss"}) == (3e-12,)
+
+
+def test_a_run_that_goes_through_is_not_repeated(monkeypatch, tmp_path):
+    tried = []
+    fake_runs(monkeypatch, [40.0], tried)
+    _, cpu, limit = deck.run_transient_steps(tmp_path, "lane", lambda step: f"{step:g}", 1e-9,
+                                             (1.5e-12, 1e-12))
+    assert tried == ["1.5e-12"] and cpu == 40.0 and limit == 1.5e-12
+
+
+def test_a_timestep_stop_runs_again_at_the_next_limit(monkeypatch, tmp_path):
+    tried = []
+    fake_runs(monkeypatch, [deck.TimestepError("too small", 12.0), 50.0], tried)
+    _, cpu, limit = deck.run_transient_steps(tmp_path, "lane", lambda step: f"{step:g}", 1e-9,
+                                             (1.5e-12, 1e-12))
+    assert tried == ["1.5e-12", "1e-12"]
+    assert cpu == 62.0 and limit == 1e-12
+    assert (tmp_path / "lane_stopped_at_1.5ps.log").exists()
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    tried = []
+    fake_runs(monkeypatch, [DeckError("singular deck"), 50.0], tried)
+    with pytest.raises(DeckError, match="singular deck"):
+        deck.run_transient_steps(tmp_path, "lane", lambda step: f"{step:g}", 1e-9,
+                                 (1.5e-12, 1e-12))
+    assert tried == ["1.5e-12"]
+
+
+def test_a_stop_at_every_limit_fails(monkeypatch, tmp_path):
+    tried = []
+    fake_runs(monkeypatch, [deck.TimestepError("a", 1.0), deck.TimestepError("b", 1.0)], tried)
+    with pytest.raises(DeckError, match="every step limit"):
+        deck.run_transient_steps(tmp_path, "lane", lambda step: f"{step:g}", 1e-9,
+                                 (1.5e-12, 1e-12))
+    with pytest.raises(DeckError, match="no step limit"):
+        deck.run_transient_steps(tmp_path, "lane", lambda step: f"{step:g}", 1e-9, ())
+
+
+def test_a_timestep_stop_in_the_log_is_told_apart(monkeypatch, tmp_path):
+    def ngspice(command, cwd, stdout, stderr):
+        stdout.write("doAnalyses: TRAN:  Timestep too small; time = 4.6e-09\n")
+        stdout.flush()
+        return type("Done", (), {"returncode": 0})()
+    monkeypatch.setattr(deck.subprocess, "run", ngspice)
+    with pytest.raises(deck.TimestepError):
+        deck.run_ngspice(tmp_path, "lane", "* deck\n")
+
+    def failing(command, cwd, stdout, stderr):
+        stdout.write("Error: no such vector v(x)\n")
+        stdout.flush()
+        return type("Done", (), {"returncode": 1})()
+    monkeypatch.setattr(deck.subprocess, "run", failing)
+    with pytest.raises(DeckError) as caught:
+        deck.run_ngspice(tmp_path, "lane", "* deck\n")
+    assert not isinstance(caught.value, deck.TimestepError)

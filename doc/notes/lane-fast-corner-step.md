@@ -42,3 +42,18 @@ A fix in the bench or the circuit that keeps the figures was not found. The kit 
 The lane and the window bench, whose decks hold the clock buffers with the demux and kit flip-flops, keep a 1 ps limit at ff and use 3 ps at tt and ss. The trip and threshold searches, which hold no kit cell, ran through at 3 ps at ff and keep it. The ff lane at 1 ps ran through, with 13,285 time points and 46,300 iterations for 184 UI against about 5,700 and 22,900 at tt, and its deck cost 1,171 CPU seconds, 6.4 s a bit (build/lane-work/lane-ff-base, signoff sim lane at ff, schematic). At 178 UI it took 12,858 time points and 44,794 iterations (build/lane-work/final-ff).
 
 The window deck at ff ran through at 3 ps once, with 1,563 time points against 3,532 at 1 ps and the shortest window at 211.0 against 211.5 ps (build/lane-work/window-ff-base and a copy of its deck at 3 ps). Its eight kit flip-flops on rx_clk2 switch clear of any breakpoint as the lane's do, so it keeps 1 ps until the cause above is dealt with.
+
+## 5. Kit cells drawn from their schematics, and a 1.5 ps limit
+
+Two more changes were run on the deck of build/lane-work/final-ff, with ngspice on its own (run folder build/cdl-trial, not committed).
+
+| Change | Result |
+|---|---|
+| kit flip-flops and buffers from the kit's schematic netlist (no layout parasitics), 3 ps | stop at 1.43 ns, node ck0, after a singular matrix at the CTLE output |
+| 1.5 ps limit, the cells as supplied | through: 9,275 time points and 34,624 iterations, against 12,858 and 44,794 at 1 ps |
+
+The first row shows that the attofarad nodes of the extracted kit cells are not the whole cause: without them the deck stopped earlier. The second run's waves, measured by the lane's own measure(), gave the same read eye as the 1 ps run (240.13 against 240.17 mV, 0.9469 against 0.9466 UI, no error in 136 bits) and a write eye of 72.80 against 73.08 mV and 0.5365 against 0.5374 UI (131 bits, no error).
+
+The lane, the window bench and the energy bench now run their whole decks at 1.5 ps at ff (deck.MAX_STEP_FAST) and run them again at 1 ps if ngspice stops on a timestep too small (deck.run_transient_steps). The stopped run's log is kept as NAME_stopped_at_1.5ps.log, its CPU time counts in the bench's cpu_seconds, and the lane and window benches print the limit that went through as deck_step_ps. Any other ngspice failure ends the bench as before.
+
+Through signoff at ff (schematic), the lane at 1.5 ps (build/step-work/lane-ff, with the trim characterisation of commit 8fc617e) met every row with the same trip, offset, h1 and Vref codes as the 1 ps run of the CI, 240.13 mV and 0.9469 UI of read eye, 72.80 mV and 0.5365 UI of write eye, no error in 136 read and 131 write bits, in 9,275 time points and 34,624 iterations. The window bench at 1.5 ps (build/step-work/window-ff) gave a shortest window of 211.46 ps against 211.50 ps at 1 ps in the CI, no decision error, in 2,616 time points and 9,231 iterations against 3,532 and 11,637. Both ran with a flow and other benches on the machine, so their CPU seconds (1,231 and 220) are not comparable with the CI's; the iterations fell by 23 % and 21 %.
