@@ -138,7 +138,7 @@ The 8 ps window of section 8.4 fails the comparison of section 7 at ss, where on
 | ss | 27 / 27 | 3,751 / 3,439 | 12,744 / 11,824 | 0 / 26 | 584 / 562 |
 | ff | 26 / 26 | 3,612 / 3,312 | 11,364 / 10,695 | 0 / 25 | 523 / 490 |
 
-The window took 13.7 time points a cycle instead of 26.4, 8.3 % fewer in all, and 6 to 7 % fewer iterations. Every code was the same at every corner and every residual, raw offset and shorted level agreed with the 2 ps runs within 1 uV, so no residual moved by more than a thousandth of its bracket. The CTLE outputs at the hold reads differed by a median of 0.06 to 0.12 uV. The worst figures are given below (mV, 2 ps / 4 ps).
+The committed bench reran at every corner (build/offset-work/final-C) with the same per-slicer tables and counts, and 580, 644 and 587 CPU seconds on a busier machine, so the CPU seconds here follow the load more than the cut; the iterations are the measure. The window took 13.7 time points a cycle instead of 26.4, 8.3 % fewer in all, and 6 to 7 % fewer iterations. Every code was the same at every corner and every residual, raw offset and shorted level agreed with the 2 ps runs within 1 uV, so no residual moved by more than a thousandth of its bracket. The CTLE outputs at the hold reads differed by a median of 0.06 to 0.12 uV. The worst figures are given below (mV, 2 ps / 4 ps).
 
 | Corner | residual_mv | Worst seed | raw_mv | raw_mean_mv | raw_sigma_mv |
 |---|---|---|---|---|---|
