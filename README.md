@@ -129,7 +129,7 @@ The logic goes through the kit's stock OpenROAD flow by flow/run_flow.sh, which 
 
 ## 8. Use
 
-The project needs `signoff`, the project's sign-off command, with ngspice 45 (OSDI), the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, g++ and Python 3 with numpy, scipy, matplotlib, scikit-rf and pyibis-ami. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. Items that are not met yet are listed in `signoff/pending`; CI prints that list.
+The project needs `signoff`, the project's sign-off command, with ngspice 45 (OSDI), OpenVAF (the offset bench compiles its step-bound device), the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, g++ and Python 3 with numpy, scipy, matplotlib, scikit-rf and pyibis-ami. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. Items that are not met yet are listed in `signoff/pending`; CI prints that list.
 
 On a fresh machine the main job, the whole lane at the typical corner, runs with
 
