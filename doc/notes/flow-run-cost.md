@@ -76,3 +76,15 @@ The goal of 30 CPU minutes is missed by 8.7. The two first passes of the router,
 ## 6. Thread count and wait policy
 
 After the CI run of b7e2655, in which the bench took 43.5 CPU minutes beside the other benches, two more settings were tried on the same RTL and committed settings. The bench on two threads (build/flow-2threads, FLOW_CORES=2, beside the energy bench's three runs) took 2,447 CPU seconds in routing against 2,014 for build/flow-final on four. Two benches run side by side on four threads each, one with the default OpenMP wait policy (build/ab-default) and one with OMP_WAIT_POLICY=PASSIVE, so that idle router threads sleep instead of spinning (build/ab-passive), took 52.6 and 52.4 CPU minutes with the same figures (setup 36.89 ps, hold 28.54 ps, no violation, 6,655 cells). Neither saves time, so run_flow.sh keeps four threads and the default policy. The same bench cost 38.7, 43.5 and 52.6 CPU minutes on a lightly loaded machine, in CI and beside a second flow, so its CPU time grows with the load of the machine as well as with its own threads.
+
+## 7. Placement density and area-driven mapping
+
+Three more settings were tried on the committed RTL and settings, each in a worktree of commit 5d2367a with one variable changed (build/flow-area, `FLOW_CORES=4 signoff sim signoff/gisdq.toml flow`), beside three to seven ngspice runs of other benches. The router's passes are given as violations left and CPU minutes.
+
+| Run | Change | Passes | Detailed routing |
+|---|---|---|---|
+| build/flow-final | none (section 5) | 1,406 in 11.0, 130 in 12.6, 71 in 4.2, 2 in 0.7, 0 | 31.7 CPU minutes |
+| d45 | PLACE_DENSITY 0.45 | 1,580 in 16.0, 145 in 17.8, 58 in 6.5, 0 in 1.1 | 41.5 |
+| d70 | PLACE_DENSITY 0.70 | 1,399 in 15.3, 176 in 19.9, 115 in 8.4, 4 in 3.6, 1, 0 | 47.5 |
+
+ABC_AREA = 1 mapped the logic to 7,084 cells against 6,954 with the default speed mapping (synthesis reports of build/flow-area/build/a1 and build/flow-final), 2 % fewer, and that run was stopped after placement. Neither density shortened the router: the sparser placement left more violations after the first pass on longer wires, and the denser one more in the later passes. d70 met every row (setup 37.2 ps, hold 28.5 ps, no violation, 6,641 cells). The CPU minutes of both runs were inflated by the machine's load, as section 6 describes, but their pass counts show no gain either, so the committed density stays at 0.60.
