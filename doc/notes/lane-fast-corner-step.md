@@ -57,3 +57,7 @@ The first row shows that the attofarad nodes of the extracted kit cells are not 
 The lane, the window bench and the energy bench now run their whole decks at 1.5 ps at ff (deck.MAX_STEP_FAST) and run them again at 1 ps if ngspice stops on a timestep too small (deck.run_transient_steps). The stopped run's log is kept as NAME_stopped_at_1.5ps.log, its CPU time counts in the bench's cpu_seconds, and the lane and window benches print the limit that went through as deck_step_ps. Any other ngspice failure ends the bench as before.
 
 Through signoff at ff (schematic), the lane at 1.5 ps (build/step-work/lane-ff, with the trim characterisation of commit 8fc617e) met every row with the same trip, offset, h1 and Vref codes as the 1 ps run of the CI, 240.13 mV and 0.9469 UI of read eye, 72.80 mV and 0.5365 UI of write eye, no error in 136 read and 131 write bits, in 9,275 time points and 34,624 iterations. The window bench at 1.5 ps (build/step-work/window-ff) gave a shortest window of 211.46 ps against 211.50 ps at 1 ps in the CI, no decision error, in 2,616 time points and 9,231 iterations against 3,532 and 11,637. Both ran with a flow and other benches on the machine, so their CPU seconds (1,231 and 220) are not comparable with the CI's; the iterations fell by 23 % and 21 %.
+
+## 6. A 4 ps limit at the typical corner
+
+The lane deck of the CI run of b7e2655 at tt was run again with a 4 ps limit, with ngspice on its own (build/cdl-trial/tt4, schematic). It took 19,910 iterations and 4,790 time points against 22,081 and 5,469 at 3 ps, 10 % fewer, and moved the write eye's width from 0.517 to 0.525 UI, its height from 56.4 to 56.8 mV and the read eye's h1 from -5.9 to -6.9 mV, with no error in either stream. A tenth of the deck's iterations is not worth a write eye that moves by 1.7 % more than the 3 ps limit already moves it against 1 ps, so tt and ss keep 3 ps.
