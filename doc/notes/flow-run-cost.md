@@ -88,3 +88,7 @@ Three more settings were tried on the committed RTL and settings, each in a work
 | d70 | PLACE_DENSITY 0.70 | 1,399 in 15.3, 176 in 19.9, 115 in 8.4, 4 in 3.6, 1, 0 | 47.5 |
 
 ABC_AREA = 1 mapped the logic to 7,084 cells against 6,954 with the default speed mapping (synthesis reports of build/flow-area/build/a1 and build/flow-final), 2 % fewer, and that run was stopped after placement. Neither density shortened the router: the sparser placement left more violations after the first pass on longer wires, and the denser one more in the later passes. d70 met every row (setup 37.2 ps, hold 28.5 ps, no violation, 6,641 cells). The CPU minutes of both runs were inflated by the machine's load, as section 6 describes, but their pass counts show no gain either, so the committed density stays at 0.60.
+
+## 8. Wait policy on a crowded machine
+
+In the CI run of 240ee29 the bench took 49.4 CPU minutes, 41 of them in routing, against 43.5 in the CI run of b7e2655: beside the lanes, offset and dac benches the machine runs more threads than it has cores. Section 6 compared the wait policies with two flows alone on the machine, so the comparison was run again with the machine crowded: two flows on four threads each, one with the default policy and one with OMP_WAIT_POLICY=PASSIVE (worktrees of 240ee29, build/ab2-default and build/ab2-passive, since removed), beside four lane decks at tt, twelve threads on eight cores. The router's first pass took 12.8 and 12.3 CPU minutes and its second 17.6 and 17.8 (1,406 and 130 violations in both), against 11.0 and 12.6 on the lightly loaded machine of build/flow-final. Placement took 194 and 117 CPU seconds, but placement is a small part of the flow. The runs were stopped after the second pass. The policy does not change the router's cost, which grows with the load because its threads run slower, not because they wait, so run_flow.sh keeps the default.
