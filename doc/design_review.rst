@@ -225,10 +225,11 @@ listed in the table below.
        minutes, aiming at 150; the dac bench measures bit weights, end codes
        and major-carry steps; the lane at 3 CPU seconds a bit or less.
      - The CPU minutes that .ci/run prints, and each bench's cpu_seconds.
-       In the CI run of b7e2655 the lane deck cost 3.6 CPU seconds a bit
-       at tt, 3.4 at ss and 7.2 at ff, the dac bench 101-120 CPU seconds a
-       corner (117-124 under its fault) and the offset bench 508-584; the
-       parts over budget are listed in ``signoff/pending``.
+       In the CI run of 240ee29 the lane deck cost 3.5 CPU seconds a bit
+       at tt, 3.3 at ss and 6.1 at ff, the dac bench 119-130 CPU seconds a
+       corner (50-57 under its fault, which stops once a step fails) and
+       the offset bench 501-546; the parts over budget are listed in
+       ``signoff/pending``.
    * - T2
      - A coarse h1 step at -128 saturates every sn code and fails training,
        and a pinned offset search ends done with the offset uncorrected.
@@ -299,9 +300,9 @@ findings are listed in the table below.
        with a packed 2-core wall time of 120 minutes or less; long-reach
        lanes in CI only as far as that allows.
      - For today's content, the CPU minutes that .ci/run prints and each
-       bench's CPU seconds, tabled in the README's run-cost section: 152.3
-       CPU minutes in the CI run of b7e2655, over the cap by 2.3, with the
-       parts over budget listed in ``signoff/pending``. *waiting* for the
+       bench's CPU seconds, tabled in the README's run-cost section: 150.0
+       CPU minutes in the CI run of 240ee29, at the cap and 30 over the
+       aim, with the parts over budget listed in ``signoff/pending``. *waiting* for the
        two-tap decks, which are priced before the default mode changes.
    * - U3
      - Registers without a reset leave t0..t7 and ERRORS unknown after

@@ -23,23 +23,23 @@ Every block of the data path is a hand-written transistor subcircuit in `blocks/
 
 ## 2. Results
 
-The table below gives the slice's figures at the three sign-off corners. Schematic figures come from transistor netlists with estimated wire loads (no layout), model figures from the C++ model with parameters simulated at the same corner. The figures are those of the nominal runs (cwire 0.15 fF) of `make wireload`, listed in doc/wireload.md (run folders build/wireload/0.15e-15/BENCH-CORNER), made before the logic's flow work and the lane's flop clock chain, except the channel, which comes from `make channel`, the AMI rows, and the rows marked with the CI run of commit b7e2655 (`.ci/run` on a clean clone, SIGNOFF PASS, spec 47 of 47, faults 4 of 4), which hold the lane's bit counts after it was cut to 178 UI, the offset bench's figures and the training time of the present logic. The datasheet, doc/datasheet.md, gives every row as the CI run of commit b7e2655 printed it. The lane carries one fixed mismatch draw (seed 1, 12 mV sigma on every device) and runs on the codes that the logic trained on the model; its bit counts prove bit order and eye shape, not a low error rate.
+The table below gives the slice's figures at the three sign-off corners. Schematic figures come from transistor netlists with estimated wire loads (no layout), model figures from the C++ model with parameters simulated at the same corner. The figures are those of the nominal runs (cwire 0.15 fF) of `make wireload`, listed in doc/wireload.md (run folders build/wireload/0.15e-15/BENCH-CORNER), made before the logic's flow work and the lane's flop clock chain, except the channel, which comes from `make channel`, the AMI rows, and the rows marked with the CI run of commit 240ee29 (`.ci/run` on a clean clone, SIGNOFF PASS, spec 47 of 47, faults 4 of 4), which hold the lane's bit counts after it was cut to 178 UI, the offset bench's figures and the training time of the present logic. The datasheet, doc/datasheet.md, gives every row as the CI run of commit 240ee29 printed it. The lane carries one fixed mismatch draw (seed 1, 12 mV sigma on every device) and runs on the codes that the logic trained on the model; its bit counts prove bit order and eye shape, not a low error rate.
 
 | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
-| Read PRBS7 errors / bits compared, trained codes | 0 / 136 | 0 / 136 | 0 / 136 | 0 errors, at least 127 bits | schematic, lane (CI run of b7e2655) |
-| Write PRBS7 errors / bits compared | 0 / 131 | 0 / 130 | 0 / 131 | 0 errors, at least 127 bits | schematic, lane (CI run of b7e2655) |
+| Read PRBS7 errors / bits compared, trained codes | 0 / 136 | 0 / 136 | 0 / 136 | 0 errors, at least 127 bits | schematic, lane (CI run of 240ee29) |
+| Write PRBS7 errors / bits compared | 0 / 131 | 0 / 130 | 0 / 131 | 0 errors, at least 127 bits | schematic, lane (CI run of 240ee29) |
 | Read eye at the CTLE output, conditioned on the previous bit | 267.9 mV, 0.974 UI | 246.3 mV, 0.970 UI | 240.2 mV, 0.947 UI | 40 mV, 0.4 UI at ss | schematic, lane |
 | Model read eye, conditioned | 265.0 mV, 0.925 UI | 235.3 mV, 0.929 UI | 256.2 mV, 0.959 UI | | model, lane |
 | Model against transistors, height / width | 1.1 % / 5.0 % | 4.5 % / 4.2 % | 6.7 % / 1.3 % | at most 20 % | model and schematic, lane |
 | AMI read eye through pyibis-ami, at the decision | 273.4 mV, 0.910 UI | 244.4 mV, 0.894 UI | 258.9 mV, 0.925 UI | | model, scripts/ami_check.py on build/lane-CORNER |
 | AMI against transistors, height / width | 2.1 % / 6.6 % | 0.8 % / 7.8 % | 7.8 % / 2.3 % | at most 20 % | model and schematic, same runs |
 | Largest remaining slicer threshold after training (H1 = 0) | 2.2 mV | 1.7 mV | 2.8 mV | reported | schematic, lane |
-| Training, word clocks to done | 7,009 | 7,009 | 7,009 | at most 16,384 | model, model (CI run of b7e2655) |
+| Training, word clocks to done | 7,009 | 7,009 | 7,009 | at most 16,384 | model, model (CI run of 240ee29) |
 | Horizontal margin at 1e-12, 2 mV and 0.01 UI rms assumed | 0.684 UI | 0.676 UI | 0.678 UI | 0.25 UI (stretch) | model estimate, model |
-| Residual slicer offset after trim, worst of 16 seeds | 2.81 mV | 2.67 mV | 2.68 mV | at most 8 mV | schematic, offset (CI run of b7e2655) |
-| Raw slicer offset, worst of 16 seeds | 125.7 mV | 109.0 mV | 136.3 mV | reported | schematic, offset (CI run of b7e2655) |
-| Raw slicer offset, mean / sigma of 32 slicers | +33.8 / 36.5 mV | +26.2 / 32.8 mV | +38.6 / 39.2 mV | reported | schematic, offset (CI run of b7e2655) |
+| Residual slicer offset after trim, worst of 16 seeds | 2.81 mV | 2.67 mV | 2.68 mV | at most 8 mV | schematic, offset (CI run of 240ee29) |
+| Raw slicer offset, worst of 16 seeds | 125.7 mV | 109.0 mV | 136.3 mV | reported | schematic, offset (CI run of 240ee29) |
+| Raw slicer offset, mean / sigma of 32 slicers | +33.8 / 36.5 mV | +26.2 / 32.8 mV | +38.6 / 39.2 mV | reported | schematic, offset (CI run of 240ee29) |
 | Trim range above / below code 128 | 298.3 / 300.6 mV | 290.5 / 292.0 mV | 292.1 / 294.1 mV | at least 100 mV; at least 200 mV (project rows) | schematic, dac |
 | Trim step, smallest / largest | 0.63 / 3.34 mV | 0.69 / 2.70 mV | 1.26 / 3.56 mV | monotonic, at most 4 mV | schematic, dac |
 | 5 mV decision at code 0 / 255 | 42.5 / 44.2 ps | 60.4 / 61.6 ps | 32.1 / 33.1 ps | at most 80 ps | schematic, dac |
@@ -57,7 +57,7 @@ The table below gives the slice's figures at the three sign-off corners. Schemat
 
 The offset and lane figures differ from earlier revisions partly because mismatch is drawn by device instance path, and the block netlists' devices were renamed by function: the same seed is a new draw (doc/notes/frontend-offset-raw-span.md).
 
-The raw offset of the offset bench's 32 slicers has a mean of +33.8, +26.2 and +38.6 mV and a sigma of 36.5, 32.8 and 39.2 mV at tt, ss and ff (schematic, sixteen seeds, CI run of b7e2655, printed by the bench as raw_mean_mv and raw_sigma_mv). Most of the mean belongs to the sixteen draws, not to the circuit: their CTLE tail pairs average 15.2 mV of mismatch, and over 400 seeds the CTLE's shorted level has a mean of -1.5 mV with a standard error of 1.7 mV (DC operating points at tt). The circuit's own part is the slicer trim's +5 to +7 mV at code 128, which calibration trims out at the cost of about 4.5 mV of trim range on one side. With the taps of the long-reach channel at the plan's estimate, the trim at ss with doubled wire loads falls short of what that mode needs, which is listed in signoff/pending (doc/notes/frontend-offset-systematic.md).
+The raw offset of the offset bench's 32 slicers has a mean of +33.8, +26.2 and +38.6 mV and a sigma of 36.5, 32.8 and 39.2 mV at tt, ss and ff (schematic, sixteen seeds, CI run of 240ee29, printed by the bench as raw_mean_mv and raw_sigma_mv). Most of the mean belongs to the sixteen draws, not to the circuit: their CTLE tail pairs average 15.2 mV of mismatch, and over 400 seeds the CTLE's shorted level has a mean of -1.5 mV with a standard error of 1.7 mV (DC operating points at tt). The circuit's own part is the slicer trim's +5 to +7 mV at code 128, which calibration trims out at the cost of about 4.5 mV of trim range on one side. With the taps of the long-reach channel at the plan's estimate, the trim at ss with doubled wire loads falls short of what that mode needs, which is listed in signoff/pending (doc/notes/frontend-offset-systematic.md).
 
 The logic bench runs 16 cases around the model with no failure, and the reset test in Icarus leaves no unknown output (bench `logic`). The read eye is conditioned on the previous bit, so its width runs from the previous bit's transition, which the speculating slicers resolve, to the next one. The write eye has no equalisation against the 9 dB channel. The crossed corners (resistors and capacitors spread apart from the devices, and 0 and 105 °C at every process corner) are in doc/notes/crossed-corners.md; return loss and CTLE output resistance are held there by rows of their own.
 
@@ -167,22 +167,22 @@ Each command works alone. `make lane CORNER=tt` makes the Python environment in 
 
 ## 9. Run cost
 
-CI may get a 2-core machine with 2 hours, so the whole run, faults included, is planned within 150 CPU minutes and aims at 120. The CI run of commit b7e2655 (`.ci/run` on a clean clone with an empty HOME, 8 cores) ended SIGNOFF PASS and took 152.3 CPU minutes in 35 minutes. Its parts are listed below, from the cpu_seconds that each command bench prints in its run folder.
+CI may get a 2-core machine with 2 hours, so the whole run, faults included, is planned within 150 CPU minutes and aims at 120. The CI run of commit 240ee29 (`.ci/run` on a clean clone with an empty HOME, 8 cores) ended SIGNOFF PASS and printed 150.0 CPU minutes, after 28 minutes. Its parts are listed below, from the cpu_seconds that each command bench prints in its run folder.
 
 | Part | CPU minutes | Budget | Notes |
 |---|---|---|---|
-| flow bench | 43.5 | 30 | four threads, 6,655 cells, most of it in detailed routing |
-| flow fault | 0.8 | 5 | stops after synthesis |
-| lane, tt / ss / ff | 14.1 / 13.1 / 24.6 | 40 | deck 3.6 / 3.4 / 7.2 CPU s a bit; ff at a 1 ps step |
-| offset, tt / ss / ff | 8.5 / 9.7 / 8.7 | 18 | 16 seeds, 25-27 cycles a corner |
-| dac and its fault | 5.6 + 6.1 | 8 | |
-| model and its fault | 3.2 + 2.6 | | |
-| window, ss / ff | 1.9 / 3.7 | | ff at a 1 ps step |
+| flow bench | 49.4 | 30 | four threads, 6,655 cells, 41 minutes of it in routing |
+| flow fault | 0.9 | 5 | stops after synthesis |
+| lane, tt / ss / ff | 14.0 / 13.3 / 21.2 | 40 | deck 3.5 / 3.3 / 6.1 CPU s a bit; ff at a 1.5 ps step |
+| offset, tt / ss / ff | 8.4 / 9.1 / 8.5 | 18 | 16 seeds, 25-27 cycles a corner |
+| dac and its fault | 6.2 + 2.6 | 8 | the fault stops after 54-60 cycles |
+| model and its fault | 2.5 + 2.6 | | |
+| window, ss / ff | 2.0 / 2.7 | | ff at a 1.5 ps step |
 | logic and its fault | 0.1 | | |
-| build, unit tests, ctle, rl and channel decks | 6.0 | 5 | the rest of the printed total |
-| Total | 152.3 | 150 (aim 120) | |
+| Python environment, build, unit tests, ctle, rl and channel decks | 6.5 | 5 | the rest of the printed total |
+| Total | 150.0 | 150 (aim 120) | |
 
-The run is 2.3 CPU minutes over the plan's cap and 32 over its aim, which stands in signoff/pending (ci_cpu) with each part over its budget. The flow came from 82.5 CPU minutes and its fault from 55.7 in the run before (commit 1c6d47a, 251.1 CPU minutes in all): the logic now resets asynchronously only in its synchronisers and dividers and holds 1,026 flip-flops against 1,280, the router takes the pin access points that global routing stored, each cell keeps one free site on either side, and global routing keeps half of M2 free (doc/notes/flow-run-cost.md). The fault now stops at the first final figure that fails. The lane at ff still needs a 1 ps step: a longer step across a kit flip-flop clock edge fails and no retry converges (doc/notes/lane-fast-corner-step.md). The offset bench starts every search from a predicted bracket and runs 25-27 cycles against 37-39 (doc/notes/frontend-offset-cost.md); a 3 ps step would save a quarter of its time but moved single residuals beyond their brackets (doc/notes/frontend-offset-time-step.md). CPU seconds vary by about a quarter with the load of other runs on the machine, so the notes compare time points and iterations.
+The run sits at the plan's cap and 30 CPU minutes over its aim, which stands in signoff/pending (ci_cpu) with each part over its budget. Against the CI run of b7e2655 (152.3 CPU minutes): the lane and window decks run at 1.5 ps at ff, with about a fifth fewer iterations and the same figures, and run again at 1 ps only if ngspice stops on a timestep too small (doc/notes/lane-fast-corner-step.md); the dac bench ends its searches once the decisions prove a step below the dac_monotonic row, so its fault costs 2.6 CPU minutes against 6.1 (doc/notes/sampler-dac-cpu.md); the trim characterisation behind the model takes 20 decisions against 30 in each of its nine runs (doc/notes/model-characterisation-cost.md); and the offset bench takes steps of up to 4 ps where each cycle's pad level settles, 6-7 % fewer iterations (doc/notes/frontend-offset-time-step.md). The flow bench cost 49.4 CPU minutes here against 43.5 in the run before and 38.7 on a lightly loaded machine: with the benches beside it the machine runs more threads than it has cores, and the router's passes grow by up to 40 % (doc/notes/flow-run-cost.md, sections 6-8). CPU seconds vary by about a quarter with that load, so the notes compare time points and iterations.
 
 ## 10. Layout of the project
 

@@ -57,7 +57,7 @@ The results of the runs build/budget/energy-CORNER (signoff sim energy, 96 UI, 6
 | termination | lane total | 0.1622 | 0.1355 | 0.1945 |
 | termination | sum against lane | -6.7 % | -6.8 % | -6.6 % |
 
-Every sum is within its tolerance, and the energy outside the blocks is below 0.0001 pJ/bit at every corner. The CTLE with its bias and Vref takes 0.139 pJ/bit at tt, above the first cut's 0.11 pJ/bit, while the clock buffers, T/H switches and phase clocks together take 0.024 pJ/bit against 0.08, and the slicers 0.010 against 0.03. The bench cost 414 CPU seconds at tt, 382 at ss and 876 at ff, where the lane's 1 ps step limit holds.
+Every sum is within its tolerance, and the energy outside the blocks is below 0.0001 pJ/bit at every corner. The CTLE with its bias and Vref takes 0.139 pJ/bit at tt, above the first cut's 0.11 pJ/bit, while the clock buffers, T/H switches and phase clocks together take 0.024 pJ/bit against 0.08, and the slicers 0.010 against 0.03. The bench cost 414 CPU seconds at tt, 382 at ss and 876 at ff, where the lane then ran at a 1 ps step limit.
 
 ## 4. Margin
 

@@ -95,7 +95,7 @@ The sign-off corners of signoff/gisdq.limits.toml tie process, supply, temperatu
 
 ## 5. Results
 
-The tables of this section come from one whole sign-off run, the CI run of commit b7e2655 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 152.3 CPU minutes), whose folder was copied to build/signoff/gisdq for `make datasheet`. Its verdict is given below.
+The tables of this section come from one whole sign-off run, the CI run of commit 240ee29 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 150.0 CPU minutes), whose folder was copied to build/signoff/gisdq for `make datasheet`. Its verdict is given below.
 
 <!-- table run: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Run | Verdict | Rows met or reported | Faults caught |
@@ -143,7 +143,7 @@ The read eye, the slicer trim and offset, and the decision window are listed bel
 |---|---|---|---|---|---|---|---|---|
 | `read_eye_height` | Read eye height at the CTLE output, conditioned on the previous bit | at least 40 mV |  | 246.3 |  | schematic | spec/lane | met |
 | `read_eye_width` | Read eye width at the CTLE output, conditioned on the previous bit | at least 0.4 UI |  | 0.97 |  | schematic | spec/lane | met |
-| `residual_offset` | Slicer offset after trim referred to the CTLE output, worst over fixed seeds | at most 8 mV | 2.808 | 2.672 | 2.677 | schematic | spec/offset | met |
+| `residual_offset` | Slicer offset after trim referred to the CTLE output, worst over fixed seeds | at most 8 mV | 2.808 | 2.672 | 2.678 | schematic | spec/offset | met |
 | `raw_offset` | Slicer offset before trim referred to the CTLE output, worst over fixed seeds | reported, mV | 125.7 | 109 | 136.3 | schematic | spec/offset | reported |
 | `dac_range_positive` | Threshold DAC range above zero at the CTLE output | at least 100 mV | 298.3 | 290.5 | 292.1 | schematic | spec/dac | met |
 | `dac_range_negative` | Threshold DAC range below zero at the CTLE output, as a magnitude | at least 100 mV | 300.6 | 292 | 294.1 | schematic | spec/dac | met |
@@ -184,8 +184,8 @@ The write eye at the DRAM input is listed below without a limit, because the wri
 <!-- table write: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
-| `write_eye_height` | Write eye height at the DRAM input, reported | reported, mV | 56.39 | 28.5 | 73.08 | schematic | spec/lane | reported |
-| `write_eye_width` | Write eye width at the DRAM input, reported | reported, UI | 0.5167 | 0.3956 | 0.5374 | schematic | spec/lane | reported |
+| `write_eye_height` | Write eye height at the DRAM input, reported | reported, mV | 56.39 | 28.5 | 72.8 | schematic | spec/lane | reported |
+| `write_eye_width` | Write eye width at the DRAM input, reported | reported, UI | 0.5167 | 0.3956 | 0.5365 | schematic | spec/lane | reported |
 <!-- end table write -->
 
 ### 5.5 Energy
@@ -209,10 +209,10 @@ The training time, the model's agreement with the transistors and the model's ma
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
 | `training_time` | Offset calibration and h1 training by the logic on the model | at most 16,384 word clocks | 7,009 | 7,009 | 7,009 | model | spec/model | met |
-| `model_eye_height` | Model against transistors on read eye height | at most 20 % | 1.848 | 4.938 | 6.654 | model against schematic | spec/lane | met |
-| `model_eye_width` | Model against transistors on read eye width | at most 20 % | 0.1961 | 0.7017 | 1.28 | model against schematic | spec/lane | met |
-| `ami_eye_height` | IBIS-AMI model through pyibis-ami against transistors on read eye height | at most 20 % | 1.891 | 0.7972 | 7.789 | model against schematic | spec/lane | met |
-| `ami_eye_width` | IBIS-AMI model through pyibis-ami against transistors on read eye width | at most 20 % | 6.587 | 7.793 | 2.246 | model against schematic | spec/lane | met |
+| `model_eye_height` | Model against transistors on read eye height | at most 20 % | 1.848 | 4.938 | 6.675 | model against schematic | spec/lane | met |
+| `model_eye_width` | Model against transistors on read eye width | at most 20 % | 0.1961 | 0.7017 | 1.249 | model against schematic | spec/lane | met |
+| `ami_eye_height` | IBIS-AMI model through pyibis-ami against transistors on read eye height | at most 20 % | 1.891 | 0.7972 | 7.81 | model against schematic | spec/lane | met |
+| `ami_eye_width` | IBIS-AMI model through pyibis-ami against transistors on read eye width | at most 20 % | 6.587 | 7.793 | 2.276 | model against schematic | spec/lane | met |
 | `margin_1e12` | Horizontal margin at 1e-12, with 0.01 UI rms random jitter and 2 mV rms noise | at least 0.25 UI (stretch) | 0.6849 | 0.676 | 0.6782 | model estimate | spec/model | stretch met |
 <!-- end table model -->
 
@@ -403,13 +403,13 @@ The items of signoff/pending, which are not met, are listed below with their rea
 <!-- table pending: written by scripts/write_datasheet.py from signoff/pending -->
 | Item | Reason |
 |---|---|
-| `lane_cpu_per_bit` | the lane deck costs 3.6 CPU s a bit at tt, 3.4 at ss and 7.2 at ff in the CI run of b7e2655 (3.4/3.0/6.5 in build/lane-work/final-C, 124/116/252 Newton iterations a bit) against 3, and the three lanes 51.9 CPU minutes against 40; ff keeps a 1 ps step, since a 2 or 3 ps step across a kit flip-flop clock edge fails and no retry converges (three rounds recorded in doc/notes/lane-fast-corner-step.md, lane-solver-time.md, lane-search-cost.md) |
+| `lane_cpu_per_bit` | the lane deck costs 3.5 CPU s a bit at tt, 3.3 at ss and 6.1 at ff in the CI run of 240ee29 against 3, and the three lanes 48.5 CPU minutes against 40; ff runs at 1.5 ps with 23 % fewer iterations than at 1 ps, since a 2 or 3 ps step across a kit flip-flop clock edge fails and no retry converges, and kit cells without their layout parasitics failed sooner (doc/notes/lane-fast-corner-step.md sections 5-6, lane-solver-time.md, lane-search-cost.md) |
 | `slicer_device_count` | rx_slicer has 103 devices against about 80 planned for the lane's run cost; four smaller plate designs failed (doc/notes/sampler-trim-plate-timing.md) |
-| `dac_cpu` | the dac bench and its trim fault take 5.6 + 6.1 CPU minutes in the CI run of b7e2655 against 8 (101-120 and 117-124 CPU s a corner; the fault's 180 s a corner held in the last three CI runs) (doc/notes/sampler-dac-cpu.md) |
-| `offset_cpu` | the offset bench takes 508-584 CPU s a corner in the CI run of b7e2655 and 417-524 in build/offset/new-C (16 seeds, 25-27 cycles at a 2 ps step) against 360; a 3 ps step moved single residuals beyond their brackets and was not adopted (doc/notes/frontend-offset-cost.md, frontend-offset-time-step.md) |
+| `dac_cpu` | the dac bench and its trim fault take 6.2 + 2.6 CPU minutes in the CI run of 240ee29 against 8 (119-130 CPU s a corner for 126-132 cycles; the fault stops after 54-60 cycles in 50-57 CPU s, against 117-124 before) (doc/notes/sampler-dac-cpu.md) |
+| `offset_cpu` | the offset bench takes 501-546 CPU s a corner in the CI run of 240ee29 against 360 (16 seeds, 25-27 cycles, 2 ps steps outside the 4 ps window of each cycle's settling, 6-7 % fewer iterations than at 2 ps throughout); a 3 ps step everywhere and an 8 ps window moved single residuals beyond their brackets (doc/notes/frontend-offset-cost.md, frontend-offset-time-step.md) |
 | `crossed_ctle_peaking` | CTLE peaking 4.98 dB at ss with rscale 0.85 and 9.63 dB at ff with rscale 1.15 against the plan's 6-9 dB; every row holds there (doc/notes/crossed-corners.md) |
-| `flow_cpu` | the flow bench takes 43.5 CPU minutes in the CI run of b7e2655 and 38.7 in build/flow-final (four threads, logic of 8672a65, 6,655 cells, 1,026 flops, 31.7 minutes in detailed routing) against 30; its fault stops after synthesis in 0.8; runs in doc/notes/flow-run-cost.md and doc/notes/logic-reset-style.md |
-| `ci_cpu` | the CI run of b7e2655 took 152.3 CPU minutes against the plan's cap of 150 and its aim of 120 (README section 9); the flow, the lanes, the offset bench and the dac bench are over their budgets (rows above) |
+| `flow_cpu` | the flow bench takes 49.4 CPU minutes in the CI run of 240ee29, 43.5 in that of b7e2655 and 38.7 in build/flow-final with the machine lightly loaded (four threads, 6,655 cells, 1,026 flops, most of it in detailed routing) against 30; placement densities of 0.45 and 0.70, area-driven mapping, two threads and a passive OpenMP wait policy, the last also on a crowded machine, did not shorten it; its fault stops after synthesis in 0.9 (doc/notes/flow-run-cost.md, logic-reset-style.md) |
+| `ci_cpu` | the CI run of 240ee29 took 150.0 CPU minutes, at the plan's cap of 150 and over its aim of 120 (README section 9); the flow, the lanes, the offset bench and the dac bench are over their budgets (rows above), and the flow's CPU time grows by up to a quarter with the load of the benches beside it |
 | `trim_coverage_long_reach` | /mean/ + 3.5 sigma of the raw offset + h1 + h2 of the long-reach channel comes to 245 mV at ss with doubled wire loads (24.6 + 115.3 measured, 80 + 25 plan estimates) against a trim range of 219 mV; the long-reach mode is not built (doc/notes/frontend-offset-systematic.md) |
 | `second_tap` | the two-tap slice of the plan is not built: rx_tap2_select, sixteen slicers, the H2 registers and the long-reach rows; review findings U1, U4, U5 and U6 wait for it (doc/design_review.rst) |
 <!-- end table pending -->
