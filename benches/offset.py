@@ -70,9 +70,9 @@ MAX_CYCLES = 48
 # cycle, from QUIET_SETTLE after the latest pad step to QUIET_LEAD ahead of
 # the next hold edge, where the pad level settles through the CTLE and the
 # T/H tracks it; an error there reaches the slicers and the output read at
-# the hold edge alike. The lead leaves two steps at the 2 ps limit before the
-# clock source's corner, so that every step from there to the slicers' reset
-# is the one the 2 ps run takes. The slicers' reset stalled the run at 8 ps,
+# the hold edge alike. Ending each window 6 ps early leaves two steps at the
+# 2 ps limit before the clock source's corner, so that every step from there
+# to the slicers' reset is the one the 2 ps run takes. The slicers' reset stalled the run at 8 ps,
 # and 8 ps in the quiet part moved the levels by about a microvolt, enough
 # to flip a decision at ss (doc/notes/frontend-offset-time-step.md).
 QUIET_STEP_LIMIT = 4e-12

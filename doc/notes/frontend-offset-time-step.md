@@ -98,7 +98,7 @@ With corners every 5 ps the two windows took 87 and 77 points a cycle against 49
 
 ### 8.4 Step bound by time
 
-A Verilog-A device that calls `$bound_step`, compiled with openvaf and loaded with `pre_osdi`, bounds the step in ngspice's truncation check without a breakpoint. The bench wrote one on the ground node, drawing no current, with a bound of 8 ps from 190 to 244 ps of every cycle after the first 100 ps and 2 ps elsewhere, and ran at an 8 ps limit; a check on the saved time points failed the run on any step over 2 ps outside those windows. Leaving a window, where the bound drops to 2 ps, costs one rejected point a cycle, and the lead of 6 ps leaves the steps from the clock source's corner to the pause the same as at 2 ps. On the short deck (pace8) it took 649 time points and 2,076 iterations against 739 and 2,292, the CTLE outputs at the hold reads agreed within 0.37 uV and the slicer outputs switched at the same time points.
+A Verilog-A device that calls `$bound_step`, compiled with openvaf and loaded with `pre_osdi`, bounds the step in ngspice's truncation check without a breakpoint. The bench wrote one on the ground node, drawing no current, with a bound of 8 ps from 190 to 244 ps of every cycle after the first 100 ps and 2 ps elsewhere, and ran at an 8 ps limit; a check on the saved time points failed the run on any step over 2 ps outside those windows. Leaving a window, where the bound drops to 2 ps, costs one rejected point a cycle, and ending each window 6 ps before the hold edge leaves the steps from the clock source's corner to the pause the same as at 2 ps. On the short deck (pace8) it took 649 time points and 2,076 iterations against 739 and 2,292, the CTLE outputs at the hold reads agreed within 0.37 uV and the slicer outputs switched at the same time points.
 
 The full runs (build/offset-work/pace-C, three at once beside other benches) took the same cycles and 12.5 % fewer time points at every corner; the counts are the search deck's.
 

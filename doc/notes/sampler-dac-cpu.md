@@ -20,7 +20,7 @@ The codes are searched in neighbouring pairs with guesses interpolated from the 
 
 The bench now ends its session after the search in which the decisions, not the midpoints, put a step below the minimum of the row dac_monotonic, read from signoff/gisdq.limits.toml: a level at which the upper code decided 1 lies below one at which the lower code decided 0. It then prints the figures that later cycles cannot change (step_min_mv as the smallest step measured so far, the measured steps, the ranges and mean step, weight 7, the trip point of code 128 and the decision times already run), says on stderr why it stopped and exits 0. A missing row or a bound that is not a number fails the bench. With the fault, the step from 127 to 128 fails on the third pair, so the searches of the eight pairs after it and the kickback cycles are skipped. The preamble cycle and the settle cycle at the end were also dropped: at tt, ss and ff every figure of the product stayed as in the CI run (build/dac-work/exp-both-CORNER; exp-settle-tt with the settle cycle alone).
 
-The runs went through signoff sim at each corner (schematic): the product from /work/main, the fault from a worktree with tests/faults/slicer_trim_exchange.patch applied. The table below gives cycles and CPU seconds. Before is the CI run in build/signoff/gisdq (fault runs under faults/slicer_trim_exchange), with a rerun of the unchanged bench at tt on this machine in brackets (build/dac-work/before-tt, before-fault-tt). After is the bench with both changes (build/dac-work/final-CORNER, fault2-CORNER); the early stop alone gave 131, 128 and 134 cycles on the product and 58, 56 and 62 on the fault (after-CORNER, fault1-CORNER).
+The runs went through signoff sim at each corner (schematic): the product from the project's tree, the fault from a git worktree with tests/faults/slicer_trim_exchange.patch applied. The table below gives cycles and CPU seconds. Before is the CI run in build/signoff/gisdq (fault runs under faults/slicer_trim_exchange), with a rerun of the unchanged bench at tt on this machine in brackets (build/dac-work/before-tt, before-fault-tt). After is the bench with both changes (build/dac-work/final-CORNER, fault2-CORNER); the early stop alone gave 131, 128 and 134 cycles on the product and 58, 56 and 62 on the fault (after-CORNER, fault1-CORNER).
 
 | Corner | Product before | Product after | Fault before | Fault after |
 |---|---|---|---|---|
