@@ -301,9 +301,9 @@ findings are listed in the table below.
        lanes in CI only as far as that allows.
      - For today's content, the CPU minutes that .ci/run prints and each
        bench's CPU seconds, tabled in the README's run-cost section: 150.0
-       CPU minutes in the CI run of 240ee29 and 157.4 in that of 4875701,
-       with the same benches and logic, so the cap is not met with any
-       margin; the parts over budget are listed in ``signoff/pending``. *waiting* for the
+       CPU minutes in the CI run of 240ee29, 157.4 in that of 4875701 and
+       175.6 in that of dad43e9, all with the same benches and logic, so
+       the cap is not met; the parts over budget are listed in ``signoff/pending``. *waiting* for the
        two-tap decks, which are priced before the default mode changes.
    * - U3
      - Registers without a reset leave t0..t7 and ERRORS unknown after

@@ -182,7 +182,7 @@ CI may get a 2-core machine with 2 hours, so the whole run, faults included, is 
 | Python environment, build, unit tests, ctle, rl and channel decks | 6.5 | 5 | the rest of the printed total |
 | Total | 150.0 | 150 (aim 120) | |
 
-The run sits at the plan's cap and 30 CPU minutes over its aim. A second CI run, on commit 4875701, whose benches, circuits and logic are those of 240ee29 (it changed comments and notes only), ended SIGNOFF PASS as well but printed 157.4 CPU minutes: the same work took 3 to 9 % more CPU time in every bench, and the flow 50.8 minutes. The cap is therefore not met with any margin, and the run cost stands in signoff/pending (ci_cpu) with each part over its budget. Against the CI run of b7e2655 (152.3 CPU minutes): the lane and window decks run at 1.5 ps at ff, with about a fifth fewer iterations and the same figures, and run again at 1 ps only if ngspice stops on a timestep too small (doc/notes/lane-fast-corner-step.md); the dac bench ends its searches once the decisions prove a step below the dac_monotonic row, so its fault costs 2.6 CPU minutes against 6.1 (doc/notes/sampler-dac-cpu.md); the trim characterisation behind the model takes 20 decisions against 30 in each of its nine runs (doc/notes/model-characterisation-cost.md); and the offset bench takes steps of up to 4 ps where each cycle's pad level settles, 6-7 % fewer iterations (doc/notes/frontend-offset-time-step.md). The flow bench cost 49.4 CPU minutes here against 43.5 in the run before and 38.7 on a lightly loaded machine: with the benches beside it the machine runs more threads than it has cores, and the router's passes grow by up to 40 % (doc/notes/flow-run-cost.md, sections 6-8). CPU seconds vary by about a quarter with that load, so the notes compare time points and iterations.
+The run sits at the plan's cap and 30 CPU minutes over its aim. A second CI run, on commit 4875701, whose benches, circuits and logic are those of 240ee29 (it changed comments and notes only), ended SIGNOFF PASS as well but printed 157.4 CPU minutes: the same work took 3 to 9 % more CPU time in every bench, and the flow 50.8 minutes. A third, on commit dad43e9 (documents only), printed 175.6, with the lanes 17 to 24 % and the flow 19 % slower than in the run of 240ee29. The cap is therefore not met with any margin, and the run cost stands in signoff/pending (ci_cpu) with each part over its budget. Against the CI run of b7e2655 (152.3 CPU minutes): the lane and window decks run at 1.5 ps at ff, with about a fifth fewer iterations and the same figures, and run again at 1 ps only if ngspice stops on a timestep too small (doc/notes/lane-fast-corner-step.md); the dac bench ends its searches once the decisions prove a step below the dac_monotonic row, so its fault costs 2.6 CPU minutes against 6.1 (doc/notes/sampler-dac-cpu.md); the trim characterisation behind the model takes 20 decisions against 30 in each of its nine runs (doc/notes/model-characterisation-cost.md); and the offset bench takes steps of up to 4 ps where each cycle's pad level settles, 6-7 % fewer iterations (doc/notes/frontend-offset-time-step.md). The flow bench cost 49.4 CPU minutes here against 43.5 in the run before and 38.7 on a lightly loaded machine: with the benches beside it the machine runs more threads than it has cores, and the router's passes grow by up to 40 % (doc/notes/flow-run-cost.md, sections 6-8). CPU seconds vary by about a quarter with that load, so the notes compare time points and iterations.
 
 ## 10. Layout of the project
 

@@ -409,7 +409,7 @@ The items of signoff/pending, which are not met, are listed below with their rea
 | `offset_cpu` | the offset bench takes 501-546 CPU s a corner in the CI run of 240ee29 against 360 (16 seeds, 25-27 cycles, 2 ps steps outside the 4 ps window of each cycle's settling, 6-7 % fewer iterations than at 2 ps throughout); a 3 ps step everywhere and an 8 ps window moved single residuals beyond their brackets (doc/notes/frontend-offset-cost.md, frontend-offset-time-step.md) |
 | `crossed_ctle_peaking` | CTLE peaking 4.98 dB at ss with rscale 0.85 and 9.63 dB at ff with rscale 1.15 against the plan's 6-9 dB; every row holds there (doc/notes/crossed-corners.md) |
 | `flow_cpu` | the flow bench takes 49.4 CPU minutes in the CI run of 240ee29, 43.5 in that of b7e2655 and 38.7 in build/flow-final with the machine lightly loaded (four threads, 6,655 cells, 1,026 flops, most of it in detailed routing) against 30; placement densities of 0.45 and 0.70, area-driven mapping, two threads and a passive OpenMP wait policy, the last also on a crowded machine, did not shorten it; its fault stops after synthesis in 0.9 (doc/notes/flow-run-cost.md, logic-reset-style.md) |
-| `ci_cpu` | the CI run of 240ee29 took 150.0 CPU minutes and that of 4875701, with the same benches and logic, 157.4, against the plan's cap of 150 and its aim of 120 (README section 9); the flow, the lanes, the offset bench and the dac bench are over their budgets (rows above), and the flow's CPU time grows by up to a quarter with the load of the benches beside it |
+| `ci_cpu` | the CI run of 240ee29 took 150.0 CPU minutes and those of 4875701 and dad43e9, with the same benches and logic, 157.4 and 175.6, against the plan's cap of 150 and its aim of 120 (README section 9); the flow, the lanes, the offset bench and the dac bench are over their budgets (rows above), and the flow's CPU time grows by up to a quarter with the load of the benches beside it |
 | `trim_coverage_long_reach` | /mean/ + 3.5 sigma of the raw offset + h1 + h2 of the long-reach channel comes to 245 mV at ss with doubled wire loads (24.6 + 115.3 measured, 80 + 25 plan estimates) against a trim range of 219 mV; the long-reach mode is not built (doc/notes/frontend-offset-systematic.md) |
 | `second_tap` | the two-tap slice of the plan is not built: rx_tap2_select, sixteen slicers, the H2 registers and the long-reach rows; review findings U1, U4, U5 and U6 wait for it (doc/design_review.rst) |
 <!-- end table pending -->
