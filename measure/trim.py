@@ -217,6 +217,26 @@ def measured_steps(thresholds):
     return measured
 
 
+def partner_steps(thresholds, steps):
+    """Step of each (lower, upper, partner) in `steps`, the trip point of the
+    upper code less that of the lower code, both with the partner slicer at
+    the same code. `thresholds` maps (code, partner code) to trip points (mV)."""
+    measured = {}
+    for lower, upper, partner in steps:
+        if upper != lower + 1:
+            raise MeasureError(f"codes {lower} and {upper} are not neighbours")
+        missing = [code for code in (lower, upper) if (code, partner) not in thresholds]
+        if missing:
+            raise MeasureError(f"no threshold for codes {missing} with the partner at {partner}")
+        step = thresholds[(upper, partner)] - thresholds[(lower, partner)]
+        if not np.isfinite(step):
+            raise MeasureError(f"step from code {lower} with the partner at {partner} is {step}")
+        measured[(lower, upper, partner)] = float(step)
+    if not measured:
+        raise MeasureError("no step asked for")
+    return measured
+
+
 def step_figures(thresholds, low_bits=5):
     """Range, mean step, bit weights and the largest and smallest step.
 
