@@ -62,10 +62,11 @@ TERMINATION = 50.0
 PROBE_CURRENT = 20e-6
 
 REACH_MV = 420.0
-# In the CI run of 240ee29, code 128 tripped 4.5 to 5.5 mV above a zero
-# set level and code 0 283 to 289 mV below it at tt, ss and ff.
+# With 4.8 aF trim units, code 128 tripped 3.9 to 4.9 mV above a zero set
+# level and code 0 234.5 to 239.0 mV below it at tt, ss and ff (signoff sim
+# dac, schematic).
 CENTRE_GUESS_MV = (-3.0, 13.0)
-CODE_0_GUESS_MV = (-296.0, -270.4)
+CODE_0_GUESS_MV = (-249.6, -224.0)
 # Every other code starts from a bracket about its trip point as predicted
 # from the codes found so far (trim.predicted_trip); the prediction only
 # places the bracket, and a trip point outside it widens it.

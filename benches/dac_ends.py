@@ -44,15 +44,15 @@ STEPS = [(0, 1, 128), (1, 2, 128), (0, 1, 255), (1, 2, 255),
 ORDER = [(0, 128), (1, 128), (2, 128), (2, 255), (1, 255), (0, 255),
          (255, 128), (254, 128), (253, 128), (253, 1), (254, 1), (255, 1)]
 
-# Code 0 tripped 291 to 299 mV below a zero input at tt, ss and ff in the
-# CI run of def467e, and code 255 as far above; a trip point outside the
-# bracket widens it.
-END_GUESS_MV = (-310.0, -270.0)
-STEP_GUESS_MV = 3.0
-# The partner at the mirror of the end code moved code 0 9 to 14 mV further
-# from the middle than the partner at code 128, at every corner and crossing.
-PARTNER_SHIFT_MV = 11.0
-PARTNER_WINDOW_MV = 4.0
+# With the partner at code 128, code 0 tripped 227 to 278 mV below a zero
+# set level and code 255 as far above, and each end step was 2.1 to 3.3 mV,
+# at tt, ss and ff and at the cold rows' settings (signoff sim dac_ends,
+# schematic). The partner at the mirrored code moved code 2 3.7 to 6.7 mV
+# further from the middle. A trip point outside its bracket widens it.
+END_GUESS_MV = (-262.0, -226.0)
+STEP_GUESS_MV = 2.6
+PARTNER_SHIFT_MV = 5.0
+PARTNER_WINDOW_MV = 3.0
 WINDOW_MV = 1.6
 FAR_MV = 30.0
 

@@ -378,19 +378,19 @@ LOW_BITS = 5
 TRIM_LEVELS = ["blocks/rx_phase.sp"]
 
 # Codes 128 and 0 have nothing to be predicted from, so each starts from a
-# fixed bracket of four decisions: code 128 trips at 5-6 mV and code 0 at
-# 289-302 mV below it at tt, ss and ff.
+# fixed bracket of four decisions: code 128 trips near 5 mV and code 0 242 to
+# 250 mV below it at tt, ss and ff.
 TRIM_CENTRE_MV = 16.0
-TRIM_CODE_0_MV = (-332.0, -268.0)
+TRIM_CODE_0_MV = (-280.0, -216.0)
 
 # Every code after code 0 starts from a bracket of TRIM_BRACKET_MV about its
 # trip point as predicted from those already found and the drawn binary
 # weights, which costs three decisions at 4 mV when it holds. The prediction
 # only places the bracket; the trip point still comes from decisions. The low
-# bits start 10 % below their binary share of code 255, since the kick trim
-# is expansive and they shift 9-13 % less than that share at tt, ss and ff.
+# bits start at their binary share of code 255, which they met within 3 % at
+# tt, ss and ff with 4.8 aF trim units.
 TRIM_BRACKET_MV = 32.0
-LOW_BITS_SHARE = 0.9
+LOW_BITS_SHARE = 1.0
 TRIM_WIDENINGS = 3
 
 

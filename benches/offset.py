@@ -84,10 +84,10 @@ STEP_BOUND = "offset_step_bound"
 # output, follows the drawn threshold shifts of its input pair at -1.0 and
 # of its latch pull-down pair at -0.53, on top of a shared part; those
 # weights took the raw thresholds of the 32 slicers of the sixteen-seed run
-# at tt to within 1.4 mV rms. The fit of the codes found put the shared part
-# at 6.2 to 7.1 mV and the code step at 2.81 to 2.87 mV over tt, ss and ff,
-# and every code lay within 2.6 codes of the estimate with 6.6 mV. The code
-# searches start from that estimate with a code step of 2.4 to 3.2 mV and a
+# at tt to within 1.4 mV rms. With 4.8 aF trim units the fit of the codes
+# found put the shared part at 5.7 to 6.3 mV and the code step at 2.46 to
+# 2.52 mV over tt, ss and ff. The code searches start from that estimate,
+# with 6.0 mV for the shared part, a code step of 2.1 to 2.9 mV and a
 # further THRESHOLD_SPREAD either way, from the CTLE output that the copy's
 # transfer gives with the pad at Vref, so that the first cycle already runs
 # a trial code; the raw searches start from the same estimate once the
@@ -95,9 +95,9 @@ STEP_BOUND = "offset_step_bound"
 # point only sets where a search begins: a bracket that misses is widened,
 # and every figure comes from the decisions.
 START_WEIGHTS = {"ninput_p": -1.0, "ninput_n": 1.0, "nlatch_p_down": -0.53, "nlatch_n_down": 0.53}
-START_SHARED = 6.6e-3
-STEP_LOW = 2.4e-3
-STEP_HIGH = 3.2e-3
+START_SHARED = 6.0e-3
+STEP_LOW = 2.1e-3
+STEP_HIGH = 2.9e-3
 THRESHOLD_SPREAD = 5e-3
 RAW_SPREAD_FLOOR = 3e-3
 # The brackets at the CTLE output become brackets at the pad through each

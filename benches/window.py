@@ -50,10 +50,10 @@ BENCH_PARTS = ["benches/parts/clock_source.sp", "benches/parts/pad.sp"]
 VREF_CODE = 16
 VREF_RATIO = 0.68 + 0.08 * VREF_CODE / 31
 
-# h1 in trim codes. The dac bench measures about 2.05 mV a code near code 128
-# at tt (schematic), so 20 codes put sp and sn about 40 mV either side of the
+# h1 in trim codes. The dac bench measures about 1.8 mV a code near code 128
+# at tt (schematic), so 22 codes put sp and sn about 40 mV either side of the
 # slicer's own offset.
-H1_CODES = 20
+H1_CODES = 22
 SP_CODE = 128 + H1_CODES
 SN_CODE = 128 - H1_CODES
 

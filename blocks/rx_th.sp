@@ -37,7 +37,7 @@ Ndummy_p hold    ck   strap_p    vdd pmos_slvt l=20n nfin=8  $ half of Ntrack_p
 Rstrap_n strap_n hold {1*rscale}
 Rstrap_p strap_p hold {1*rscale}
 
-* hold capacitor, 5 fF: kickback 2.0 mV at ss against 3 mV allowed with the
+* hold capacitor, 5 fF: kickback 1.7 mV at ss against 3 mV allowed with the
 * neutralised slicers, reconnect dip 5.8 % of the step at ss, tracking bandwidth
 * 35 GHz at tt; less would raise the kick, more would deepen the dip
 Chold hold vss {5e-15*cscale}

@@ -192,8 +192,8 @@ def test_pair_decisions_count_for_both_slicers_inside_their_brackets():
     assert (session.cycles, alone) == (8, 10)
 
 
-@pytest.mark.parametrize("model", [{"step": 2.3, "offset": 5.0}, {"step": 2.2, "offset": 0.0},
-                                   {"step": 2.4, "offset": 8.0}])
+@pytest.mark.parametrize("model", [{"step": 1.85, "offset": 4.0}, {"step": 1.8, "offset": 0.0},
+                                   {"step": 1.9, "offset": 8.0}])
 def test_searches_of_a_linear_trim_stay_within_their_cycle_count(model):
     session = ModelSession(**model)
     dac.searches(session, dac.Record(), 0.0)

@@ -103,7 +103,7 @@ def test_trip_points_far_outside_the_first_bracket_are_found():
 
 
 def test_cycles_of_a_trim_near_its_guesses():
-    _, record = search_all(ModelSession(step=2.3, end=0.7, partner_shift=11.0))
+    _, record = search_all(ModelSession(step=1.8, end=0.8, partner_shift=5.0))
     assert len(record.levels) <= 80
 
 

@@ -87,7 +87,7 @@ class Phase:
     """Ideal rx_phase whose sp slicer trips `centre` mV plus a binary trim of
     `lsb` mV a step, its low bits at `low_share` of their binary weight."""
 
-    def __init__(self, centre=5.7, lsb=2.35, low_share=0.9):
+    def __init__(self, centre=5.0, lsb=1.95, low_share=1.0):
         self.centre, self.lsb, self.low_share = centre, lsb, low_share
         self.code = None
         self.decisions = 0
@@ -115,8 +115,8 @@ def test_search_finds_every_code_within_its_resolution_in_twenty_decisions():
     assert phase.decisions == 20
 
 
-@pytest.mark.parametrize("change", [{"centre": 30.0}, {"lsb": 1.8}, {"low_share": 0.6},
-                                    {"low_share": 1.3}])
+@pytest.mark.parametrize("change", [{"centre": 30.0}, {"lsb": 1.5}, {"low_share": 0.6},
+                                    {"low_share": 1.4}])
 def test_search_widens_a_missed_bracket_and_keeps_its_resolution(change):
     phase = Phase(**change)
     found = model_parameters.trim_thresholds(phase)
@@ -127,7 +127,7 @@ def test_search_widens_a_missed_bracket_and_keeps_its_resolution(change):
 
 
 def test_code_0_above_code_128_fails():
-    phase = Phase(lsb=-2.35)
+    phase = Phase(lsb=-1.95)
     with pytest.raises(CharacteriseError):
         model_parameters.trim_thresholds(phase)
 
@@ -135,8 +135,9 @@ def test_code_0_above_code_128_fails():
 # predicted trip points
 
 def measured_thresholds():
-    """Trip points (mV) bisected in the CI run at tt, midpoints of its last brackets."""
-    return {128: 5.0, 0: -296.6, 255: 305.4, 159: 71.4, 160: 73.6, 192: 141.8}
+    """Trip points (mV) bisected by the model bench at tt with 4.8 aF trim units
+    (signoff sim model, schematic), midpoints of its last brackets."""
+    return {128: 5.0, 0: -244.5, 255: 250.6, 159: 65.5, 160: 65.3, 192: 129.8}
 
 
 def test_code_255_mirrors_code_0_by_127_steps_of_128():

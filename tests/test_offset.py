@@ -628,7 +628,7 @@ class ModelDeck:
     CENTRE = 0.5
     SCALE = 2.0
 
-    def __init__(self, offset, shorted, raw, step=2.8e-3, gain=0.85, settle=1.0):
+    def __init__(self, offset, shorted, raw, step=2.45e-3, gain=0.85, settle=1.0):
         self.offset, self.shorted, self.raw = offset, shorted, raw
         self.step, self.gain, self.settle = step, gain, settle
         self.copies = len(shorted)
@@ -714,17 +714,17 @@ def test_search_loop_finds_codes_and_trips_of_the_model():
                  for key, value in raw_mv.items()}
     offset, deck, copies, bench, fit = model_run(raw_mv, shorted_mv, starts_mv)
     assert bench.cycles < 24
-    assert fit["step"] == pytest.approx(2.8e-3, rel=0.1)
+    assert fit["step"] == pytest.approx(2.45e-3, rel=0.1)
     for copy in copies:
         outputs = {cycle: values[copy.s] for cycle, values in deck.outputs.items()}
         shorted = shorted_mv[copy.s] * 1e-3
         for slicer in ("sp", "sn"):
             key = (copy.s, slicer)
             code = copy.codes[slicer].code
-            assert code == msb_first(raw_mv[key], 2.8)
+            assert code == msb_first(raw_mv[key], 2.45)
             (_, residual), (_, raw) = copy.trips[slicer]
             trip, bracket = residual.trip(outputs)
-            expected = (raw_mv[key] + (code - 128) * 2.8) * 1e-3
+            expected = (raw_mv[key] + (code - 128) * 2.45) * 1e-3
             assert abs(trip - shorted - expected) <= bracket / 2 + 1e-9
             assert bracket <= offset.RESIDUAL_WIDTH * deck.gain * (1 + 1e-9)
             trip, bracket = raw.trip(outputs)
@@ -756,7 +756,7 @@ def test_first_cycle_runs_trial_codes_from_the_transfer_at_vref():
                        {key: value * 1e-3 for key, value in starts_mv.items()})
     for (s, slicer), raw in raw_mv.items():
         code = copies[s].codes[slicer].code
-        assert code == msb_first(raw, 2.8)
+        assert code == msb_first(raw, 2.45)
         assert deck.first[(s, slicer)] != 128
         assert abs(deck.first[(s, slicer)] - code) <= 3
         # the first decision counts towards the search
@@ -774,7 +774,7 @@ def test_search_loop_survives_start_points_far_off():
         outputs = {cycle: values[copy.s] for cycle, values in deck.outputs.items()}
         for slicer in ("sp", "sn"):
             key = (copy.s, slicer)
-            assert copy.codes[slicer].code == msb_first(raw_mv[key], 2.8)
+            assert copy.codes[slicer].code == msb_first(raw_mv[key], 2.45)
             trip, bracket = copy.trips[slicer][1][1].trip(outputs)
             assert abs(trip - shorted_mv[copy.s] * 1e-3 - raw_mv[key] * 1e-3) <= bracket / 2
 
