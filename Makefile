@@ -99,7 +99,8 @@ plots: venv
 	$(PYTHON) scripts/plot_training.py
 	$(PYTHON) scripts/plot_bathtub.py
 
-# Every corner bench at nominal and doubled cwire, 302 CPU minutes for 52 runs
+# Every corner bench at nominal and doubled cwire, 96.7 CPU minutes for 52 runs
+# in its last run
 wireload: venv build
 	$(PYTHON) scripts/wireload.py
 

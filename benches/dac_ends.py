@@ -31,8 +31,13 @@ from measure import MeasureError, trim  # noqa: E402
 
 MAX_CYCLES = 200
 SEARCH_CYCLES = 24
-RESOLUTION_MV = 0.2
 GAP_LIMIT_MV = 0.5
+
+# A search ends within 0.2 mV of where a slicer dithering about its trip
+# point settles. The trip point also moves by up to about 0.5 mV with the
+# levels of the cycles before it (doc/notes/sampler-trim-end-step.md), so the
+# searches run in one order at every corner and each step carries that much.
+RESOLUTION_MV = 0.2
 
 # Steps as (lower code, upper code, partner code)
 STEPS = [(0, 1, 128), (1, 2, 128), (0, 1, 255), (1, 2, 255),

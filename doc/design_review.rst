@@ -347,3 +347,26 @@ findings are listed in the table below.
        slicer up to 15.
      - *waiting*: a logic bench case where calibration fails on a slicer
        above 7, ending with the fail status and its index.
+
+6. Findings of the benches
+==========================
+
+One fault was found by the project's own benches after the reviews, as
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Trim steps of one slicer at its end codes reached 4.90 mV with slow
+       devices at 0 °C.
+     - serious
+     - Trim unit of 4.8 aF instead of 6 aF.
+     - Bench ``dac_ends``, row trim_end_step and its two cold rows:
+       3.27 mV at most.
