@@ -387,8 +387,9 @@ TRIM_CODE_0_MV = (-280.0, -216.0)
 # trip point as predicted from those already found and the drawn binary
 # weights, which costs three decisions at 4 mV when it holds. The prediction
 # only places the bracket; the trip point still comes from decisions. The low
-# bits start at their binary share of code 255, which they met within 3 % at
-# tt, ss and ff with 4.8 aF trim units.
+# bits start at their binary share of code 255. With 4.8 aF trim units they
+# shifted 54 mV against that share's 60 mV at tt, inside the bracket, and
+# every code took its three decisions at tt, ss and ff.
 TRIM_BRACKET_MV = 32.0
 LOW_BITS_SHARE = 1.0
 TRIM_WIDENINGS = 3

@@ -50,7 +50,7 @@ The first review raised eleven findings, listed in the table below.
        evaluate.
      - Latch built into rx_dfe_mux. The four-phase rx_top run (bench
        ``window``, row decision_window) gives a shortest d_k stable window
-       of 183 ps at ss and 212 ps at ff against 120 ps with the 103-device
+       of 185 ps at ss and 213 ps at ff against 120 ps with the 103-device
        slicer (schematic); the lane at ss carries PRBS7 with no error.
    * - R3
      - The h1 search needs a checker lock on an eye that is closed before h1
@@ -74,9 +74,9 @@ The first review raised eleven findings, listed in the table below.
      - major
      - 5-bit rx_vref takes the Vref error; slicer trim of at least
        +-200 mV; clip bit.
-     - Bench ``dac``: trim range of 290-301 mV either side of code 128 at
+     - Bench ``dac``: trim range of 240-249 mV either side of code 128 at
        tt, ss and ff (rows trim_range_positive and trim_range_negative),
-       5 mV decided in 32-62 ps at codes 0 and 255 (schematic). Logic bench
+       5 mV decided in 30-58 ps at codes 0 and 255 (schematic). Logic bench
        cases r5_trim_range_high and r5_trim_range_low (+-100 mV offset,
        80 mV h1, +-16 mV Vref error on the ss transfer): no clip.
    * - R6
@@ -187,8 +187,8 @@ is named.
      - Each mux latch is clocked from the delayed slicer clock, so it closes
        125 ps after the slicer edge.
      - Built into rx_phase. The window run, whose transition samples sit
-       inside +-h1, gives at least 183 ps of stable window with no decision
-       error. Bench ``dac`` decides 5 mV in at most 62 ps at codes 0 and 255
+       inside +-h1, gives at least 185 ps of stable window with no decision
+       error. Bench ``dac`` decides 5 mV in at most 58 ps at codes 0 and 255
        at every corner (rows decision_time_code_0 and
        decision_time_code_255, schematic).
    * - S5
@@ -225,11 +225,11 @@ listed in the table below.
        minutes, aiming at 150; the dac bench measures bit weights, end codes
        and major-carry steps; the lane at 3 CPU seconds a bit or less.
      - The CPU minutes that .ci/run prints, and each bench's cpu_seconds.
-       In the CI run of def467e the lane deck cost 4.2 CPU seconds a bit
-       at tt, 3.8 at ss and 6.5 at ff, the dac bench 93-107 CPU seconds a
-       corner (16-19 under its fault, which stops once a step fails) and
-       the offset bench 490-527; the parts over budget are listed in
-       ``signoff/pending``.
+       In the CI run of f2878e8 the lane deck cost 2.2 CPU seconds a bit
+       at tt, 2.0 at ss and 3.5 at ff, the dac bench 38-43 CPU seconds a
+       corner (7 under its fault, which stops once a step fails) and the
+       offset bench 247-286, on a lightly loaded machine; the parts over
+       budget in this or earlier runs are listed in ``signoff/pending``.
    * - T2
      - A coarse h1 step at -128 saturates every sn code and fails training,
        and a pinned offset search ends done with the offset uncorrected.
@@ -246,7 +246,7 @@ listed in the table below.
        held by a row of the project's own; the R5 case on the measured
        transfer of the corner.
      - Bench ``dac``, rows trim_range_positive and trim_range_negative
-       (290-301 mV at tt, ss and ff, schematic); logic bench cases
+       (240-249 mV at tt, ss and ff, schematic); logic bench cases
        r5_trim_range_high and r5_trim_range_low on the ss transfer.
    * - T4
      - Trip code minus applied code in the lane measures only H1 and the
@@ -255,14 +255,14 @@ listed in the table below.
      - After training, a search of the pad level at the trained OFFSET codes
        with H1 = 0 gives each slicer's remaining threshold in mV.
      - The lane at tt, ss and ff prints threshold_mv_0..7; the largest is
-       3.6, 2.6 and 3.3 mV (schematic, mismatch seed 1).
+       1.6, 2.2 and 2.6 mV (schematic, mismatch seed 1).
    * - T5
      - A larger hold capacitor alone leaves the kickback at 3.3-3.75 mV
        against the 3 mV budget.
      - moderate
      - Neutralising capacitance from each integration node to the opposite
        slicer input, hold capacitors kept at 5 fF.
-     - Bench ``dac``, row slicer_kickback: 1.66, 1.96 and 1.18 mV at tt, ss
+     - Bench ``dac``, row slicer_kickback: 1.50, 1.71 and 1.04 mV at tt, ss
        and ff (schematic).
 
 5. Findings of the review of the second tap and the budgets
@@ -300,11 +300,12 @@ findings are listed in the table below.
        with a packed 2-core wall time of 120 minutes or less; long-reach
        lanes in CI only as far as that allows.
      - For today's content, the CPU minutes that .ci/run prints and each
-       bench's CPU seconds, tabled in the README's run-cost section: 141.4
-       CPU minutes in the CI run of def467e, within the cap and over the
-       aim of 120; the same work has varied by up to a sixth between runs
-       (150.0, 157.4 and 175.6 for that of 240ee29), and the parts over
-       budget are listed in ``signoff/pending``. *waiting* for the
+       bench's CPU seconds, tabled in the README's run-cost section: 71.7
+       CPU minutes in the CI run of f2878e8 on a lightly loaded machine,
+       within the aim of 120, and 141.4 in that of def467e on a loaded one;
+       the same work has varied by up to a sixth between runs on one day
+       and by half between machine loads, and the parts over budget are
+       listed in ``signoff/pending``. *waiting* for the
        two-tap decks, which are priced before the default mode changes.
    * - U3
      - Registers without a reset leave t0..t7 and ERRORS unknown after

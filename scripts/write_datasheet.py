@@ -101,7 +101,11 @@ STATES = {"pass": "met", "stretch met": "stretch met", "stretch measured": "repo
 BUDGET_COLUMNS = ["corner", "section", "item", "value", "unit", "kind", "run"]
 WIRELOAD_COLUMNS = ["Figure", "Unit", "Corner", "Nominal", "Doubled", "Move", "Move %",
                     "Limit", "At nominal", "At doubled"]
-WIRELOAD_STATES = ("met", "missed", "reported", "stretch met", "stretch missed", "no figure")
+# States of the wire-load page's margin table: missing, failed and not run
+# mark a figure that a run left out, a run that printed no figures and a run
+# that was not made
+WIRELOAD_STATES = ("met", "missed", "reported", "stretch met", "stretch missed", "no figure",
+                   "missing", "failed", "not run")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 OPENING = re.compile(r"^<!-- table (?P<name>[\w-]+): written by (?P<script>\S+) from .+ -->$")
 CLOSING = re.compile(r"^<!-- end table (?P<name>[\w-]+) -->$")

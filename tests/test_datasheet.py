@@ -107,6 +107,19 @@ def test_budget_wireload_pending_and_run(sources):
     assert "| SIGNOFF OPEN |" in text and "| 1 of 1 |" in text
 
 
+def test_wireload_run_without_a_figure_is_the_tightest(sources):
+    replace(sources.wireload, "| offset.residual_mv | mV | tt | 2.5 | 3 | +0.5 | +20.0 | at most 8 | "
+            "met | met |", "| offset.residual_mv | mV | tt | 2.5 |  |  |  | at most 8 | met | failed |")
+    text = filled(sources)
+    assert cells(text, "offset.residual_mv")[2:7] == ["tt", "2.5", "", "at most 8", "failed"]
+
+
+def test_wireload_state_of_no_kind_fails(sources):
+    replace(sources.wireload, "at most 8 | met | met |", "at most 8 | met | lost |")
+    with pytest.raises(DatasheetError, match="unknown state 'lost'"):
+        filled(sources)
+
+
 def test_prose_is_kept_and_a_second_fill_changes_nothing(sources):
     once = filled(sources)
     assert outside_markers(once) == outside_markers(Path(sources.page).read_text())

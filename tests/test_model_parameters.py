@@ -137,7 +137,7 @@ def test_code_0_above_code_128_fails():
 def measured_thresholds():
     """Trip points (mV) bisected by the model bench at tt with 4.8 aF trim units
     (signoff sim model, schematic), midpoints of its last brackets."""
-    return {128: 5.0, 0: -244.5, 255: 250.6, 159: 65.5, 160: 65.3, 192: 129.8}
+    return {128: 5.0, 0: -245.0, 255: 251.05, 159: 59.06, 160: 62.8, 192: 120.64}
 
 
 def test_code_255_mirrors_code_0_by_127_steps_of_128():
@@ -145,7 +145,7 @@ def test_code_255_mirrors_code_0_by_127_steps_of_128():
     assert predicted_trip(255, thresholds) == pytest.approx(5.0 + 256.0 * 127 / 128)
 
 
-def test_low_bits_take_their_reduced_binary_share_of_code_255():
+def test_low_bits_take_their_share_of_code_255():
     thresholds = {128: 5.0, 0: -251.0, 255: 259.0}
     expected = 5.0 + model_parameters.LOW_BITS_SHARE * 254.0 * 31 / 127
     assert predicted_trip(159, thresholds) == pytest.approx(expected)

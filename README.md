@@ -23,41 +23,45 @@ Every block of the data path is a hand-written transistor subcircuit in `blocks/
 
 ## 2. Results
 
-The table below gives the slice's figures at the three sign-off corners. Schematic figures come from transistor netlists with estimated wire loads (no layout), model figures from the C++ model with parameters simulated at the same corner. The figures are those of the nominal runs (cwire 0.15 fF) of `make wireload`, listed in doc/wireload.md (run folders build/wireload/0.15e-15/BENCH-CORNER), made before the logic's flow work and the lane's flop clock chain, except the channel, which comes from `make channel`, the AMI rows, and the rows marked with the CI run of commit def467e (`.ci/run` on a clean clone, SIGNOFF PASS, spec 47 of 47, faults 4 of 4), which hold the lane's bit counts after it was cut to 178 UI, the offset and dac benches' figures and the training time of the present logic. The datasheet, doc/datasheet.md, gives every row as the CI run of commit def467e printed it. The lane carries one fixed mismatch draw (seed 1, 12 mV sigma on every device) and runs on the codes that the logic trained on the model; its bit counts prove bit order and eye shape, not a low error rate.
+The table below gives the slice's figures at the three sign-off corners. Schematic figures come from transistor netlists with estimated wire loads (no layout), model figures from the C++ model with parameters simulated at the same corner. The figures are those of the nominal runs (cwire 0.15 fF) of `make wireload` on the present blocks, listed in doc/wireload.md (run folders build/wireload/0.15e-15/BENCH-CORNER), except the channel, which comes from `make channel`, and the rows marked with the CI run of commit f2878e8 (`.ci/run` on a clean clone, SIGNOFF PASS, spec 51 of 51, faults 4 of 4), which hold the offset, dac and dac_ends benches' figures, the lane's bit counts and the training time. The datasheet, doc/datasheet.md, gives every row as the CI run of commit f2878e8 printed it. The lane carries one fixed mismatch draw (seed 1, 12 mV sigma on every device) and runs on the codes that the logic trained on the model; its bit counts prove bit order and eye shape, not a low error rate.
 
 | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
-| Read PRBS7 errors / bits compared, trained codes | 0 / 136 | 0 / 136 | 0 / 136 | 0 errors, at least 127 bits | schematic, lane (CI run of def467e) |
-| Write PRBS7 errors / bits compared | 0 / 131 | 0 / 130 | 0 / 131 | 0 errors, at least 127 bits | schematic, lane (CI run of def467e) |
-| Read eye at the CTLE output, conditioned on the previous bit | 267.9 mV, 0.974 UI | 246.3 mV, 0.970 UI | 240.2 mV, 0.947 UI | 40 mV, 0.4 UI at ss | schematic, lane |
-| Model read eye, conditioned | 265.0 mV, 0.925 UI | 235.3 mV, 0.929 UI | 256.2 mV, 0.959 UI | | model, lane |
-| Model against transistors, height / width | 1.1 % / 5.0 % | 4.5 % / 4.2 % | 6.7 % / 1.3 % | at most 20 % | model and schematic, lane |
-| AMI read eye through pyibis-ami, at the decision | 273.4 mV, 0.910 UI | 244.4 mV, 0.894 UI | 258.9 mV, 0.925 UI | | model, scripts/ami_check.py on build/lane-CORNER |
-| AMI against transistors, height / width | 2.1 % / 6.6 % | 0.8 % / 7.8 % | 7.8 % / 2.3 % | at most 20 % | model and schematic, same runs |
-| Largest remaining slicer threshold after training (H1 = 0) | 2.2 mV | 1.7 mV | 2.8 mV | reported | schematic, lane |
-| Training, word clocks to done | 7,017 | 7,017 | 7,017 | at most 16,384 | model, model (CI run of def467e) |
-| Horizontal margin at 1e-12, 2 mV and 0.01 UI rms assumed | 0.684 UI | 0.676 UI | 0.678 UI | 0.25 UI (stretch) | model estimate, model |
-| Residual slicer offset after trim, worst of 16 seeds | 2.75 mV | 2.77 mV | 2.65 mV | at most 8 mV | schematic, offset (CI run of def467e) |
-| Raw slicer offset, worst of 16 seeds | 125.4 mV | 109.2 mV | 136.2 mV | reported | schematic, offset (CI run of def467e) |
-| Raw slicer offset, mean / sigma of 32 slicers | +33.8 / 36.6 mV | +26.3 / 32.8 mV | +38.7 / 39.2 mV | reported | schematic, offset (CI run of def467e) |
-| Trim range above / below code 128 | 298.4 / 299.6 mV | 290.7 / 292.8 mV | 292.2 / 293.8 mV | at least 100 mV; at least 200 mV (project rows) | schematic, dac (CI run of def467e) |
-| Trim step, smallest / largest | 0.51 / 3.10 mV | 0.76 / 3.12 mV | 1.27 / 3.07 mV | monotonic, at most 4 mV | schematic, dac (CI run of def467e) |
-| 5 mV decision at code 0 / 255 | 43.1 / 44.2 ps | 59.9 / 61.9 ps | 32.2 / 33.1 ps | at most 80 ps | schematic, dac (CI run of def467e) |
-| Slicer kickback on the hold node | 1.66 mV | 1.96 mV | 1.18 mV | at most 3 mV | schematic, dac (CI run of def467e) |
+| Read PRBS7 errors / bits compared, trained codes | 0 / 136 | 0 / 136 | 0 / 136 | 0 errors, at least 127 bits | schematic, lane (CI run of f2878e8) |
+| Write PRBS7 errors / bits compared | 0 / 131 | 0 / 130 | 0 / 131 | 0 errors, at least 127 bits | schematic, lane (CI run of f2878e8) |
+| Read eye at the CTLE output, conditioned on the previous bit | 268.2 mV, 0.974 UI | 246.3 mV, 0.970 UI | 240.1 mV, 0.947 UI | 40 mV, 0.4 UI at ss | schematic, lane |
+| Model read eye, conditioned | 263.3 mV, 0.972 UI | 234.2 mV, 0.977 UI | 256.2 mV, 0.959 UI | | model, lane |
+| Model against transistors, height / width | 1.8 % / 0.2 % | 4.9 % / 0.7 % | 6.7 % / 1.2 % | at most 20 % | model and schematic, lane |
+| AMI read eye through pyibis-ami, at the decision | 273.4 mV, 0.910 UI | 244.4 mV, 0.894 UI | 258.9 mV, 0.925 UI | | model, lane |
+| AMI against transistors, height / width | 1.9 % / 6.6 % | 0.8 % / 7.8 % | 7.8 % / 2.3 % | at most 20 % | model and schematic, lane |
+| Largest remaining slicer threshold after training (H1 = 0) | 1.6 mV | 2.2 mV | 2.6 mV | reported | schematic, lane |
+| Training, word clocks to done | 7,017 | 7,017 | 7,017 | at most 16,384 | model, model (CI run of f2878e8) |
+| Horizontal margin at 1e-12, 2 mV and 0.01 UI rms assumed | 0.685 UI | 0.676 UI | 0.678 UI | 0.25 UI (stretch) | model estimate, model |
+| Residual slicer offset after trim, worst of 16 seeds | 2.39 mV | 2.70 mV | 2.31 mV | at most 8 mV | schematic, offset (CI run of f2878e8) |
+| Raw slicer offset, worst of 16 seeds | 124.7 mV | 108.5 mV | 134.4 mV | reported | schematic, offset (CI run of f2878e8) |
+| Raw slicer offset, mean / sigma of 32 slicers | +33.2 / 36.5 mV | +25.8 / 32.8 mV | +38.0 / 39.3 mV | reported | schematic, offset (CI run of f2878e8) |
+| Trim range above / below code 128 | 246.1 / 249.2 mV | 239.7 / 242.0 mV | 241.0 / 243.1 mV | at least 100 mV; at least 200 mV (project rows) | schematic, dac (CI run of f2878e8) |
+| Trim step between the two slicers of a phase, smallest / largest | 1.02 / 2.32 mV | 0.25 / 2.02 mV | 0.74 / 2.86 mV | monotonic, at most 4 mV | schematic, dac (CI run of f2878e8) |
+| Trim step at codes 0 to 2 and 253 to 255 on one slicer, partner held, smallest / largest | 2.04 / 2.65 mV | 1.73 / 3.10 mV | 2.03 / 2.69 mV | monotonic, at most 4 mV (project rows) | schematic, dac_ends (CI run of f2878e8) |
+| The same at 0 °C, VDD and VDDQ 0.665 V / 0.735 V, largest | 2.72 / 3.05 mV | 3.13 / 3.27 mV | | at most 4 mV (project rows) | schematic, dac_ends (CI run of f2878e8) |
+| 5 mV decision at code 0 / 255 | 40.2 / 41.1 ps | 56.5 / 57.5 ps | 30.4 / 30.9 ps | at most 80 ps | schematic, dac (CI run of f2878e8) |
+| Slicer kickback on the hold node | 1.50 mV | 1.71 mV | 1.04 mV | at most 3 mV | schematic, dac (CI run of f2878e8) |
 | Input return loss, worst to 8 GHz | 11.83 dB | 10.47 dB | 12.60 dB | at least 10 dB | schematic, rl |
-| Receiver energy, local clock buffers included | 0.175 pJ/bit | 0.137 pJ/bit | 0.227 pJ/bit | 0.45 pJ/bit at tt (0.30 stretch) | schematic, lane |
-| Termination energy, reported apart | 0.162 pJ/bit | 0.135 pJ/bit | 0.195 pJ/bit | reported | schematic, lane |
+| Receiver energy, local clock buffers included | 0.173 pJ/bit | 0.136 pJ/bit | 0.225 pJ/bit | 0.45 pJ/bit at tt (0.30 stretch) | schematic, lane |
+| Termination energy, reported apart | 0.163 pJ/bit | 0.136 pJ/bit | 0.195 pJ/bit | reported | schematic, lane |
 | Transmitter energy, RTL outputs to pad | 0.021 pJ/bit | 0.017 pJ/bit | 0.028 pJ/bit | reported | schematic, lane |
-| Write eye at the DRAM input | 55.5 mV, 0.51 UI | 28.8 mV, 0.40 UI | 72.2 mV, 0.53 UI | reported | schematic, lane |
-| Shortest d_k stable window, transition samples inside +-h1 | 200.5 ps | 183.1 ps | 211.5 ps | at least 120 ps at ss and ff | schematic, window |
+| Write eye at the DRAM input | 56.4 mV, 0.52 UI | 28.5 mV, 0.40 UI | 72.8 mV, 0.54 UI | reported | schematic, lane |
+| Shortest d_k stable window, transition samples inside +-h1 | 202.7 ps | 185.4 ps | 212.9 ps | at least 120 ps at ss and ff | schematic, window |
 | CTLE output common mode | 0.472 V | 0.448 V | 0.494 V | 0.40-0.50 V | schematic, ctle |
 | CTLE output resistance | 172.4 ohm | 197.3 ohm | 146.6 ohm | at most 200 ohm | schematic, ctle |
 | CTLE peaking at 8 GHz | 7.90 dB | 6.72 dB | 7.88 dB | 6-9 dB planned | schematic, ctle |
 | Channel insertion loss at 8 GHz / pulse against the distributed line | 9.24 dB / 1.51 % | same | same | at least 9.0 dB / at most 5 % | bench model, channel |
 
+The dac bench takes each step between sp at one code and sn at the next, so its steps carry the two slicers' threshold difference; its smallest step at ss is the one from code 127 to 128. The dac_ends bench takes the steps at the end codes on one slicer with its partner held at code 128 and at the mirrored code. At all 24 crossings of tt, ss and ff with 0 and 105 °C and VDD and VDDQ at 0.665 and 0.735 V, its largest step was 3.27 mV, and 3.71 mV on a copy that steps sn (doc/notes/sampler-trim-end-step.md).
+
 The offset and lane figures differ from earlier revisions partly because mismatch is drawn by device instance path, and the block netlists' devices were renamed by function: the same seed is a new draw (doc/notes/frontend-offset-raw-span.md).
 
-The raw offset of the offset bench's 32 slicers has a mean of +33.8, +26.3 and +38.7 mV and a sigma of 36.6, 32.8 and 39.2 mV at tt, ss and ff (schematic, sixteen seeds, CI run of def467e, printed by the bench as raw_mean_mv and raw_sigma_mv). Most of the mean belongs to the sixteen draws, not to the circuit: their CTLE tail pairs average 15.2 mV of mismatch, and over 400 seeds the CTLE's shorted level has a mean of -1.5 mV with a standard error of 1.7 mV (DC operating points at tt). The circuit's own part is the slicer trim's +5 to +7 mV at code 128, which calibration trims out at the cost of about 4.5 mV of trim range on one side. With the taps of the long-reach channel at the plan's estimate, the trim at ss with doubled wire loads falls short of what that mode needs, which is listed in signoff/pending (doc/notes/frontend-offset-systematic.md).
+The raw offset of the offset bench's 32 slicers has a mean of +33.2, +25.8 and +38.0 mV and a sigma of 36.5, 32.8 and 39.3 mV at tt, ss and ff (schematic, sixteen seeds, CI run of f2878e8, printed by the bench as raw_mean_mv and raw_sigma_mv). Most of the mean belongs to the sixteen draws, not to the circuit: their CTLE tail pairs average 15.2 mV of mismatch, and over 400 seeds the CTLE's shorted level has a mean of -1.5 mV with a standard error of 1.7 mV (DC operating points at tt). The circuit's own part is the slicer trim's +4 to +5 mV at code 128, which calibration trims out at the cost of as much trim range on one side. With the taps of the long-reach channel at the plan's estimate, the trim at ss with doubled wire loads falls short of what that mode needs, which is listed in signoff/pending (doc/notes/frontend-offset-systematic.md).
 
 The logic bench runs 16 cases around the model with no failure, and the reset test in Icarus leaves no unknown output (bench `logic`). The read eye is conditioned on the previous bit, so its width runs from the previous bit's transition, which the speculating slicers resolve, to the next one. The write eye has no equalisation against the 9 dB channel. The crossed corners (resistors and capacitors spread apart from the devices, and 0 and 105 °C at every process corner) are in doc/notes/crossed-corners.md; return loss and CTLE output resistance are held there by rows of their own.
 
@@ -106,26 +110,26 @@ The AMI library is built by `make build` from the same C++ receiver core as the 
 
 No analog block of gisdq is drawn, so the layout step of the slice is a wire-load run. `make wireload` (scripts/wireload.py) runs the corner benches at tt, ss and ff with every local wire load at its nominal 0.15 fF and doubled to 0.3 fF, and at ss also at 0.225 and 0.45 fF. It writes every margin side by side with its move and its state against the limits in doc/wireload.md, and the scan at ss in doc/plots/wireload_ss.png.
 
-The whole run took 302 CPU minutes over 52 runs: the block benches first (`scripts/wireload.py --benches offset,window,model,dac,ctle,rl`, 143 CPU minutes), then the lanes (`--benches lane`, 159 CPU minutes), with the page written from both by `--collect`. With every wire load doubled, every row holds at every corner. The moves that matter most are listed below (schematic).
+The last run, `make wireload` on the present blocks, took 96.7 CPU minutes over 52 runs. With every wire load doubled, every row of the specification holds at every corner but the residual offset at ss, which has no figure (below), and so does every row of the project's own but the trim range: the plates of the slicer trim move more slowly, and the range falls to 182-193 mV either side at tt, ss and ff against the project's 200 mV (doc/notes/sampler-trim-end-step.md, section 5). The offset bench at ss with doubled wire loads stopped without a figure, on two decisions of one slicer that disagreed 17 uV apart; the same run with the start constants of the earlier 6 aF trim ended with a residual of 2.22 mV. The moves that matter most are listed below (schematic).
 
 | Figure at ss | 0.15 fF | 0.3 fF | Limit |
 |---|---|---|---|
-| Trim range above / below code 128 | 290.5 / 292.0 mV | 219.1 / 221.5 mV | at least 200 mV (project rows) |
-| 5 mV decision at code 255 | 61.6 ps | 72.9 ps | at most 80 ps |
-| Write eye at the DRAM input | 28.8 mV, 0.40 UI | 12.5 mV, 0.25 UI | 0 write errors |
-| Read eye at the CTLE output | 246.3 mV, 0.970 UI | 248.0 mV, 0.972 UI | 40 mV, 0.4 UI |
-| Shortest d_k stable window | 183.1 ps | 190.5 ps | at least 120 ps |
-| Residual offset after trim | 2.91 mV | 2.54 mV | at most 8 mV |
+| Trim range above / below code 128 | 239.7 / 242.0 mV | 181.7 / 183.6 mV | at least 200 mV (project rows) |
+| 5 mV decision at code 255 | 57.5 ps | 69.1 ps | at most 80 ps |
+| Write eye at the DRAM input | 28.5 mV, 0.40 UI | 12.4 mV, 0.25 UI | 0 write errors |
+| Read eye at the CTLE output | 246.3 mV, 0.970 UI | 247.9 mV, 0.973 UI | 40 mV, 0.4 UI |
+| Shortest d_k stable window | 185.4 ps | 172.7 ps | at least 120 ps |
+| Residual offset after trim | 2.70 mV | no figure | at most 8 mV |
 
-Four failures came up on the way and were mended in the circuit or the bench, each with a note: the trim range fell to 199.6 mV at tt and 190.9 mV at ss because the plate clocks were too slow (doc/notes/sampler-trim-wireload.md); the hold reset of rx_phase fired at the next hold edge at ss and shorted the sample (doc/notes/sampler-reset-wireload.md); the serialiser's slow merge rise cost one write error at ss (doc/notes/transmit-wireload.md); and the offset bench read a slicer still regenerating near its trip point (doc/notes/frontend-offset-late-decision.md). At ss with 0.45 fF, three times the nominal load, the slice fails: the lane makes 8 read and 2 write errors and the dac bench finds no reset release, because the slowest decision then ends too close to the end of the evaluation phase for the hold reset to fit. The wire-load margin of the slice at ss therefore lies between two and three times the estimate.
+Four failures came up on the way and were mended in the circuit or the bench, each with a note: the trim range fell to 199.6 mV at tt and 190.9 mV at ss because the plate clocks were too slow (doc/notes/sampler-trim-wireload.md); the hold reset of rx_phase fired at the next hold edge at ss and shorted the sample (doc/notes/sampler-reset-wireload.md); the serialiser's slow merge rise cost one write error at ss (doc/notes/transmit-wireload.md); and the offset bench read a slicer still regenerating near its trip point (doc/notes/frontend-offset-late-decision.md). At ss with 0.45 fF, three times the nominal load, the slice fails: the lane makes 2 write errors, the window bench finds a 119.8 ps window and one wrong decision, and the dac bench finds no reset release, because the slowest decision then ends too close to the end of the evaluation phase for the hold reset to fit. The wire-load margin of the slice at ss therefore lies between two and three times the estimate.
 
 ## 7. Logic layout and budget
 
 The logic (rtl/, top gisdq_logic) resets asynchronously only in its four reset synchronisers and two clock dividers. Control state and every register behind an output (the t0..t7 stage, ERRORS, the trim codes, the read data) reset synchronously, and datapath registers that a start or valid flag overwrites have no reset. The PRBS7 generator and checker load a non-zero seed in reset and while disabled, and each divided domain has its own reset synchroniser released two of its edges after its divider starts. The logic holds 1,027 flip-flops, against 1,280 with asynchronous resets everywhere (doc/notes/logic-reset-style.md). One plateau update serves the eight slicers' records in turn as they rotate with their scores (doc/notes/logic-shared-plateau-record.md). The logic bench runs 16 cases with no failure, its transmit cases require t0..t7 to match PRBS7 bit for bit, the Icarus reset test finds no unknown output after reset, and training takes 7,017 word clocks at tt, ss and ff on the model.
 
-The logic goes through the kit's stock OpenROAD flow by flow/run_flow.sh, which sets the design's variables in flow/config.mk and calls the flow's stages one at a time: slow and fast corners with a 5 % derate, 2 GHz serial clocks, 1 GHz word clocks and the stream ports' delays from the transistor windows of the interface bench at ss and ff (doc/interface.md). The flow bench reads each figure as soon as a stage makes it final and stops at the first that fails its row, so the planted clock-period slip is caught from the clocks that synthesis reports, in under a CPU minute. Thirteen cell types whose pins crowd the router are kept out of synthesis, and the router's first pass then leaves 45 % fewer violations (doc/notes/flow-run-cost.md, section 11). The flow bench of the CI run of commit def467e (routed layout, 6,326 cells, 51.9 um square) gave a worst setup slack of 38.2 ps and hold slack of 28.3 ps over both corners, and no detailed-route violation, in 38.5 CPU minutes on four threads (doc/flow.md; plot doc/plots/flow_layout.png, drawn from that run). No LVS is claimed for the logic, because the flow's `make lvs` fails as installed.
+The logic goes through the kit's stock OpenROAD flow by flow/run_flow.sh, which sets the design's variables in flow/config.mk and calls the flow's stages one at a time: slow and fast corners with a 5 % derate, 2 GHz serial clocks, 1 GHz word clocks and the stream ports' delays from the transistor windows of the interface bench at ss and ff (doc/interface.md). The flow bench reads each figure as soon as a stage makes it final and stops at the first that fails its row, so the planted clock-period slip is caught from the clocks that synthesis reports, in under a CPU minute. Thirteen cell types whose pins crowd the router are kept out of synthesis, and the router's first pass then leaves 45 % fewer violations (doc/notes/flow-run-cost.md, section 11). The flow bench of the CI run of commit f2878e8 (routed layout, 6,326 cells, 51.9 um square) gave a worst setup slack of 38.2 ps and hold slack of 28.3 ps over both corners, and no detailed-route violation, in 17.1 CPU minutes on four threads, as in the run of def467e on the same logic, which took 38.5 (doc/flow.md; plot doc/plots/flow_layout.png, drawn from the run of def467e). No LVS is claimed for the logic, because the flow's `make lvs` fails as installed.
 
-`make budget` adds energy and read margin block by block (doc/budget.md). On the nominal wire-load runs each path's block sum lies within 10 % of the lane's total (receiver +0.8 % at tt), and the CTLE with its bias and Vref takes 0.139 of the receiver's 0.176 pJ/bit at tt (schematic).
+`make budget` adds energy and read margin block by block (doc/budget.md). On the nominal wire-load runs each path's block sum lies within 10 % of the lane's total (receiver +0.9 % at tt), and the CTLE with its bias and Vref takes 0.139 of the receiver's 0.174 pJ/bit at tt (schematic).
 
 ## 8. Use
 
@@ -156,7 +160,7 @@ Each command works alone. `make lane CORNER=tt` makes the Python environment in 
 | `make channel` | the channel bench, and the channel's Touchstone file in build/channel/gisdq_channel.s2p |
 | `make ibis` | simulates the ibis bench at tt, ss and ff and writes ibis/gisdq.ibs |
 | `make ami-check CORNER=tt` | the AMI library through pyibis-ami beside the transistor eye of the lane run in build/lane-CORNER (runs the lane first if there is none) |
-| `make wireload` | every corner bench at nominal and doubled wire load, and doc/wireload.md with doc/plots/wireload_ss.png; 302 CPU minutes in its last run |
+| `make wireload` | every corner bench at nominal and doubled wire load, and doc/wireload.md with doc/plots/wireload_ss.png; 96.7 CPU minutes in its last run |
 | `make interface` | the interface bench at ss and ff, and flow/interface_timing.sdc from its windows |
 | `make budget CORNER=tt` | the energy bench and the energy and margin budget block by block (doc/budget.md); without CORNER, all three corners |
 | `make flow` | the logic through the stock OpenROAD flow into build/flow, and doc/plots/flow_layout.png |
@@ -167,22 +171,23 @@ Each command works alone. `make lane CORNER=tt` makes the Python environment in 
 
 ## 9. Run cost
 
-CI may get a 2-core machine with 2 hours, so the whole run, faults included, is planned within 150 CPU minutes and aims at 120. The CI run of commit def467e (`.ci/run` on a clean clone with an empty HOME, 8 cores) ended SIGNOFF PASS and printed 141.4 CPU minutes, after 28 minutes. Its parts are listed below, from the CPU seconds that each command bench prints in its run folder, beside those of the CI run of 240ee29.
+CI may get a 2-core machine with 2 hours, so the whole run, faults included, is planned within 150 CPU minutes and aims at 120. The CI run of commit f2878e8 (`.ci/run` on a clean clone with an empty HOME, 8 cores) ended SIGNOFF PASS and printed 71.7 CPU minutes, after 14 minutes. Its parts are listed below, from the CPU seconds that each command bench prints in its run folder, beside those of the CI run of def467e.
 
-| Part | CPU minutes, def467e | 240ee29 | Budget | Notes |
+| Part | CPU minutes, f2878e8 | def467e | Budget | Notes |
 |---|---|---|---|---|
-| flow bench | 38.5 | 49.4 | 30 | four threads, 6,326 cells, 31.1 minutes of it in routing |
-| flow fault | 0.7 | 0.9 | 5 | stops after synthesis |
-| lane, tt / ss / ff | 16.0 / 14.6 / 22.9 | 14.0 / 13.3 / 21.2 | 40 | deck 4.2 / 3.8 / 6.5 CPU s a bit; ff at a 1.5 ps step |
-| offset, tt / ss / ff | 8.2 / 8.7 / 8.8 | 8.4 / 9.1 / 8.5 | 18 | 16 seeds, 22-23 cycles a corner |
-| dac and its fault | 5.0 + 0.9 | 6.2 + 2.6 | 8 | 98-106 cycles a corner; the fault stops after 21 |
-| model and its fault | 2.8 + 2.4 | 2.5 + 2.6 | | |
-| window, ss / ff | 2.1 / 2.9 | 2.0 / 2.7 | | ff at 3 ps outside the kit cells' edges |
-| logic and its fault | 0.1 | 0.1 | | |
-| Python environment, build, unit tests, ctle, rl and channel decks | 6.9 | 6.5 | 5 | the rest of the printed total |
-| Total | 141.4 | 150.0 | 150 (aim 120) | |
+| flow bench | 17.1 | 38.5 | 30 | four threads, 6,326 cells, 13.5 minutes of it in routing |
+| flow fault | 0.3 | 0.7 | 5 | stops after synthesis |
+| lane, tt / ss / ff | 8.0 / 7.6 / 11.8 | 16.0 / 14.6 / 22.9 | 40 | deck 2.2 / 2.0 / 3.5 CPU s a bit; ff at a 1.5 ps step |
+| offset, tt / ss / ff | 4.1 / 4.8 / 4.4 | 8.2 / 8.7 / 8.8 | 18 | 16 seeds, 23-24 cycles a corner |
+| dac and its fault | 2.0 + 0.3 | 5.0 + 0.9 | 8 | 97-98 cycles a corner; the fault stops after 20-21 |
+| dac_ends, seven runs | 3.1 | | | 66-76 cycles a run |
+| model and its fault | 1.2 + 0.9 | 2.8 + 2.4 | | |
+| window, ss / ff | 1.2 / 1.6 | 2.1 / 2.9 | | ff at 3 ps outside the kit cells' edges |
+| logic and its fault | 0.0 | 0.1 | | |
+| Python environment, build, unit tests, ctle, rl and channel decks | 3.2 | 6.9 | 5 | the rest of the printed total |
+| Total | 71.7 | 141.4 | 150 (aim 120) | |
 
-The run is within the plan's cap and 21 CPU minutes over its aim. A second CI run, on commit e4408b8 (documents only against def467e), ended SIGNOFF PASS as well and printed 144.7 CPU minutes, with the flow at 41.3 and the lanes at 16.1 / 15.1 / 23.7. Against the run of 240ee29, the flow keeps thirteen cell types with crowded pins out of synthesis and its logic updates one plateau record for the eight slicers in turn, so the router's first pass left 731 violations against 1,406 and the router ended after four passes (doc/notes/flow-run-cost.md, sections 9-13); the dac bench starts each code from a bracket predicted from the codes found, so it takes 98-106 cycles a corner against 126-132, and its fault stops after 21 (doc/notes/sampler-dac-cpu.md, sections 6-8); the offset bench runs the first trial codes in its first cycle and starts from narrower brackets, 22-23 cycles against 25-27 (doc/notes/frontend-offset-cost.md, sections 7-8); and the window deck at ff runs at 3 ps outside the edges of its kit cells, with 18 % fewer iterations and the same window (doc/notes/lane-fast-corner-step.md, sections 7-11). The lane decks are those of 240ee29, yet cost 8 to 14 % more, and the offset bench's fewer iterations left its CPU seconds within 4 % of before: CPU time on this machine grows with the load of the benches beside each other, by up to a sixth between runs of the same work (150.0, 157.4 and 175.6 CPU minutes for that of 240ee29) and by about 40 % for the router's passes against a lightly loaded machine, whatever its thread count (doc/notes/flow-run-cost.md, sections 8 and 13). The notes therefore compare time points, iterations, cycles and router passes. The lanes, the flow and the offset bench stay over their budgets, and the aim of 120 stands in signoff/pending (ci_cpu).
+The run is half as long as that of def467e, with the same flow, logic and lane decks and the dac_ends bench added. The machine ran it with little else on it: the router, on the same logic and settings, took 13.5 CPU minutes against 31.1. CPU time on this machine grows with the load of the benches beside each other and of the machine itself, by up to a sixth between runs of the same work on one day (150.0, 157.4 and 175.6 CPU minutes for the run of 240ee29), by about 40 % for the router's passes against a lightly loaded machine, whatever its thread count (doc/notes/flow-run-cost.md, sections 8 and 13), and by half between this run and that of def467e. The notes therefore compare time points, iterations, cycles and router passes. Against the run of def467e, the dac_ends bench adds 3.1 CPU minutes, the offset bench takes 23-24 cycles against 22-23 with the 4.8 aF trim (doc/notes/sampler-trim-end-step.md), and the dac bench 97-98 against 98-106. In this run every part lies within its budget but the lane at ff, at 3.5 CPU s a bit against 3, and the whole within the aim of 120; the runs before it on a loaded machine did not, so the rows of signoff/pending that hold these budgets stay open with both runs' figures.
 
 ## 10. Layout of the project
 

@@ -95,12 +95,12 @@ The sign-off corners of signoff/gisdq.limits.toml tie process, supply, temperatu
 
 ## 5. Results
 
-The tables of this section come from one whole sign-off run, the CI run of commit def467e (`.ci/run` on a clean clone with an empty HOME, 8 cores, 141.4 CPU minutes), whose folder was copied to build/signoff/gisdq for `make datasheet`. Its verdict is given below.
+The tables of this section come from one whole sign-off run, the CI run of commit f2878e8 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 71.7 CPU minutes), whose folder was copied to build/signoff/gisdq for `make datasheet`. Its verdict is given below.
 
 <!-- table run: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Run | Verdict | Rows met or reported | Faults caught |
 |---|---|---|---|
-| build/signoff/gisdq | SIGNOFF PASS | 54 of 54 | 4 of 4 |
+| build/signoff/gisdq | SIGNOFF PASS | 58 of 58 | 4 of 4 |
 <!-- end table run -->
 
 Each row of the configuration is given with its limit and its value at each corner where it is held; an empty cell is a corner where it is not. The kind says where a figure comes from:
@@ -142,19 +142,23 @@ The read eye, the slicer trim and offset, and the decision window are listed bel
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
 | `read_eye_height` | Read eye height at the CTLE output, conditioned on the previous bit | at least 40 mV |  | 246.3 |  | schematic | spec/lane | met |
-| `read_eye_width` | Read eye width at the CTLE output, conditioned on the previous bit | at least 0.4 UI |  | 0.97 |  | schematic | spec/lane | met |
-| `residual_offset` | Slicer offset after trim referred to the CTLE output, worst over fixed seeds | at most 8 mV | 2.753 | 2.771 | 2.646 | schematic | spec/offset | met |
-| `raw_offset` | Slicer offset before trim referred to the CTLE output, worst over fixed seeds | reported, mV | 125.4 | 109.2 | 136.2 | schematic | spec/offset | reported |
-| `dac_range_positive` | Threshold DAC range above zero at the CTLE output | at least 100 mV | 298.4 | 290.7 | 292.2 | schematic | spec/dac | met |
-| `dac_range_negative` | Threshold DAC range below zero at the CTLE output, as a magnitude | at least 100 mV | 299.6 | 292.8 | 293.8 | schematic | spec/dac | met |
-| `trim_range_positive` | Slicer trim range above code 128 at the CTLE output | at least 200 mV | 298.4 | 290.7 | 292.2 | schematic | spec/dac | met |
-| `trim_range_negative` | Slicer trim range below code 128 at the CTLE output, as a magnitude | at least 200 mV | 299.6 | 292.8 | 293.8 | schematic | spec/dac | met |
-| `dac_step` | Largest threshold DAC step | at most 4 mV | 3.097 | 3.122 | 3.067 | schematic | spec/dac | met |
-| `dac_monotonic` | Smallest threshold DAC step, negative where the DAC is not monotonic | at least 0 mV | 0.5107 | 0.7599 | 1.273 | schematic | spec/dac | met |
-| `decision_time_code_0` | Slicer clock edge to output at vdd/2, 5 mV beyond the trip point, code 0 | at most 80 ps | 43.08 | 59.94 | 32.2 | schematic | spec/dac | met |
-| `decision_time_code_255` | Slicer clock edge to output at vdd/2, 5 mV beyond the trip point, code 255 | at most 80 ps | 44.21 | 61.91 | 33.08 | schematic | spec/dac | met |
-| `slicer_kickback` | Hold-node disturbance by the slicer decisions, partner at an end code | at most 3 mV | 1.658 | 1.962 | 1.176 | schematic | spec/dac | met |
-| `decision_window` | Shortest stable window of d0..d3 at rx_retime, transition samples inside +-h1 | at least 120 ps |  | 183.1 | 211.5 | schematic | spec/window | met |
+| `read_eye_width` | Read eye width at the CTLE output, conditioned on the previous bit | at least 0.4 UI |  | 0.9701 |  | schematic | spec/lane | met |
+| `residual_offset` | Slicer offset after trim referred to the CTLE output, worst over fixed seeds | at most 8 mV | 2.391 | 2.698 | 2.312 | schematic | spec/offset | met |
+| `raw_offset` | Slicer offset before trim referred to the CTLE output, worst over fixed seeds | reported, mV | 124.7 | 108.5 | 134.4 | schematic | spec/offset | reported |
+| `dac_range_positive` | Threshold DAC range above zero at the CTLE output | at least 100 mV | 246.1 | 239.7 | 241 | schematic | spec/dac | met |
+| `dac_range_negative` | Threshold DAC range below zero at the CTLE output, as a magnitude | at least 100 mV | 249.2 | 242 | 243.1 | schematic | spec/dac | met |
+| `trim_range_positive` | Slicer trim range above code 128 at the CTLE output | at least 200 mV | 246.1 | 239.7 | 241 | schematic | spec/dac | met |
+| `trim_range_negative` | Slicer trim range below code 128 at the CTLE output, as a magnitude | at least 200 mV | 249.2 | 242 | 243.1 | schematic | spec/dac | met |
+| `dac_step` | Largest threshold DAC step | at most 4 mV | 2.321 | 2.022 | 2.856 | schematic | spec/dac | met |
+| `dac_monotonic` | Smallest threshold DAC step, negative where the DAC is not monotonic | at least 0 mV | 1.021 | 0.2533 | 0.7379 | schematic | spec/dac | met |
+| `trim_end_step` | Largest trim step at codes 0 to 2 and 253 to 255, one slicer, partner held | at most 4 mV | 2.651 | 3.101 | 2.692 | schematic | spec/dac_ends | met |
+| `trim_end_monotonic` | Smallest trim step at codes 0 to 2 and 253 to 255, one slicer, partner held | at least 0 mV | 2.039 | 1.729 | 2.032 | schematic | spec/dac_ends | met |
+| `trim_end_step_cold_low_supply` | Largest end-code trim step at 0 C, vdd and vddq 0.665 V, worst crossing | at most 4 mV | 2.717 | 3.125 |  | schematic | spec/dac_ends | met |
+| `trim_end_step_cold_high_supply` | Largest end-code trim step at 0 C, vdd and vddq 0.735 V, worst crossing | at most 4 mV | 3.054 | 3.267 |  | schematic | spec/dac_ends | met |
+| `decision_time_code_0` | Slicer clock edge to output at vdd/2, 5 mV beyond the trip point, code 0 | at most 80 ps | 40.17 | 56.51 | 30.39 | schematic | spec/dac | met |
+| `decision_time_code_255` | Slicer clock edge to output at vdd/2, 5 mV beyond the trip point, code 255 | at most 80 ps | 41.14 | 57.5 | 30.86 | schematic | spec/dac | met |
+| `slicer_kickback` | Hold-node disturbance by the slicer decisions, partner at an end code | at most 3 mV | 1.498 | 1.71 | 1.041 | schematic | spec/dac | met |
+| `decision_window` | Shortest stable window of d0..d3 at rx_retime, transition samples inside +-h1 | at least 120 ps |  | 185.4 | 212.9 | schematic | spec/window | met |
 | `decision_window_errors` | Decisions of d0..d3 in the window run that differ from the bits sent | at most 0 bits |  | 0 in 32 | 0 in 32 | schematic | spec/window | met |
 <!-- end table read -->
 
@@ -197,8 +201,8 @@ The energies of the lane per bit are listed below, with the termination reported
 <!-- table energy: written by scripts/write_datasheet.py from build/signoff/gisdq -->
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
-| `rx_energy` | Receiver energy with local clock buffers, termination apart | at most 0.45 pJ/bit | 0.1742 |  |  | schematic | spec/lane | met |
-| `rx_energy_stretch` | Receiver energy, stretch goal | at most 0.3 pJ/bit (stretch) | 0.1742 |  |  | schematic | spec/lane | stretch met |
+| `rx_energy` | Receiver energy with local clock buffers, termination apart | at most 0.45 pJ/bit | 0.1728 |  |  | schematic | spec/lane | met |
+| `rx_energy_stretch` | Receiver energy, stretch goal | at most 0.3 pJ/bit (stretch) | 0.1728 |  |  | schematic | spec/lane | stretch met |
 | `termination_energy` | Termination energy, reported apart | reported, pJ/bit | 0.1629 |  |  | schematic | spec/lane | reported |
 | `tx_energy` | Transmitter energy from RTL outputs to the pad, reported | reported, pJ/bit | 0.02095 |  |  | schematic | spec/lane | reported |
 <!-- end table energy -->
@@ -211,10 +215,10 @@ The training time, the model's agreement with the transistors and the model's ma
 | Row | Figure | Limit | tt | ss | ff | Kind | Run | State |
 |---|---|---|---|---|---|---|---|---|
 | `training_time` | Offset calibration and h1 training by the logic on the model | at most 16,384 word clocks | 7,017 | 7,017 | 7,017 | model | spec/model | met |
-| `model_eye_height` | Model against transistors on read eye height | at most 20 % | 1.848 | 4.938 | 6.675 | model against schematic | spec/lane | met |
-| `model_eye_width` | Model against transistors on read eye width | at most 20 % | 0.1961 | 0.7017 | 1.249 | model against schematic | spec/lane | met |
-| `ami_eye_height` | IBIS-AMI model through pyibis-ami against transistors on read eye height | at most 20 % | 1.891 | 0.7972 | 7.81 | model against schematic | spec/lane | met |
-| `ami_eye_width` | IBIS-AMI model through pyibis-ami against transistors on read eye width | at most 20 % | 6.587 | 7.793 | 2.276 | model against schematic | spec/lane | met |
+| `model_eye_height` | Model against transistors on read eye height | at most 20 % | 1.829 | 4.916 | 6.677 | model against schematic | spec/lane | met |
+| `model_eye_width` | Model against transistors on read eye width | at most 20 % | 0.1979 | 0.6915 | 1.243 | model against schematic | spec/lane | met |
+| `ami_eye_height` | IBIS-AMI model through pyibis-ami against transistors on read eye height | at most 20 % | 1.91 | 0.7752 | 7.812 | model against schematic | spec/lane | met |
+| `ami_eye_width` | IBIS-AMI model through pyibis-ami against transistors on read eye width | at most 20 % | 6.589 | 7.802 | 2.282 | model against schematic | spec/lane | met |
 | `margin_1e12` | Horizontal margin at 1e-12, with 0.01 UI rms random jitter and 2 mV rms noise | at least 0.25 UI (stretch) | 0.6849 | 0.676 | 0.6782 | model estimate | spec/model | stretch met |
 <!-- end table model -->
 
@@ -282,31 +286,31 @@ Each planted fault is a patch applied to a copy of the project, which the row na
 | rx_ctle | pJ/bit | 0.1324 | 0.1003 | 0.1762 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | rx_bias | pJ/bit | 0.00458 | 0.003603 | 0.00601 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | rx_vref | pJ/bit | 0.001526 | 0.001199 | 0.001978 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_clk_buf | pJ/bit | 0.005492 | 0.004651 | 0.006902 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_th | pJ/bit | 0.000225 | 0.000204 | 0.0002546 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_phase_local | pJ/bit | 0.01807 | 0.01562 | 0.02148 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_slicer | pJ/bit | 0.01041 | 0.01027 | 0.01154 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_dfe_mux | pJ/bit | 0.0007476 | 0.0006902 | 0.0008986 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_retime | pJ/bit | 0.00059 | 0.0005502 | 0.0006536 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_demux | pJ/bit | 0.0008348 | 0.0007755 | 0.0009522 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_clk_div2 | pJ/bit | 0.0008478 | 0.0007471 | 0.001035 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_blocks_sum | pJ/bit | 0.1758 | 0.1387 | 0.2279 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_other | pJ/bit | 8.469e-08 | 5.923e-08 | 9.139e-08 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| rx_lane | pJ/bit | 0.1742 | 0.1371 | 0.2265 | schematic | build/signoff/gisdq/spec/lane/CORNER |
-| rx_difference | % | 0.8815 | 1.115 | 0.6082 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_clk_buf | pJ/bit | 0.004151 | 0.00356 | 0.005284 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_clk_div2 | pJ/bit | 0.0008024 | 0.0007137 | 0.0009733 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_mux84 | pJ/bit | 0.0007626 | 0.0006971 | 0.0008879 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_ser41 | pJ/bit | 0.0006886 | 0.0006048 | 0.0008302 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_sst | pJ/bit | 0.01539 | 0.0118 | 0.02066 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_blocks_sum | pJ/bit | 0.02179 | 0.01738 | 0.02864 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_clk_buf | pJ/bit | 0.005493 | 0.004651 | 0.006923 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_th | pJ/bit | 0.0002264 | 0.0002042 | 0.0002561 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_phase_local | pJ/bit | 0.01732 | 0.01497 | 0.02073 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_slicer | pJ/bit | 0.009707 | 0.009537 | 0.01086 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_dfe_mux | pJ/bit | 0.0007469 | 0.0006871 | 0.0008994 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_retime | pJ/bit | 0.0005878 | 0.0005501 | 0.0006538 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_demux | pJ/bit | 0.0008347 | 0.0007755 | 0.0009532 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_clk_div2 | pJ/bit | 0.0008478 | 0.0007471 | 0.001036 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_blocks_sum | pJ/bit | 0.1743 | 0.1373 | 0.2265 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_other | pJ/bit | 4.760e-08 | 4.590e-08 | 9.300e-08 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| rx_lane | pJ/bit | 0.1728 | 0.1357 | 0.2251 | schematic | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
+| rx_difference | % | 0.8904 | 1.129 | 0.6123 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_clk_buf | pJ/bit | 0.004153 | 0.00356 | 0.005303 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_clk_div2 | pJ/bit | 0.0008024 | 0.0007137 | 0.0009746 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_mux84 | pJ/bit | 0.0007626 | 0.0006971 | 0.0008882 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_ser41 | pJ/bit | 0.0006886 | 0.0006048 | 0.0008307 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_sst | pJ/bit | 0.01539 | 0.0118 | 0.02068 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_blocks_sum | pJ/bit | 0.02179 | 0.01738 | 0.02868 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | tx_other | pJ/bit | 0 | 0 | 0 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| tx_lane | pJ/bit | 0.02095 | 0.01679 | 0.0275 | schematic | build/signoff/gisdq/spec/lane/CORNER |
-| tx_difference | % | 4.041 | 3.497 | 4.121 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
+| tx_lane | pJ/bit | 0.02095 | 0.01679 | 0.02755 | schematic | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
+| tx_difference | % | 4.053 | 3.497 | 4.115 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | rx_term | pJ/bit | 0.1514 | 0.1263 | 0.1817 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | term_blocks_sum | pJ/bit | 0.1514 | 0.1263 | 0.1817 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | term_other | pJ/bit | 0 | 0 | 0 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
-| term_lane | pJ/bit | 0.1629 | 0.1361 | 0.1953 | schematic | build/signoff/gisdq/spec/lane/CORNER |
+| term_lane | pJ/bit | 0.1629 | 0.1361 | 0.1953 | schematic | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
 | term_difference | % | -7.107 | -7.209 | -6.99 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 | energy_bits | bits | 64 | 64 | 64 | schematic | build/budget/energy-CORNER/spec/energy/CORNER |
 <!-- end table budget-energy -->
@@ -316,17 +320,17 @@ The margin terms of the read eye are listed below.
 <!-- table budget-margin: written by scripts/write_datasheet.py from build/budget/budget.csv -->
 | Item | Unit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| read_eye_height | mV | 268.3 | 246.3 | 240.2 | schematic | build/signoff/gisdq/spec/lane/CORNER |
-| half_eye | mV | 134.1 | 123.2 | 120.1 | schematic | build/signoff/gisdq/spec/lane/CORNER |
-| residual_offset | mV | 2.808 | 2.672 | 2.677 | schematic | build/signoff/gisdq/spec/offset/CORNER |
-| kickback | mV | 1.658 | 1.963 | 1.177 | schematic | build/signoff/gisdq/spec/dac/CORNER |
-| reconnect_dip | mV | 7.779 | 7.186 | 6.837 | schematic | build/signoff/gisdq/spec/model/CORNER |
-| noise | mV | 14.07 | 14.07 | 14.07 | model | build/signoff/gisdq/spec/model/CORNER |
-| jitter | mV | 14.48 | 4.711 | 17.02 | model | build/signoff/gisdq/spec/model/CORNER |
-| remainder_1e12 | mV | 93.36 | 92.56 | 78.3 | model | build/signoff/gisdq/spec/lane/CORNER |
-| width_1e12 | UI | 0.7801 | 0.7685 | 0.7551 | model | build/signoff/gisdq/spec/lane/CORNER |
-| model_margin_1e12 | UI | 0.6849 | 0.676 | 0.6782 | model | build/signoff/gisdq/spec/model/CORNER |
-| width_difference | UI | 0.09525 | 0.09255 | 0.07688 | model | build/signoff/gisdq/spec/lane/CORNER |
+| read_eye_height | mV | 268.2 | 246.3 | 240.1 | schematic | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
+| half_eye | mV | 134.1 | 123.1 | 120.1 | schematic | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
+| residual_offset | mV | 2.391 | 2.698 | 2.312 | schematic | build/wireload/0.15e-15/offset-CORNER/spec/offset/CORNER_cwire_1.5e-16 |
+| kickback | mV | 1.498 | 1.71 | 1.041 | schematic | build/wireload/0.15e-15/dac-CORNER/spec/dac/CORNER_cwire_1.5e-16 |
+| reconnect_dip | mV | 7.778 | 7.185 | 6.836 | schematic | build/wireload/0.15e-15/model-CORNER/spec/model/CORNER_cwire_1.5e-16 |
+| noise | mV | 14.07 | 14.07 | 14.07 | model | build/wireload/0.15e-15/model-CORNER/spec/model/CORNER_cwire_1.5e-16 |
+| jitter | mV | 14.47 | 5.133 | 16.81 | model | build/wireload/0.15e-15/model-CORNER/spec/model/CORNER_cwire_1.5e-16 |
+| remainder_1e12 | mV | 93.92 | 92.34 | 78.99 | model | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
+| width_1e12 | UI | 0.7814 | 0.7691 | 0.7565 | model | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
+| model_margin_1e12 | UI | 0.6849 | 0.676 | 0.6782 | model | build/wireload/0.15e-15/model-CORNER/spec/model/CORNER_cwire_1.5e-16 |
+| width_difference | UI | 0.09648 | 0.09307 | 0.07828 | model | build/wireload/0.15e-15/lane-CORNER/spec/lane/CORNER_cwire_1.5e-16 |
 <!-- end table budget-margin -->
 
 ## 7. Wire loads
@@ -336,32 +340,34 @@ No analog block is drawn, so the wire-load run of `make wireload` stands in for 
 <!-- table wireload: written by scripts/write_datasheet.py from doc/wireload.md -->
 | Figure | Unit | Corner | Nominal | Doubled | Limit | At doubled | Kind |
 |---|---|---|---|---|---|---|---|
-| lane.read_eye_height_mv | mV | ss | 246.3 | 248 | at least 40 | met | schematic |
-| lane.read_eye_width_ui | UI | ss | 0.97 | 0.9725 | at least 0.4 | met | schematic |
+| lane.read_eye_height_mv | mV | ss | 246.3 | 247.9 | at least 40 | met | schematic |
+| lane.read_eye_width_ui | UI | ss | 0.9701 | 0.9725 | at least 0.4 | met | schematic |
 | lane.read_errors | bits | tt | 0 | 0 | at most 0, at most 0 | met | schematic |
-| lane.read_bits | bits | tt | 144 | 144 | at least 127, at least 127 | met | schematic |
+| lane.read_bits | bits | tt | 136 | 136 | at least 127, at least 127 | met | schematic |
 | lane.write_errors | bits | tt | 0 | 0 | at most 0, at most 0 | met | schematic |
-| lane.write_bits | bits | ss | 136 | 136 | at least 127 | met | schematic |
-| lane.model_height_error_pct | % | ff | 6.654 | 6.132 | at most 20 | met | model against schematic |
-| lane.model_width_error_pct | % | tt | 5.038 | 4.955 | at most 20 | met | model against schematic |
-| lane.ami_height_error_pct | % | ff | 8.915 | 8.42 | at most 20 | met | model against schematic |
-| lane.ami_width_error_pct | % | ss | 1.899 | 1.832 | at most 20 | met | model against schematic |
-| lane.rx_energy_pj_bit | pJ/bit | tt | 0.1745 | 0.1809 | at most 0.45, stretch at most 0.3 | met, stretch met | schematic |
-| offset.residual_mv | mV | ss | 2.911 | 2.537 | at most 8 | met | schematic |
-| dac.range_pos_mv | mV | ss | 290.5 | 219.1 | at least 200, at least 100 | met | schematic |
-| dac.range_neg_mv | mV | ss | 292 | 221.5 | at least 200, at least 100 | met | schematic |
-| dac.step_max_mv | mV | tt | 3.344 | 2.394 | at most 4 | met | schematic |
-| dac.step_min_mv | mV | ff | 1.259 | 1.025 | at least 0 | met | schematic |
-| dac.kickback_mv | mV | ss | 1.963 | 1.549 | at most 3 | met | schematic |
-| dac.decision_time_code0_ps | ps | ss | 60.35 | 72.06 | at most 80 | met | schematic |
-| dac.decision_time_code255_ps | ps | ss | 61.59 | 72.87 | at most 80 | met | schematic |
+| lane.write_bits | bits | ss | 130 | 130 | at least 127 | met | schematic |
+| lane.model_height_error_pct | % | ff | 6.677 | 6.154 | at most 20 | met | model against schematic |
+| lane.model_width_error_pct | % | ff | 1.243 | 1.065 | at most 20 | met | model against schematic |
+| lane.ami_height_error_pct | % | ff | 7.812 | 7.396 | at most 20 | met | model against schematic |
+| lane.ami_width_error_pct | % | ss | 7.802 | 8.081 | at most 20 | met | model against schematic |
+| lane.rx_energy_pj_bit | pJ/bit | tt | 0.1728 | 0.1792 | at most 0.45, stretch at most 0.3 | met, stretch met | schematic |
+| offset.residual_mv | mV | ss | 2.698 |  | at most 8 | failed | schematic |
+| dac.range_pos_mv | mV | ss | 239.7 | 181.7 | at least 200, at least 100 | missed | schematic |
+| dac.range_neg_mv | mV | ss | 242 | 183.6 | at least 200, at least 100 | missed | schematic |
+| dac.step_max_mv | mV | tt | 2.321 | 2.331 | at most 4 | met | schematic |
+| dac.step_min_mv | mV | ss | 0.2533 | 0.7619 | at least 0 | met | schematic |
+| dac.kickback_mv | mV | ss | 1.71 | 1.296 | at most 3 | met | schematic |
+| dac.decision_time_code0_ps | ps | ss | 56.51 | 68.62 | at most 80 | met | schematic |
+| dac.decision_time_code255_ps | ps | ss | 57.5 | 69.11 | at most 80 | met | schematic |
 | rl.return_loss_db | dB | ff, cscale and rscale crossed | 10.32 | 10.32 | at least 10 | met | schematic |
-| window.window_min_ps | ps | ss | 183.1 | 190.5 | at least 120 | met | schematic |
+| window.window_min_ps | ps | ss | 185.4 | 172.7 | at least 120 | met | schematic |
 | window.decision_errors | bits | ss | 0 | 0 | at most 0 | met | schematic |
-| model.train_word_clocks | word clocks | tt | 6,987 | 6,987 | at most 16384 | met | model |
+| model.train_word_clocks | word clocks | tt | 7,017 | 7,017 | at most 16384 | met | model |
 | ctle.ctle_cm_v | V | ff | 0.4944 | 0.4944 | at least 0.4, at most 0.5 | met | schematic |
 | ctle.ctle_rout_ohm | ohm | ss, temp crossed | 198.8 | 198.8 | at most 200 | met | schematic |
 <!-- end table wireload -->
+
+With doubled wire loads the trim range falls below the project's 200 mV rows at every corner, because the trim plates move more slowly, and the offset bench at ss stopped without a figure on two decisions 17 uV apart (README section 6, doc/notes/sampler-trim-end-step.md). Every other row of the specification holds there.
 
 The margins at ss against wire load are plotted in [plots/wireload_ss.png](plots/wireload_ss.png) by scripts/wireload.py from the same wire-load run (schematic). At ss with 0.45 fF, three times the nominal load, the slice fails in that run (doc/wireload.md, schematic), so its wire-load margin at ss lies between two and three times the estimate.
 
@@ -405,12 +411,12 @@ The items of signoff/pending, which are not met, are listed below with their rea
 <!-- table pending: written by scripts/write_datasheet.py from signoff/pending -->
 | Item | Reason |
 |---|---|
-| `lane_cpu_per_bit` | the lane deck costs 4.2 CPU s a bit at tt, 3.8 at ss and 6.5 at ff in the CI run of def467e against 3, and the three lanes 53.5 CPU minutes against 40, with the same decks as in the run of 240ee29, which cost 3.5, 3.3 and 6.1 there; ff runs at 1.5 ps, since a 2 or 3 ps step across a clock edge of the kit flip-flops, or of the clock buffers after any source ramp, fails and no retry converges, and step windows around every clock edge moved the write eye by 2 to 3 mUI (doc/notes/lane-fast-corner-step.md sections 5-11, lane-solver-time.md, lane-search-cost.md) |
+| `lane_cpu_per_bit` | the lane deck costs 2.2 CPU s a bit at tt, 2.0 at ss and 3.5 at ff in the CI run of f2878e8 on a lightly loaded machine against 3, and the three lanes 27.4 CPU minutes against 40; in the CI run of def467e, with the same decks on a loaded machine, they cost 4.2, 3.8 and 6.5 and 53.5 minutes; ff runs at 1.5 ps, since a 2 or 3 ps step across a clock edge of the kit flip-flops, or of the clock buffers after any source ramp, fails and no retry converges, and step windows around every clock edge moved the write eye by 2 to 3 mUI (doc/notes/lane-fast-corner-step.md sections 5-11, lane-solver-time.md, lane-search-cost.md) |
 | `slicer_device_count` | rx_slicer has 103 devices against about 80 planned for the lane's run cost; four smaller plate designs failed (doc/notes/sampler-trim-plate-timing.md) |
-| `offset_cpu` | the offset bench takes 490-527 CPU s a corner in the CI run of def467e against 360 (16 seeds, 22-23 cycles against 25-27 before, 12-19 % fewer iterations, 2 ps steps outside the 4 ps window of each cycle's settling); the hold after each raw jump, narrower brackets and shared raw cycles were priced and not taken, and a 3 ps step everywhere and an 8 ps window moved single residuals beyond their brackets (doc/notes/frontend-offset-cost.md sections 6-8, frontend-offset-time-step.md) |
+| `offset_cpu` | the offset bench took 490-527 CPU s a corner in the CI run of def467e on a loaded machine against 360, and 247-286 in that of f2878e8 on a lightly loaded one, with 23-24 cycles on the 4.8 aF trim (16 seeds, 22-23 cycles in the run of def467e against 25-27 before, 12-19 % fewer iterations, 2 ps steps outside the 4 ps window of each cycle's settling); the hold after each raw jump, narrower brackets and shared raw cycles were priced and not taken, and a 3 ps step everywhere and an 8 ps window moved single residuals beyond their brackets (doc/notes/frontend-offset-cost.md sections 6-8, frontend-offset-time-step.md) |
 | `crossed_ctle_peaking` | CTLE peaking 4.98 dB at ss with rscale 0.85 and 9.63 dB at ff with rscale 1.15 against the plan's 6-9 dB; every row holds there (doc/notes/crossed-corners.md) |
-| `flow_cpu` | the flow bench takes 38.5 CPU minutes in the CI run of def467e against 30 (49.4 in that of 240ee29): 6,326 cells with one plateau update for the eight slicers and thirteen cell types kept out of synthesis, 31.1 minutes of it in routing, whose first two passes work over the whole design (11.7 and 14.5 CPU minutes, 731 and 31 violations left); its fault stops after synthesis in 0.7 (doc/notes/flow-run-cost.md sections 9-13, logic-shared-plateau-record.md) |
-| `ci_cpu` | the CI runs of def467e and e4408b8 (documents only) took 141.4 and 144.7 CPU minutes, within the plan's cap of 150 but 21 and 25 over its aim of 120; runs of the same work have differed by up to a sixth (150.0, 157.4 and 175.6 for that of 240ee29), and the lanes, the flow and the offset bench are over their budgets (rows above) (README section 9) |
-| `trim_coverage_long_reach` | /mean/ + 3.5 sigma of the raw offset + h1 + h2 of the long-reach channel comes to 245 mV at ss with doubled wire loads (24.6 + 115.3 measured, 80 + 25 plan estimates) against a trim range of 219 mV; the long-reach mode is not built (doc/notes/frontend-offset-systematic.md) |
+| `flow_cpu` | the flow bench took 38.5 CPU minutes in the CI run of def467e on a loaded machine against 30 (49.4 in that of 240ee29), and 17.1 in that of f2878e8 on a lightly loaded one with the same logic and settings: 6,326 cells with one plateau update for the eight slicers and thirteen cell types kept out of synthesis, 31.1 minutes of it in routing, whose first two passes work over the whole design (11.7 and 14.5 CPU minutes, 731 and 31 violations left); its fault stops after synthesis in 0.7 (doc/notes/flow-run-cost.md sections 9-13, logic-shared-plateau-record.md) |
+| `ci_cpu` | the CI run of f2878e8 took 71.7 CPU minutes on a lightly loaded machine, within the plan's aim of 120, but those of def467e and e4408b8 took 141.4 and 144.7 on a loaded one, 21 and 25 over it; runs of the same work have differed by up to a sixth on one day (150.0, 157.4 and 175.6 for that of 240ee29) and by half between machine loads, so the aim is not shown to hold on a loaded machine (README section 9) |
+| `trim_coverage_long_reach` | /mean/ + 3.5 sigma of the raw offset + h1 + h2 of the long-reach channel comes to 245 mV at ss with doubled wire loads (24.1 + 115.5 measured on the 4.8 aF trim, 80 + 25 plan estimates) against a trim range of 182 mV there; the long-reach mode is not built (doc/notes/frontend-offset-systematic.md, sampler-trim-end-step.md) |
 | `second_tap` | the two-tap slice of the plan is not built: rx_tap2_select, sixteen slicers, the H2 registers and the long-reach rows; review findings U1, U4, U5 and U6 wait for it (doc/design_review.rst) |
 <!-- end table pending -->

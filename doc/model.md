@@ -73,7 +73,7 @@ The model's read eye at the CTLE output is compared below with the transistor ey
 
 The training figures are the lanes'. build/logic/train on the same parameter files with the shared search gives the same word clocks and Vref code at all three corners.
 
-The trim is kept linear in its bits. The kick trim is slightly expansive: at code 255 the bits together shift the threshold 8-10 % more than their single-bit weights taken about code 128 add up to (263 against 240 mV at tt). Bits 0 to 6 are therefore scaled together so that they add up to code 255, and bit 7 is taken from code 0. Unscaled, the model stepped by about 24 mV between codes 127 and 128, where the transistors step by about 2 mV (bench dac). The model's steps about code 128 are then about 10 % larger than the transistors'. The lane converts its transistor trip codes into offsets through the same linear transfer, so offset codes trained on the model return to those trip codes.
+The trim is kept linear in its bits. The kick trim is slightly expansive: at code 255 the bits together shift the threshold about 8 % more than their single-bit weights taken about code 128 add up to (246 against 228 mV at tt). Bits 0 to 6 are therefore scaled together so that they add up to code 255, and bit 7 is taken from code 0. Unscaled, the model would step by about 22 mV between codes 127 and 128 at tt, where the transistors step by about 2 mV (bench dac). The model's steps about code 128 are then about 8 % larger than the transistors'. The lane converts its transistor trip codes into offsets through the same linear transfer, so offset codes trained on the model return to those trip codes.
 
 The margin is an estimate from the model over one PRBS7 period with the noise and jitter named, not a measured error rate. The pulse fit leaves a misfit of 15-20 mV on single samples, which is the CTLE's compression that a linear model cannot hold.
 
