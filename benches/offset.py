@@ -54,8 +54,8 @@ MIDDLE_CODE = 128
 RESIDUAL_WIDTH = 0.0004
 RAW_WIDTH = 0.002
 # The calibration leaves each slicer's threshold below the shorted level by
-# less than one code step, 2.1 to 3.3 mV at the CTLE output with the trim's
-# steps, and the residual bracket starts there. It reaches 1.3 mV above the
+# less than one code step, at most 2.9 mV at the CTLE output with the 4.8 aF
+# trim's steps, and the residual bracket starts there. It reaches 1.3 mV above the
 # shorted level, since the CTLE output with the pad at Vref moves by some
 # tenths of a millivolt as the copies leave calibration and load the shared
 # Vref differently.

@@ -57,7 +57,7 @@ The table below gives the slice's figures at the three sign-off corners. Schemat
 | CTLE peaking at 8 GHz | 7.90 dB | 6.72 dB | 7.88 dB | 6-9 dB planned | schematic, ctle |
 | Channel insertion loss at 8 GHz / pulse against the distributed line | 9.24 dB / 1.51 % | same | same | at least 9.0 dB / at most 5 % | bench model, channel |
 
-The dac bench takes each step between sp at one code and sn at the next, so its steps carry the two slicers' threshold difference; its smallest step at ss is the one from code 127 to 128. The dac_ends bench takes the steps at the end codes on one slicer with its partner held at code 128 and at the mirrored code. At all 24 crossings of tt, ss and ff with 0 and 105 °C and VDD and VDDQ at 0.665 and 0.735 V, its largest step was 3.27 mV, and 3.71 mV on a copy that steps sn (doc/notes/sampler-trim-end-step.md).
+The dac bench takes each step between sp at one code and sn at the next, so its steps carry the two slicers' threshold difference; its smallest step at ss is the one from code 127 to 128. The dac_ends bench takes the steps at the end codes on one slicer with its partner held at code 128 and at the mirrored code. At all 24 crossings of tt, ss and ff with 0 and 105 °C and VDD and VDDQ at 0.665 and 0.735 V, its largest step was 3.27 mV, and 3.71 mV on a copy that steps sn. A copy of the dac bench run there found the whole trim monotonic, its smallest step the one from code 127 to 128 on one slicer, +0.25 mV at ss and 0 °C with 0.665 V (doc/notes/sampler-trim-end-step.md).
 
 The offset and lane figures differ from earlier revisions partly because mismatch is drawn by device instance path, and the block netlists' devices were renamed by function: the same seed is a new draw (doc/notes/frontend-offset-raw-span.md).
 

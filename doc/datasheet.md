@@ -162,7 +162,7 @@ The read eye, the slicer trim and offset, and the decision window are listed bel
 | `decision_window_errors` | Decisions of d0..d3 in the window run that differ from the bits sent | at most 0 bits |  | 0 in 32 | 0 in 32 | schematic | spec/window | met |
 <!-- end table read -->
 
-The dac bench takes each trim step between the two slicers of one phase, sp at one code and sn at the next. The rows trim_end_step to trim_end_step_cold_high_supply take the steps at codes 0 to 2 and 253 to 255 on one slicer, with its partner held at code 128 and at the mirrored code 256 - k (bench dac_ends). The cold rows run at 0 °C with VDD and VDDQ both at 0.665 V or both at 0.735 V, where slow and typical devices make the trim steepest; at all 24 crossings of process, 0 and 105 °C and the two supplies the largest end step was 3.27 mV (doc/notes/sampler-trim-end-step.md).
+The dac bench takes each trim step between the two slicers of one phase, sp at one code and sn at the next. The rows trim_end_step to trim_end_step_cold_high_supply take the steps at codes 0 to 2 and 253 to 255 on one slicer, with its partner held at code 128 and at the mirrored code 256 - k (bench dac_ends). The cold rows run at 0 °C with VDD and VDDQ both at 0.665 V or both at 0.735 V, where slow and typical devices make the trim steepest; at all 24 crossings of process, 0 and 105 °C and the two supplies the largest end step was 3.27 mV, and a copy of the dac bench found the whole trim monotonic, its thinnest step the one from code 127 to 128 on one slicer at +0.25 mV (doc/notes/sampler-trim-end-step.md).
 
 The read eye is conditioned on the previous bit, so its width runs from the previous bit's transition, which the speculating slicers resolve, to the next one. The read eye at the CTLE output at tt is plotted in [plots/read_eye_tt.png](plots/read_eye_tt.png) by scripts/plot_eye.py from a lane run at tt (schematic).
 
