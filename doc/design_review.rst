@@ -352,8 +352,8 @@ findings are listed in the table below.
 6. Findings of the benches
 ==========================
 
-One fault was found by the project's own benches after the reviews, as
-listed in the table below.
+Two findings came from the project's own runs after the reviews, as listed
+in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +371,9 @@ listed in the table below.
      - Trim unit of 4.8 aF instead of 6 aF.
      - Bench ``dac_ends``, row trim_end_step and its two cold rows:
        3.27 mV at most.
+   * - B2
+     - The documents let a reader take calibration as holding over
+       temperature and the read eye width as seen by the slicers.
+     - moderate
+     - Both limits stated.
+     - No run; README section 3 and datasheet section 5.2 state them.

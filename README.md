@@ -29,7 +29,7 @@ The table below gives the slice's figures at the three sign-off corners. Schemat
 |---|---|---|---|---|---|
 | Read PRBS7 errors / bits compared, trained codes | 0 / 136 | 0 / 136 | 0 / 136 | 0 errors, at least 127 bits | schematic, lane (CI run of f2878e8) |
 | Write PRBS7 errors / bits compared | 0 / 131 | 0 / 130 | 0 / 131 | 0 errors, at least 127 bits | schematic, lane (CI run of f2878e8) |
-| Read eye at the CTLE output, conditioned on the previous bit | 268.2 mV, 0.974 UI | 246.3 mV, 0.970 UI | 240.1 mV, 0.947 UI | 40 mV, 0.4 UI at ss | schematic, lane |
+| Read eye at the CTLE output, conditioned on the previous bit, threshold free at each phase | 268.2 mV, 0.974 UI | 246.3 mV, 0.970 UI | 240.1 mV, 0.947 UI | 40 mV, 0.4 UI at ss | schematic, lane |
 | Model read eye, conditioned | 263.3 mV, 0.972 UI | 234.2 mV, 0.977 UI | 256.2 mV, 0.959 UI | | model, lane |
 | Model against transistors, height / width | 1.8 % / 0.2 % | 4.9 % / 0.7 % | 6.7 % / 1.2 % | at most 20 % | model and schematic, lane |
 | AMI read eye through pyibis-ami, at the decision | 273.4 mV, 0.910 UI | 244.4 mV, 0.894 UI | 258.9 mV, 0.925 UI | | model, lane |
@@ -37,7 +37,7 @@ The table below gives the slice's figures at the three sign-off corners. Schemat
 | Largest remaining slicer threshold after training (H1 = 0) | 1.6 mV | 2.2 mV | 2.6 mV | reported | schematic, lane |
 | Training, word clocks to done | 7,017 | 7,017 | 7,017 | at most 16,384 | model, model (CI run of f2878e8) |
 | Horizontal margin at 1e-12, 2 mV and 0.01 UI rms assumed | 0.685 UI | 0.676 UI | 0.678 UI | 0.25 UI (stretch) | model estimate, model |
-| Residual slicer offset after trim, worst of 16 seeds | 2.39 mV | 2.70 mV | 2.31 mV | at most 8 mV | schematic, offset (CI run of f2878e8) |
+| Residual slicer offset after trim, worst of 16 seeds, calibrated at the corner | 2.39 mV | 2.70 mV | 2.31 mV | at most 8 mV | schematic, offset (CI run of f2878e8) |
 | Raw slicer offset, worst of 16 seeds | 124.7 mV | 108.5 mV | 134.4 mV | reported | schematic, offset (CI run of f2878e8) |
 | Raw slicer offset, mean / sigma of 32 slicers | +33.2 / 36.5 mV | +25.8 / 32.8 mV | +38.0 / 39.3 mV | reported | schematic, offset (CI run of f2878e8) |
 | Trim range above / below code 128 | 246.1 / 249.2 mV | 239.7 / 242.0 mV | 241.0 / 243.1 mV | at least 100 mV; at least 200 mV (project rows) | schematic, dac (CI run of f2878e8) |
@@ -63,7 +63,7 @@ The offset and lane figures differ from earlier revisions partly because mismatc
 
 The raw offset of the offset bench's 32 slicers has a mean of +33.2, +25.8 and +38.0 mV and a sigma of 36.5, 32.8 and 39.3 mV at tt, ss and ff (schematic, sixteen seeds, CI run of f2878e8, printed by the bench as raw_mean_mv and raw_sigma_mv). Most of the mean belongs to the sixteen draws, not to the circuit: their CTLE tail pairs average 15.2 mV of mismatch, and over 400 seeds the CTLE's shorted level has a mean of -1.5 mV with a standard error of 1.7 mV (DC operating points at tt). The circuit's own part is the slicer trim's +4 to +5 mV at code 128, which calibration trims out at the cost of as much trim range on one side. With the taps of the long-reach channel at the plan's estimate, the trim at ss with doubled wire loads falls short of what that mode needs, which is listed in signoff/pending (doc/notes/frontend-offset-systematic.md).
 
-The logic bench runs 16 cases around the model with no failure, and the reset test in Icarus leaves no unknown output (bench `logic`). The read eye is conditioned on the previous bit, so its width runs from the previous bit's transition, which the speculating slicers resolve, to the next one. The write eye has no equalisation against the 9 dB channel. The crossed corners (resistors and capacitors spread apart from the devices, and 0 and 105 °C at every process corner) are in doc/notes/crossed-corners.md; return loss and CTLE output resistance are held there by rows of their own.
+The logic bench runs 16 cases around the model with no failure, and the reset test in Icarus leaves no unknown output (bench `logic`). The read eye is conditioned on the previous bit, so its width runs from the previous bit's transition, which the speculating slicers resolve, to the next one. The width is the span, within one UI about the best phase, over which some threshold still separates ones from zeros for each previous bit, that threshold taken afresh at each phase. Each speculating slicer decides against one fixed threshold, so the eye that the slicers see is narrower than these figures. The model eye row takes its width the same way about the model's sampling instant (model/eye_diagram.h); the AMI row, whose decision already has h1 removed, takes it over all bits with the threshold likewise free. The write eye has no equalisation against the 9 dB channel. The crossed corners (resistors and capacitors spread apart from the devices, and 0 and 105 °C at every process corner) are in doc/notes/crossed-corners.md; return loss and CTLE output resistance are held there by rows of their own.
 
 The plots in `doc/plots/` are the channel loss (`scripts/plot_channel.py`), the read eye at tt (`scripts/plot_eye.py`), the training sweeps at tt and the model's bathtub at tt (`scripts/plot_training.py` and `scripts/plot_bathtub.py`, from a `make train CORNER=tt` run), the AMI eye beside the transistor eye at tt (`scripts/plot_ami_eye.py`) and the margins against wire load at ss (`scripts/wireload.py`).
 
@@ -72,6 +72,8 @@ The datasheet, doc/datasheet.md, is written by hand; `make datasheet` fills its 
 ## 3. Calibration and training
 
 The logic sees only the four muxed decisions of each 4-UI group, as the transistors give them. Offset calibration runs in four passes (sp of phases 0 and 2, sp of 1 and 3, sn of 0 and 2, sn of 1 and 3) with cal = 1, the slicers of the preceding phases forced to an end code so that each slicer under calibration is selected. Each code is found by an 8-step binary search, 36 word clocks a step. The PRBS7 checker then locks tolerantly (seed from seven bits, at most 4 errors in 64), and training sweeps coarse h1, the Vref code and fine h1 over their whole ranges, each taking the middle of the longest run of codes at the lowest error count. Fine h1 is chosen for each slicer from its own error count. A sweep step that would saturate a slicer's applied code is skipped for that slicer and scored as all errors, and CLIP and the fail status come only from the final applied codes or from an offset search that ends at an end code.
+
+The residual offset figures hold at the temperature and supply at which calibration ran; the offset bench calibrates and measures at each corner. The trim codes do not follow the die temperature: with codes held from a calibration at 25 °C, the residual of one slicer was seen beyond the specification's 8 mV once the die reached 105 °C (schematic, tt devices, one mismatch draw). Run calibration again after the die temperature has moved.
 
 The lane runs at one fixed mismatch seed. At each corner it characterises the model, finds each slicer's trip code on a front-end deck (cal = 1), trains the logic on the model, and runs the whole deck on the trained VREF, OFFSET and H1 codes. A threshold search at the trained offsets with H1 = 0 then prints each slicer's remaining threshold at the CTLE output.
 

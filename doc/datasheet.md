@@ -162,9 +162,11 @@ The read eye, the slicer trim and offset, and the decision window are listed bel
 | `decision_window_errors` | Decisions of d0..d3 in the window run that differ from the bits sent | at most 0 bits |  | 0 in 32 | 0 in 32 | schematic | spec/window | met |
 <!-- end table read -->
 
+The residual offset holds at the temperature and supply at which calibration ran: the offset bench calibrates and measures at each corner. The trim codes do not follow the die temperature, and with codes held from a calibration at 25 °C the residual of one slicer was seen beyond the specification's 8 mV once the die reached 105 °C (schematic, tt devices, one mismatch draw). Run calibration again after the die temperature has moved.
+
 The dac bench takes each trim step between the two slicers of one phase, sp at one code and sn at the next. The rows trim_end_step to trim_end_step_cold_high_supply take the steps at codes 0 to 2 and 253 to 255 on one slicer, with its partner held at code 128 and at the mirrored code 256 - k (bench dac_ends). The cold rows run at 0 °C with VDD and VDDQ both at 0.665 V or both at 0.735 V, where slow and typical devices make the trim steepest; at all 24 crossings of process, 0 and 105 °C and the two supplies the largest end step was 3.27 mV, and a copy of the dac bench found the whole trim monotonic, its thinnest step the one from code 127 to 128 on one slicer at +0.25 mV (doc/notes/sampler-trim-end-step.md).
 
-The read eye is conditioned on the previous bit, so its width runs from the previous bit's transition, which the speculating slicers resolve, to the next one. The read eye at the CTLE output at tt is plotted in [plots/read_eye_tt.png](plots/read_eye_tt.png) by scripts/plot_eye.py from a lane run at tt (schematic).
+The read eye is conditioned on the previous bit, so its width runs from the previous bit's transition, which the speculating slicers resolve, to the next one. Width is the span, within one UI about the best phase, over which some threshold still separates ones from zeros for each previous bit, that threshold taken afresh at each phase; each speculating slicer decides against one fixed threshold, so the eye at the slicers' thresholds is narrower. The model's conditioned eye rows of section 5.6 take the width the same way about the model's sampling instant (model/eye_diagram.h), and its unconditioned rows over all bits. The read eye at the CTLE output at tt is plotted in [plots/read_eye_tt.png](plots/read_eye_tt.png) by scripts/plot_eye.py from a lane run at tt (schematic).
 
 ### 5.3 Input and CTLE
 
