@@ -556,25 +556,34 @@ def stop_message(stop, bound, row, record, figures):
             f"{row}; {MONOTONIC_FIGURE} = {measured:.4g} mV")
 
 
-def main():
-    env = environment()
+def run_searches(env, name, max_cycles, search):
+    """CTLE operating point, then `search(session, record)` on the trim deck
+    of `max_cycles` cycles. Returns the search's result, the record, the
+    deck's data, the operating-point figures and the CPU seconds of both."""
     folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    row, bound = read_step_bound()
     common, resistance, cpu_point = ctle_output(env, folder)
-    stop = (MAX_CYCLES + 1) * CLOCK_PERIOD
-    session = Session(folder, "dac", deck_text(env, common, resistance, stop), vdd)
+    stop = (max_cycles + 1) * CLOCK_PERIOD
+    session = Session(folder, name, deck_text(env, common, resistance, stop),
+                      float(env["SIGNOFF_VDD"]))
     record = Record()
     try:
-        found, checks, failing = searches(session, record, bound)
+        result = search(session, record)
     except BaseException:
         session.send("quit")
         raise
     data, cpu_transient = session.finish()
+    operating = {"ctle_common_v": common, "ctle_rout_ohm": resistance}
+    return result, record, data, operating, cpu_point + cpu_transient
+
+
+def main():
+    env = environment()
+    row, bound = read_step_bound()
+    (found, checks, failing), record, data, operating, cpu = run_searches(
+        env, "dac", MAX_CYCLES, lambda session, record: searches(session, record, bound))
     figures = measure(env, data, record, checks, complete=failing is None)
-    figures["ctle_common_v"] = common
-    figures["ctle_rout_ohm"] = resistance
-    figures["cpu_seconds"] = cpu_point + cpu_transient
+    figures.update(operating)
+    figures["cpu_seconds"] = cpu
     message = None if failing is None else stop_message(failing, bound, row, record, figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

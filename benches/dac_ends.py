@@ -19,9 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from dac import (CLOCK_PERIOD, REACH_MV, BenchError, Record, Session,  # noqa: E402
-                 ctle_output, cycle_edges, deck_text, settled_decisions,
-                 single_times)
+from dac import (REACH_MV, BenchError, cycle_edges, run_searches,  # noqa: E402
+                 settled_decisions, single_times)
 from deck import DeckError, environment  # noqa: E402
 from measure import MeasureError, trim  # noqa: E402
 
@@ -184,22 +183,10 @@ def figures_of(env, data, record, cycles):
 
 def main():
     env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    common, resistance, cpu_point = ctle_output(env, folder)
-    stop = (MAX_CYCLES + 1) * CLOCK_PERIOD
-    session = Session(folder, "dac_ends", deck_text(env, common, resistance, stop), vdd)
-    record = Record()
-    try:
-        cycles = searches(session, record)
-    except BaseException:
-        session.send("quit")
-        raise
-    data, cpu_transient = session.finish()
+    cycles, record, data, operating, cpu = run_searches(env, "dac_ends", MAX_CYCLES, searches)
     figures = figures_of(env, data, record, cycles)
-    figures["ctle_common_v"] = common
-    figures["ctle_rout_ohm"] = resistance
-    figures["cpu_seconds"] = cpu_point + cpu_transient
+    figures.update(operating)
+    figures["cpu_seconds"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
